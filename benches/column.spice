@@ -1,0 +1,50 @@
+whole column writing mid-gray after a white and after a black line
+* The sequencer runs in d_cosim and drives row 0 through kit buffers and six level shifters.
+* Row 0 is written white, mid-gray, black and mid-gray, with 8 us of emission after each
+* mid-gray line for the anode to settle.
+.include fixture.spice
+.include ../cells/column_buffer.spice
+.include rows_held.spice
+.include row_driver.spice
+.include data_table.spice
+.option gmin=1e-15 klu
+
+* TRIM AT THE MIDDLE CODE
+Vtrim4 trim4_source 0 {vlogic}
+Rtrim4 trim4_source trim4 1k
+Rtrim3 trim3 0 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+* HOST LOGIC
+Vclock clock_source 0 pulse(0 {vlogic} 50n 2n 2n 48n 100n)
+Rclock clock_source clk 1k
+Vreset reset_source 0 pwl(0 0 150n 0 152n {vlogic})
+Rreset reset_source rst_n 1k
+Vstart start_source 0 pwl(0 0 0.3u 0 0.302u {vlogic} 0.4u {vlogic} 0.402u 0 8.1u 0 8.102u {vlogic} 8.2u {vlogic} 8.202u 0
++ 24.1u 0 24.102u {vlogic} 24.2u {vlogic} 24.202u 0 31.9u 0 31.902u {vlogic} 32u {vlogic} 32.002u 0)
+Rstart start_source line_start 1k
+Cwire_busy busy 0 10f  $ estimated host wire
+Xdriver clk rst_n line_start sel0 pre0 ref0 cmp0 wr0 em0 busy vddl vpix 0 row_driver
+
+* BUFFER AND HOST DATA
+* DIN moves with each line start: white, mid-gray, black, mid-gray
+Vdin din_source 0 pwl(0 {vwhite} 8.1u {vwhite} 8.12u {vmid} 24.1u {vmid} 24.12u {vblack} 31.9u {vblack} 31.92u {vmid})
+Rdin din_source din 1k
+Xbuffer din data_near ibuf vpix 0 column_buffer
+
+.control
+set num_threads=1
+save i(vlight0) v(din) v(data) v(vref) v(sel0) v(cmp0) v(wr0) v(em0) v(xarray.xrow0.g) v(anode0)
+tran 20n 48u
+meas tran after_white avg i(vlight0) from=22u to=24u
+meas tran after_black avg i(vlight0) from=46u to=48u
+let midgray_na = abs(after_white) * 1e9
+let history_pct = 100 * abs(after_white - after_black) / abs(after_white)
+print midgray_na history_pct
+set wr_singlescale
+set wr_vecnames
+wrdata column_waves v(din) v(data) v(vref) v(sel0) v(cmp0) v(wr0) v(em0) v(xarray.xrow0.g) v(anode0) i(vlight0)
+.endc
+.end

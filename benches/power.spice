@@ -1,0 +1,45 @@
+static power of the idle column
+* Clock stopped, no line running, row 0 driven by its idle sequencer and level shifters and
+* rows 1 to 15 held in emission. Power is taken from every host rail, less the OLED current
+* that VPIX passes to the cathode.
+.include fixture.spice
+.include ../cells/column_buffer.spice
+.include rows_held.spice
+.include row_driver.spice
+.include data_table.spice
+.option gmin=1e-15
+
+* TRIM AT THE MIDDLE CODE
+Vtrim4 trim4_source 0 {vlogic}
+Rtrim4 trim4_source trim4 1k
+Rtrim3 trim3 0 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+
+* HOST LOGIC, IDLE
+Rclock clk 0 1k
+Vreset reset_source 0 pwl(0 0 150n 0 152n {vlogic})
+Rreset reset_source rst_n 1k
+Rstart line_start 0 1k
+Cwire_busy busy 0 10f  $ estimated host wire
+Xdriver clk rst_n line_start sel0 pre0 ref0 cmp0 wr0 em0 busy vddl vpix 0 row_driver
+
+* BUFFER AND HOST DATA
+Vdin din_source 0 {vmid}
+Rdin din_source din 1k
+Xbuffer din data_near ibuf vpix 0 column_buffer
+
+.control
+set num_threads=1
+save v(vpix_source) v(vddl_source) i(vpix) i(vddl) i(vrefin) i(vint) i(vlight0) i(vlight1) i(vlight2) i(vlight3) i(vlight4) i(vlight5) i(vlight6) i(vlight7) i(vlight8) i(vlight9) i(vlight10) i(vlight11) i(vlight12) i(vlight13) i(vlight14) i(vlight15)
+tran 10n 20u
+let oled = abs(i(vlight0) + i(vlight1) + i(vlight2) + i(vlight3) + i(vlight4) + i(vlight5) + i(vlight6) + i(vlight7) + i(vlight8) + i(vlight9) + i(vlight10) + i(vlight11) + i(vlight12) + i(vlight13) + i(vlight14) + i(vlight15))
+let rails = v(vpix_source) * (abs(i(vpix)) - oled) + v(vddl_source) * abs(i(vddl)) + 1.8 * abs(i(vrefin)) + 0.2 * abs(i(vint))
+meas tran static_w avg rails from=15u to=20u
+meas tran vpix_a avg i(vpix) from=15u to=20u
+let static_mw = static_w * 1e3
+let vpix_ua = abs(vpix_a) * 1e6
+print static_mw vpix_ua
+.endc
+.end

@@ -1,0 +1,16 @@
+.subckt bias IBIAS IBUF IDAC VPIX VSS
+
+* HOST DIODE
+XD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 6.4 at 1 uA, L 8 (table)
+
+* FOLLOWER OUTPUT
+* IDAC sinks 1 uA.
+XDAC1 IDAC IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BUFFER OUTPUT, 3 UNITS
+* IBUF sinks 3 uA.
+XBUF1 IBUF IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBUF2 IBUF IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBUF3 IBUF IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends bias

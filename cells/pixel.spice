@@ -1,0 +1,35 @@
+* Seven-transistor threshold-compensating OLED pixel
+.subckt pixel DATA VREF VINT VPIX VSS SEL PRE REF CMP WR EM ANODE
+
+* DRIVER
+* Three 20 um segments (the longest modelled length), 0.42 um wide: gm/ID about 10 /V at 10 nA
+* and VSB 0.6 V from the nfet_g5v0d10v5 table (27 nA/um at L 60 um), so the current stays in
+* moderate inversion across the codes and the body term stays small.
+XMDRV1 D G DRV1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.21 pd=2.04 ps=1.84
+XMDRV2 DRV1 G DRV2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMDRV3 DRV2 G ANODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.252 pd=1.84 ps=2.04
+
+* SWITCHES
+* Minimum devices. MRG and MCMP share one diffusion on G, MWR and MRC one on C, because each
+* diffusion on a floating node leaks about 16 fA at 70 C, so each pair carries half the area.
+XMCMP D CMP G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
+XMRG VPIX PRE G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
+XMEM VPIX EM D VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMRS ANODE SEL VINT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
+XMWR DATA WR C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
+XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
+
+* CAPACITORS
+* CST with the driver gate gives about 120 fF of hold capacitance on G; CCP is sized for
+* k = CCP / (CCP + CST + Cg) of about 0.57. Top plates on G.
+XCST G ANODE sky130_fd_pr__cap_mim_m3_1 w=10 l=3.4
+XCCP G C sky130_fd_pr__cap_mim_m3_1 w=14 l=9.85
+
+* ESTIMATED WIRE LOADS
+Cwire_g G VSS 2f
+Cwire_c C VSS 6f
+Cwire_s ANODE VSS 3f
+Cwire_d D VSS 1f
+Cwire_data DATA VSS 1f
+
+.ends pixel

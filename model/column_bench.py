@@ -1,0 +1,153 @@
+"""Column benches that need the trim: codes and black.
+
+Each runs as a signoff command bench, once for each corner, with $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Both first trim VREF from codes 1 and 16 at the middle code.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from model import line
+from model.codes import data_table, law_error
+from model.trim import Reading, TrimError, offset, pick_code, target_offset
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+MIDDLE_CODE = 16
+VREF_STEP = 0.0079  # V per trim code, from the dac bench at tt
+START = 1e-6
+SETTLE = 12e-6
+BLACK_SETTLE = 600e-6  # several time constants of the anode at tens of pA
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def fixture():
+    """The shared fixture with its own includes made absolute."""
+    text = (BENCHES / "fixture.spice").read_text()
+    return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCHES / match[1]}", text)
+
+
+def deck(writes, trim, vdd, vlogic, settle=SETTLE):
+    """writes: (row, data level) in line order. Rows not written stay in emission."""
+    starts = [START + index * line.LINE for index in range(len(writes))]
+    stop = starts[-1] + line.LINE + settle
+    parts = [
+        "codes bench",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        fixture(),
+        ".option gmin=1e-15",
+    ]
+
+    # TRIM
+    for bit in range(5):
+        level = vlogic if trim >> bit & 1 else 0.0
+        parts += [f"Vtrim{bit} trim{bit}_source 0 {level:g}", f"Rtrim{bit} trim{bit}_source trim{bit} 1k"]
+
+    # HOST DATA, CHANGED AT EACH LINE START
+    points = [(0.0, writes[0][1])]
+    for start, (_, level) in zip(starts, writes):
+        points += [(start, points[-1][1]), (start + 20e-9, level)]
+    parts += ["Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
+              "Rdin din_source din 1k"]
+
+    # ROW LINES
+    written = {row: start for start, (row, _) in zip(starts, writes)}
+    for row in range(16):
+        if row in written:
+            intervals = line.pulses([written[row]])
+            for name in line.STEPS:
+                parts += [f"V{name}{row} {name}{row}_source 0 {line.pwl(intervals[name], vdd)}",
+                          f"R{name}{row} {name}{row}_source {name}{row} 2k"]
+            parts += [f"Vem{row} em{row}_source 0 {line.em_pwl([written[row]], vdd)}",
+                      f"Rem{row} em{row}_source em{row} 2k"]
+        else:
+            parts += [f"Rhold_{name}{row} {name}{row} 0 2k" for name in line.STEPS]
+            parts += [f"Rhold_em{row} em{row} vpix 2k"]
+
+    rows = sorted(written)
+    parts += [".control", "set num_threads=1", "save " + " ".join(f"i(vlight{row})" for row in rows),
+              f"tran 20n {stop:.9g}"]
+    window = min(settle / 6, 20e-6)
+    parts += [f"meas tran light{row} avg i(vlight{row}) from={stop - window:.9g} to={stop:.9g}" for row in rows]
+    parts += [f"meas tran early{row} avg i(vlight{row}) from={stop - 2 * window:.9g} to={stop - window:.9g}" for row in rows]
+    parts += [".endc", ".end"]
+    return "\n".join(parts) + "\n", rows
+
+
+def simulate(name, writes, trim, settle=SETTLE):
+    """The current of each written row, averaged at the end of the run, and its drift before."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd, vlogic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"])
+    text, rows = deck(writes, trim, vdd, vlogic, settle)
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed on {path}; see {name}.log")
+    currents, drift = {}, {}
+    for row in rows:
+        found = [re.search(rf"(?m)^{kind}{row}\s*=\s*(\S+)", done.stdout) for kind in ("light", "early")]
+        if not all(found):
+            raise BenchError(f"{name}: the current of row {row} was not measured")
+        currents[row] = abs(float(found[0][1]))
+        drift[row] = abs(float(found[0][1]) - float(found[1][1]))
+    return currents, drift
+
+
+def trim_code(codes):
+    """Codes 1 and 16 at the middle code give the offset; the trim moves it onto the table's."""
+    target = target_offset(codes[0], codes[1] - codes[0])
+    reading, _ = simulate("trim", [(0, codes[0]), (1, codes[15])], MIDDLE_CODE)
+    first, last = Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
+    return pick_code(first, last, MIDDLE_CODE, VREF_STEP, target), target
+
+
+def codes_bench():
+    _, codes = data_table()
+    trim, target = trim_code(codes)
+    currents, _ = simulate("codes", [(row, codes[row]) for row in range(16)], trim)
+    measured = [currents[row] for row in range(16)]
+    trimmed = offset(Reading(codes[0], measured[0]), Reading(codes[15], measured[15]))
+    error = law_error(codes, measured, trimmed)
+
+    print(f"trim_code = {trim}")
+    print(f"offset_shift_mv = {abs(trimmed - target) * 1e3:.3f}")
+    print(f"law_error_pct = {error * 100:.4f}")
+    print(f"first_na = {measured[0] * 1e9:.4f}")
+    print(f"mid_na = {measured[4] * 1e9:.4f}")
+    print(f"last_na = {measured[15] * 1e9:.4f}")
+    return 0
+
+
+def black_bench():
+    """Black in row 0 at the trimmed code, run until the anode has settled."""
+    black, codes = data_table()
+    trim, _ = trim_code(codes)
+    currents, drift = simulate("black", [(0, black)], trim, settle=BLACK_SETTLE)
+    print(f"trim_code = {trim}")
+    print(f"current_pa = {currents[0] * 1e12:.4f}")
+    print(f"drift_pa = {drift[0] * 1e12:.4f}")
+    return 0
+
+
+def main(argv):
+    benches = {"codes": codes_bench, "black": black_bench}
+    if len(argv) != 1 or argv[0] not in benches:
+        raise BenchError(f"usage: python3 -m model.column_bench {{{','.join(benches)}}}")
+    return benches[argv[0]]()
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, TrimError, KeyError) as error:
+        print(f"codes bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,68 @@
+"""VREF trim from two gray levels.
+
+The pixel follows I = a (VDATA - V0)^2 near its code range, and V0 moves one for one with VREF.
+Two readings (data voltage, current) give V0; the trim moves VREF by the distance from V0 to
+the offset that the data table was laid out for.
+"""
+
+import math
+from dataclasses import dataclass
+
+CODES = 32
+
+
+class TrimError(ValueError):
+    """Readings that can't give an offset."""
+
+
+@dataclass(frozen=True)
+class Reading:
+    vdata: float  # V
+    current: float  # A, as read from the pixel
+
+
+def _number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise TrimError(f"{what} is not finite: {value!r}")
+    return number
+
+
+def offset(first, second):
+    """V0 of the square law through two readings, in either order."""
+    if first is None or second is None:
+        raise TrimError("two readings are needed")
+    points = []
+    for reading in (first, second):
+        vdata = _number(reading.vdata, "data voltage")
+        current = _number(reading.current, "current")
+        if current <= 0:
+            raise TrimError(f"current at {vdata:g} V is {current:g} A; it must be positive")
+        points.append((vdata, math.sqrt(current)))
+    (low_v, low_root), (high_v, high_root) = sorted(points)
+    if high_v == low_v:
+        raise TrimError("both readings are at one data voltage")
+    if high_root <= low_root:
+        raise TrimError("the current does not rise with the data voltage, so the readings give no offset")
+    return (low_v * high_root - high_v * low_root) / (high_root - low_root)
+
+
+def target_offset(vcode1, vstep, codes=16, ratio=10.0):
+    """The offset for which the last code carries ratio times the first code's current."""
+    span = (codes - 1) * vstep
+    return vcode1 - span / (math.sqrt(ratio) - 1)
+
+
+def pick_code(first, second, code, step, target):
+    """The VREF code that moves the offset onto the target; step is volts per code, code 0..31."""
+    step = _number(step, "VREF step")
+    if step <= 0:
+        raise TrimError("the VREF step must be positive")
+    shift = (target - offset(first, second)) / step
+    chosen = int(code) + round(shift)
+    if not 0 <= chosen < CODES:
+        raise TrimError(f"the trim needs code {chosen}, outside 0 to {CODES - 1}")
+    return chosen

@@ -1,0 +1,67 @@
+import math
+
+import pytest
+
+from model.trim import Reading, TrimError, offset, pick_code, target_offset
+
+SCALE = 250e-9  # A/V^2
+V0 = 1.42
+
+
+def law(vdata, v0=V0, scale=SCALE):
+    return Reading(vdata, scale * (vdata - v0) ** 2)
+
+
+def test_offset_of_square_law():
+    assert offset(law(1.615), law(2.245)) == pytest.approx(V0, abs=1e-9)
+
+
+def test_offset_in_either_order():
+    assert offset(law(2.245), law(1.615)) == pytest.approx(V0, abs=1e-9)
+
+
+def test_offset_does_not_depend_on_scale():
+    assert offset(law(1.7, scale=1e-6), law(2.0, scale=1e-6)) == pytest.approx(V0, abs=1e-9)
+
+
+def test_target_gives_ratio_ten():
+    target = target_offset(1.615, 0.042)
+    first, last = 1.615 - target, 1.615 + 15 * 0.042 - target
+    assert (last / first) ** 2 == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("v0, code, expected", [
+    (1.42, 16, 16),
+    (1.42 - 0.0400, 16, 21),  # offset 40 mV low: five 8 mV codes up
+    (1.42 + 0.0240, 16, 13),  # offset 24 mV high: three codes down
+])
+def test_pick_code_moves_toward_target(v0, code, expected):
+    readings = (law(1.615, v0), law(2.245, v0))
+    assert pick_code(*readings, code=code, step=0.008, target=1.42) == expected
+    assert pick_code(*reversed(readings), code=code, step=0.008, target=1.42) == expected
+
+
+def test_pick_code_outside_window_fails():
+    with pytest.raises(TrimError, match="outside"):
+        pick_code(law(1.615, 1.0), law(2.245, 1.0), code=16, step=0.008, target=1.42)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    (None, law(2.245), "two readings"),
+    (Reading(1.615, "ten"), law(2.245), "not a number"),
+    (Reading(1.615, -10e-9), law(2.245), "positive"),
+    (Reading(1.615, 0.0), law(2.245), "positive"),
+    (Reading(1.615, 50e-9), Reading(2.245, 50e-9), "does not rise"),
+    (Reading(1.615, 90e-9), Reading(2.245, 10e-9), "does not rise"),
+    (law(1.615), law(1.615), "one data voltage"),
+    (Reading(1.615, math.nan), law(2.245), "not finite"),
+    (Reading("x", 10e-9), law(2.245), "not a number"),
+])
+def test_garbled_readings_fail(first, second, message):
+    with pytest.raises(TrimError, match=message):
+        offset(first, second)
+
+
+def test_bad_step_fails():
+    with pytest.raises(TrimError, match="step"):
+        pick_code(law(1.615), law(2.245), code=16, step=0.0, target=1.42)
