@@ -1,4 +1,3 @@
-* Seven-transistor threshold-compensating OLED pixel
 .subckt pixel DATA VREF VINT VPIX VSS SEL PRE REF CMP WR EM ANODE
 
 * DRIVER
@@ -20,8 +19,8 @@ XMWR DATA WR C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 p
 XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
 
 * CAPACITORS
-* CST with the driver gate gives about 120 fF of hold capacitance on G; CCP is sized for
-* k = CCP / (CCP + CST + Cg) of about 0.57. Top plates on G.
+* CST (72 fF) and the driver gate (48 fF at mid-gray, from .ac) hold G with 120 fF. CCP (283 fF) sets
+* k = CCP / (CCP + CST + Cg) at 0.68, which black at 70 C needs. Top plates on G.
 XCST G ANODE sky130_fd_pr__cap_mim_m3_1 w=10 l=3.4
 XCCP G C sky130_fd_pr__cap_mim_m3_1 w=14 l=9.85
 

@@ -1,6 +1,3 @@
-.include vref_divider.spice
-.include vref_follower.spice
-
 .subckt vref_dac REFIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF IBIAS VPIX VDDL VSS
 XDIVIDER REFIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 SEL VDDL VSS vref_divider
 XFOLLOWER SEL VREF VREF IBIAS VPIX VSS vref_follower

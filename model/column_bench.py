@@ -9,13 +9,15 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 from model import line
 from model.codes import data_table, law_error
-from model.trim import Reading, TrimError, offset, pick_code, target_offset
+from model.trim import Reading, TrimError, needed_code, offset, pick_code, target_offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+LIMITS = ROOT / "signoff" / "numpixcolumn.limits.toml"
 MIDDLE_CODE = 16
 VREF_STEP = 0.0079  # V per trim code, from the dac bench at tt
 START = 1e-6
@@ -33,7 +35,16 @@ def fixture():
     return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCHES / match[1]}", text)
 
 
-def deck(writes, trim, vdd, vlogic, settle=SETTLE):
+def corner_temperature(name):
+    """The corner's own temperature, where a row's `at` has moved the run to another."""
+    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    for corner in corners:
+        if corner.get("name") == name:
+            return float(corner["temp"])
+    raise BenchError(f"corner {name!r} is not in {LIMITS.name}")
+
+
+def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
     """writes: (row, data level) in line order. Rows not written stay in emission."""
     starts = [START + index * line.LINE for index in range(len(writes))]
     stop = starts[-1] + line.LINE + settle
@@ -44,6 +55,8 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE):
         fixture(),
         ".option gmin=1e-15",
     ]
+    if temp is not None:
+        parts.append(f".temp {temp:g}")
 
     # TRIM
     for bit in range(5):
@@ -54,8 +67,10 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE):
     points = [(0.0, writes[0][1])]
     for start, (_, level) in zip(starts, writes):
         points += [(start, points[-1][1]), (start + 20e-9, level)]
-    parts += ["Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
-              "Rdin din_source din 1k"]
+    parts += [f".include {ROOT / 'cells' / 'column_buffer.spice'}",
+              "Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
+              "Rdin din_source din 1k",
+              "Xbuffer din data_near ibuf vpix 0 column_buffer"]
 
     # ROW LINES
     written = {row: start for start, (row, _) in zip(starts, writes)}
@@ -81,32 +96,43 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE):
     return "\n".join(parts) + "\n", rows
 
 
-def simulate(name, writes, trim, settle=SETTLE):
+def simulate(name, writes, trim, settle=SETTLE, temp=None):
     """The current of each written row, averaged at the end of the run, and its drift before."""
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"])
-    text, rows = deck(writes, trim, vdd, vlogic, settle)
+    text, rows = deck(writes, trim, vdd, vlogic, settle, temp)
     path = folder / f"{name}.spice"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {path}; see {name}.log")
+    return read_currents(done.stdout, rows, name)
+
+
+def read_currents(text, rows, name="run"):
+    """Each row's OLED current at the end of the run, as a magnitude, and its change over the window before."""
     currents, drift = {}, {}
     for row in rows:
-        found = [re.search(rf"(?m)^{kind}{row}\s*=\s*(\S+)", done.stdout) for kind in ("light", "early")]
+        found = [re.search(rf"(?m)^{kind}{row}\s*=\s*(\S+)", text) for kind in ("light", "early")]
         if not all(found):
             raise BenchError(f"{name}: the current of row {row} was not measured")
-        currents[row] = abs(float(found[0][1]))
-        drift[row] = abs(float(found[0][1]) - float(found[1][1]))
+        try:
+            late, early = float(found[0][1]), float(found[1][1])
+        except ValueError:
+            raise BenchError(f"{name}: the current of row {row} is not a number") from None
+        currents[row] = abs(late)
+        drift[row] = abs(late - early)
     return currents, drift
 
 
-def trim_code(codes):
+def trim_code(codes, temp=None):
     """Codes 1 and 16 at the middle code give the offset; the trim moves it onto the table's."""
     target = target_offset(codes[0], codes[1] - codes[0])
-    reading, _ = simulate("trim", [(0, codes[0]), (1, codes[15])], MIDDLE_CODE)
+    reading, _ = simulate("trim", [(0, codes[0]), (1, codes[15])], MIDDLE_CODE, temp=temp)
     first, last = Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
+    needed = needed_code(first, last, MIDDLE_CODE, VREF_STEP, target)
+    print(f"trim_needed = {needed}")
     return pick_code(first, last, MIDDLE_CODE, VREF_STEP, target), target
 
 
@@ -128,9 +154,10 @@ def codes_bench():
 
 
 def black_bench():
-    """Black in row 0 at the trimmed code, run until the anode has settled."""
+    """Black in row 0 at the code that the trim gives at the corner's own temperature, run at
+    the bench's temperature until the anode has settled."""
     black, codes = data_table()
-    trim, _ = trim_code(codes)
+    trim, _ = trim_code(codes, corner_temperature(os.environ["SIGNOFF_CORNER"]))
     currents, drift = simulate("black", [(0, black)], trim, settle=BLACK_SETTLE)
     print(f"trim_code = {trim}")
     print(f"current_pa = {currents[0] * 1e12:.4f}")

@@ -56,13 +56,14 @@ def target_offset(vcode1, vstep, codes=16, ratio=10.0):
     return vcode1 - span / (math.sqrt(ratio) - 1)
 
 
-def pick_code(first, second, code, step, target):
-    """The VREF code that moves the offset onto the target; step is volts per code, code 0..31."""
+def needed_code(first, second, code, step, target):
+    """The VREF code that moves the offset onto the target; step is volts per code."""
     step = _number(step, "VREF step")
     if step <= 0:
         raise TrimError("the VREF step must be positive")
-    shift = (target - offset(first, second)) / step
-    chosen = int(code) + round(shift)
-    if not 0 <= chosen < CODES:
-        raise TrimError(f"the trim needs code {chosen}, outside 0 to {CODES - 1}")
-    return chosen
+    return int(code) + round((target - offset(first, second)) / step)
+
+
+def pick_code(first, second, code, step, target):
+    """The needed code, held to the window's end codes where it lies outside."""
+    return min(max(needed_code(first, second, code, step, target), 0), CODES - 1)

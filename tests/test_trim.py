@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.trim import Reading, TrimError, offset, pick_code, target_offset
+from model.trim import Reading, TrimError, needed_code, offset, pick_code, target_offset
 
 SCALE = 250e-9  # A/V^2
 V0 = 1.42
@@ -41,9 +41,11 @@ def test_pick_code_moves_toward_target(v0, code, expected):
     assert pick_code(*reversed(readings), code=code, step=0.008, target=1.42) == expected
 
 
-def test_pick_code_outside_window_fails():
-    with pytest.raises(TrimError, match="outside"):
-        pick_code(law(1.615, 1.0), law(2.245, 1.0), code=16, step=0.008, target=1.42)
+@pytest.mark.parametrize("v0, needed, picked", [(1.0, 16 + 53, 31), (1.8, 16 - 48, 0)])
+def test_pick_code_holds_to_window_ends(v0, needed, picked):
+    readings = (law(2.245, v0), law(1.615, v0)) if v0 < 1.615 else (law(2.6, v0), law(2.4, v0))
+    assert needed_code(*readings, code=16, step=0.008, target=1.42) == needed
+    assert pick_code(*readings, code=16, step=0.008, target=1.42) == picked
 
 
 @pytest.mark.parametrize("first, second, message", [

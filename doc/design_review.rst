@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, and a second review of the plan followed. Each finding below was worked as a failing case. The table gives our fix and the run that now covers it. Figures name their run, and every run here is on the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The coupling node floated through reset when its reset switch shared the CMP line, so the previous frame's data moved the settled gate. Mid-gray after black read 6 to 12% above mid-gray after white.
+     - MRC has its own row line REF, high from reset to the end of compensation.
+     - column bench, row column_history (mid-gray after white against after black, at most 1%)
+   * - R2
+     - high
+     - The settle ends 0.13 to 0.2 V above threshold, and the body effect raises the threshold in emission. Neither was in the first emission formula.
+     - Both are systematic. The data table is laid out from the simulated pixel, and the trim removes the offset at each corner.
+     - codes and black benches
+   * - R3
+     - high
+     - With k of 0.45 to 0.5 and the trim window at 0.74 to 1.06 V, black at 70 C read 150 to 800 pA.
+     - k is 0.68 and the window sits at 1.47 to 1.72 V, with code 16 at 2.245 V. See doc/notes/black-current-and-vref-window.md.
+     - black bench, row black_current at every corner
+   * - R4
+     - high
+     - ngspice's default gmin drains the held gate and coupling node, and reads as tens of percent of droop.
+     - Every bench that holds a floating node runs with gmin of 1e-15 S. The droop_gmin bench repeats the droop run at 1e-16 S.
+     - droop and droop_gmin benches (make droop-gmin)
+   * - R5
+     - high
+     - Four separate diffusions on G and C leak about 65 fA at 70 C, which is 4.9% droop.
+     - MRG and MCMP share one diffusion on G, and MWR and MRC one on C (half the junction area on each device). CST and the driver give about 140 fF on G.
+     - droop bench, row droop
+   * - R6
+     - high
+     - A trim solved from interior gray levels misses the best offset by 30 mV.
+     - The trim reads codes 1 and 16.
+     - codes bench, tests/test_trim.py
+   * - R7
+     - medium
+     - A driver in moderate inversion and the anode's rise across the codes leave a code-law error near 6%.
+     - Three 20 um segments, 0.42 um wide (gm/ID about 10 at 10 nA). The data table stays evenly spaced.
+     - codes bench, row code_law
+   * - R8
+     - medium
+     - A mismatch sample is one column, so the buffer and follower offsets count.
+     - The mismatch bench holds the buffer, the VREF DAC and the array in every sample. Input pairs of 192 um2 (buffer) and 160 um2 (follower).
+     - mismatch bench, row midgray_sigma
+   * - R9
+     - medium
+     - The cross-coupled shifter needs its largest pull-down ratio at a corner that no run covered.
+     - Five corners, and a shifter sized at twice the worst ratio found. The sweep put the worst point at ss with VPIX 5.5 V and VDDL 1.62 V, not at fs. See doc/notes/level-shifter-worst-corner.md.
+     - levelshift bench, row level_shifter_flip
+   * - R10
+     - medium
+     - DATA steps every line while other pixels hold, and 0.18 fF of coupling to G or C costs 3%.
+     - The droop bench steps DATA full scale on every line. Shielding waits for the layout.
+     - droop bench; the extracted check waits for the layout (pending)
+   * - R11
+     - medium
+     - CI time on a 2-core machine and an unbounded droop transient.
+     - The droop transient has an explicit largest step of 1 us. Every ngspice run uses one thread.
+     - the CI log's times
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - medium
+     - One 1 uA IBIAS feeds two blocks whose diode inputs would sit in parallel, so each gets about half, and the buffer-only benches hide it.
+     - The bias cell takes the 1 uA into its own diode and mirrors 3 uA to the buffer and 1 uA to the follower, each output its own devices.
+     - settle, buffer_loop, follower_loop and dac benches, each with the bias cell and both blocks connected
+   * - C2
+     - medium
+     - Black is read at the default VREF code, while the trim lowers VREF at fast corners.
+     - The black bench first trims at the corner's own temperature, then runs black at 70 C with that code.
+     - black bench (prints trim_code and trim_needed)
+   * - C3
+     - medium
+     - No run pairs VDDL 1.62 V with VPIX 5.5 V, where the shifter's contention is worst.
+     - The level_shifter_flip row runs every corner at VPIX 4.5 and 5.5 V and VDDL 1.62 and 1.98 V, which covers fs at 0 C with 1.62 V and 5.5 V. Both output edges must complete within 50 ns, half of one guard cycle.
+     - levelshift bench, row level_shifter_flip
