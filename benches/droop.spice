@@ -4,5 +4,5 @@ mid-gray droop over one 8.3 ms frame hold
 * the line's own impedance, because the buffer and DAC don't bear on the hold and would slow
 * an 8.3 ms run by an order of magnitude.
 .include droop_hold.spice
-.option gmin=1e-15
+.option gmin=1e-16
 .end

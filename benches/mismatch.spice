@@ -9,7 +9,7 @@ mid-gray spread of one column, with and without compensation
 .include data_table.spice
 .param vpre_open=3.0
 .param vdata_open=0.82
-.option gmin=1e-15
+.option gmin=1e-15 klu
 
 * TRIM AT THE MIDDLE CODE
 Vtrim4 trim4_source 0 {vlogic}
@@ -43,7 +43,7 @@ Rem0 em0_source em0 2k
 .control
 set num_threads=1
 save i(vlight0)
-tran 10n 48u
+tran 50n 48u
 meas tran compensated avg i(vlight0) from=22u to=24u
 meas tran open avg i(vlight0) from=46u to=48u
 let midgray_na = abs(compensated) * 1e9

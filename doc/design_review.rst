@@ -28,13 +28,13 @@ First review
    * - R3
      - high
      - With k of 0.45 to 0.5 and the trim window at 0.74 to 1.06 V, black at 70 C read 150 to 800 pA.
-     - k is 0.68 and the window sits at 1.47 to 1.72 V, with code 16 at 2.245 V. See doc/notes/black-current-and-vref-window.md.
+     - k is 0.68 and the window sits at 1.47 to 1.72 V, with code 16 at 2.245 V. The design note on black current and the VREF window gives the runs.
      - black bench, row black_current at every corner
    * - R4
      - high
      - ngspice's default gmin drains the held gate and coupling node, and reads as tens of percent of droop.
-     - Every bench that holds a floating node runs with gmin of 1e-15 S. The droop_gmin bench repeats the droop run at 1e-16 S.
-     - droop and droop_gmin benches (make droop-gmin)
+     - Every bench that holds a floating node runs with gmin of 1e-15 S or less, and the droop bench at 1e-16 S. The droop_gmin bench repeats the droop run at 1e-17 S.
+     - droop_gmin bench (make droop-gmin): 1.415% at 1e-16 S and 1.396% at 1e-17 S, tt and 70 C, schematic. At 1e-15 S it read 1.605%, which the design note on droop and gmin covers.
    * - R5
      - high
      - Four separate diffusions on G and C leak about 65 fA at 70 C, which is 4.9% droop.
@@ -58,7 +58,7 @@ First review
    * - R9
      - medium
      - The cross-coupled shifter needs its largest pull-down ratio at a corner that no run covered.
-     - Five corners, and a shifter sized at twice the worst ratio found. The sweep put the worst point at ss with VPIX 5.5 V and VDDL 1.62 V, not at fs. See doc/notes/level-shifter-worst-corner.md.
+     - Five corners, and a shifter sized at twice the worst ratio found. The sweep put the worst point at ss with VPIX 5.5 V and VDDL 1.62 V, not at fs. The design note on the level shifter's worst corner gives the sweep.
      - levelshift bench, row level_shifter_flip
    * - R10
      - medium

@@ -53,7 +53,7 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         fixture(),
-        ".option gmin=1e-15",
+        ".option gmin=1e-15 klu",
     ]
     if temp is not None:
         parts.append(f".temp {temp:g}")
@@ -88,7 +88,7 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
 
     rows = sorted(written)
     parts += [".control", "set num_threads=1", "save " + " ".join(f"i(vlight{row})" for row in rows),
-              f"tran 20n {stop:.9g}"]
+              f"tran 50n {stop:.9g} 0 0.5u"]
     window = min(settle / 6, 20e-6)
     parts += [f"meas tran light{row} avg i(vlight{row}) from={stop - window:.9g} to={stop:.9g}" for row in rows]
     parts += [f"meas tran early{row} avg i(vlight{row}) from={stop - 2 * window:.9g} to={stop - window:.9g}" for row in rows]
