@@ -15,16 +15,16 @@ The design is a first cut at transistor level. Every analog block is drawn from 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/numpixcolumn.toml` on the schematic at all five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), the worst corner shown. No layout is drawn yet, so no figure is extracted. The run ended SIGNOFF OPEN, with every failure on the pending list.
+Every figure below comes from the `signoff run signoff/numpixcolumn.toml` that `bash .ci/run` made on a fresh clone on 2026-12-19, on the schematic at all five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), the worst corner shown. No layout is drawn yet, so no figure is extracted. The run ended SIGNOFF OPEN, with every failure on the pending list, after 16 minutes on 8 cores.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0117 | fs_cold | schematic |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0118 | fs_cold | schematic |
 | code_law, worst error against the square law after trim | at most 6% | 4.33% | ff_hot | schematic |
 | code_first, code 1 after trim | 9 to 11 nA | 10.33 nA | tt | schematic |
 | code_last, code 16 after trim | 90 to 110 nA | 101.8 nA | tt | schematic |
 | black_current, black at 70 C with the corner's trim code | at most 50 pA | 36.8 pA | ss_cold at 70 C | schematic |
-| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 2.03% | ff_hot at 70 C | schematic |
+| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 1.80% | ff_hot at 70 C | schematic |
 | buffer_settle, full-scale step to 1 mV | at most 2 us | 0.90 us | fs_cold | schematic |
 | static_power, OLED current excluded | at most 0.5 mW | 0.228 mW | tt | schematic |
 | model_agreement | at most 3% | not built | | pending |
@@ -33,8 +33,8 @@ Every figure below comes from one `signoff run signoff/numpixcolumn.toml` on the
 | buffer_stability, phase margin | at least 60 deg | 71.5 deg | sf_hot | schematic |
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
 | logic_bench, logic_reset, flow_* | | not built | | pending |
-| uncompensated_sigma (stretch) | no limit | 0.0958 at tt, up to 0.206 | sf_hot | schematic |
-| compensation_gain (stretch, goal 5) | | 8.2 | tt | schematic |
+| uncompensated_sigma (stretch) | no limit | 0.0957 at tt, up to 0.206 | sf_hot | schematic |
+| compensation_gain (stretch, goal 5), the two rows' figures above in ratio | | 8.1 | | schematic |
 | current_noise (stretch), estimate from .noise | at most 0.5% | 0.065% | fs_cold | schematic |
 | column_history, mid-gray after white against after black | at most 1% | 0.021% | fs_cold | schematic |
 | level_shifter_flip, worse edge into 1 pF | at most 50 ns | 4.1 ns | sf_hot, 4.5 V, 1.62 V | schematic |
@@ -43,7 +43,7 @@ Every figure below comes from one `signoff run signoff/numpixcolumn.toml` on the
 | vref_step, largest trim step | at most 8 mV | 7.91 mV | ss_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
 
-The trim codes that the codes bench picked were 16 at tt and ss_cold, 10 at fs_cold, 25 at ff_hot and 30 at sf_hot, of 0 to 31. The droop_gmin run (`make droop-gmin`, tt at 70 C) read 1.396% at gmin 1e-17 S against 1.415% for the droop bench at 1e-16 S.
+The trim codes that the codes bench picked were 16 at tt and ss_cold, 10 at fs_cold, 25 at ff_hot and 30 at sf_hot, of 0 to 31. The droop_gmin run (`make droop-gmin`, tt at 70 C, run by hand) read 1.396% at gmin 1e-17 S against 1.415% for the droop bench at 1e-16 S.
 
 ## Use
 
