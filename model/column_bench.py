@@ -49,7 +49,7 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
     starts = [START + index * line.LINE for index in range(len(writes))]
     stop = starts[-1] + line.LINE + settle
     parts = [
-        "codes bench",
+        "column bench with the trim",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         fixture(),
@@ -176,5 +176,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
     except (BenchError, TrimError, KeyError) as error:
-        print(f"codes bench: {error}", file=sys.stderr)
+        print(f"column bench: {error}", file=sys.stderr)
         sys.exit(1)
