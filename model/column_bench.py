@@ -13,7 +13,7 @@ import tomllib
 
 from model import line
 from model.codes import data_table, law_error
-from model.trim import Reading, TrimError, needed_code, offset, pick_code, target_offset
+from model.trim import Reading, TrimError, in_window, needed_code, offset, target_offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -133,7 +133,7 @@ def trim_code(codes, temp=None):
     first, last = Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
     needed = needed_code(first, last, MIDDLE_CODE, VREF_STEP, target)
     print(f"trim_needed = {needed}")
-    return pick_code(first, last, MIDDLE_CODE, VREF_STEP, target), target
+    return in_window(needed), target
 
 
 def codes_bench():

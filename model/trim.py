@@ -64,6 +64,10 @@ def needed_code(first, second, code, step, target):
     return int(code) + round((target - offset(first, second)) / step)
 
 
+def in_window(code):
+    """A code held to the window's end codes where it lies outside."""
+    return min(max(code, 0), CODES - 1)
+
+
 def pick_code(first, second, code, step, target):
-    """The needed code, held to the window's end codes where it lies outside."""
-    return min(max(needed_code(first, second, code, step, target), 0), CODES - 1)
+    return in_window(needed_code(first, second, code, step, target))
