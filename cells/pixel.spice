@@ -1,12 +1,13 @@
 .subckt pixel DATA VREF VINT VPIX VSS SEL PRE REF CMP WR EM ANODE
 
 * DRIVER
-* Three 20 um segments (the longest modelled length), 0.42 um wide: gm/ID about 10 /V at 10 nA
-* and VSB 0.6 V from the nfet_g5v0d10v5 table (27 nA/um at L 60 um), so the current stays in
-* moderate inversion across the codes and the body term stays small.
-XMDRV1 D G DRV1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.252 as=0.21 pd=2.04 ps=1.84
-XMDRV2 DRV1 G DRV2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMDRV3 DRV2 G ANODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.21 as=0.252 pd=1.84 ps=2.04
+* Four 15 um segments, 0.42 um wide, laid along the column: gm/ID about 10 /V at 10 nA and VSB 0.6 V
+* from the nfet_g5v0d10v5 table (27 nA/um at L 60 um), so the current stays in moderate inversion
+* across the codes and the body term stays small. 15 um keeps every segment in the kit's longest bin.
+XMDRV1 D G DRV1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.252 as=0.21 pd=2.04 ps=1.84
+XMDRV2 DRV1 G DRV2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMDRV3 DRV2 G DRV3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
+XMDRV4 DRV3 G ANODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.21 as=0.252 pd=1.84 ps=2.04
 
 * SWITCHES
 * Minimum devices. MRG and MCMP share one diffusion on G, MWR and MRC one on C, because each
@@ -19,10 +20,11 @@ XMWR DATA WR C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 p
 XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
 
 * CAPACITORS
-* CST (72 fF) and the driver gate (48 fF at mid-gray, from .ac) hold G with 120 fF. CCP (283 fF) sets
-* k = CCP / (CCP + CST + Cg) at 0.68, which black at 70 C needs. Top plates on G.
+* CST (72 fF) and the driver gate (48 fF at mid-gray, from .ac) hold G with 120 fF. CCP (283 fF)
+* sets k = CCP / (CCP + CST + Cg) at 0.68, which black at 70 C needs. Top plates on G. CCP is 13 um
+* across the 15 um pitch, so that the bottom plates of neighbouring columns keep capm.2b's 1.2 um.
 XCST G ANODE sky130_fd_pr__cap_mim_m3_1 w=10 l=3.4
-XCCP G C sky130_fd_pr__cap_mim_m3_1 w=14 l=9.85
+XCCP G C sky130_fd_pr__cap_mim_m3_1 w=13 l=10.6
 
 * ESTIMATED WIRE LOADS
 Cwire_g G VSS 2f
