@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl demo check test pytest droop-gmin clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin clean
 
-all: tables rtl
+all: tables rtl layout
 
 tables:
 	$(PYTHON) -m model.gmid build
@@ -13,6 +13,15 @@ rtl: build/rtl/pixel_sequencer.vvp
 build/rtl/pixel_sequencer.vvp: rtl/pixel_sequencer.sv rtl/pixel_sequencer_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s pixel_sequencer_cosim $^
+
+layout: build/gds/pixel_array.gds
+
+build/gds/pixel_array.gds: layout/pixel_array.py
+	$(PYTHON) layout/pixel_array.py $@
+
+# Pixel and column drawing for the docs
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/gds/pixel_array.gds doc/pixel_array.png
 
 # Whole column at tt, with a plot of its main waveforms
 demo: rtl

@@ -4,20 +4,20 @@
 * Four 15 um segments, 0.42 um wide, laid along the column: gm/ID about 10 /V at 10 nA and VSB 0.6 V
 * from the nfet_g5v0d10v5 table (27 nA/um at L 60 um), so the current stays in moderate inversion
 * across the codes and the body term stays small. 15 um keeps every segment in the kit's longest bin.
-XMDRV1 D G DRV1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.252 as=0.21 pd=2.04 ps=1.84
-XMDRV2 DRV1 G DRV2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMDRV3 DRV2 G DRV3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.21 as=0.21 pd=1.84 ps=1.84
-XMDRV4 DRV3 G ANODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.21 as=0.252 pd=1.84 ps=2.04
+XMDRV1 D G DRV1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.126 as=0.297 pd=1.44 ps=2.04
+XMDRV2 DRV1 G DRV2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.297 as=0.297 pd=2.04 ps=2.04
+XMDRV3 DRV2 G DRV3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.297 as=0.297 pd=2.04 ps=2.04
+XMDRV4 DRV3 G ANODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.297 as=0.126 pd=2.04 ps=1.44
 
 * SWITCHES
 * Minimum devices. MRG and MCMP share one diffusion on G, MWR and MRC one on C, because each
 * diffusion on a floating node leaks about 16 fA at 70 C, so each pair carries half the area.
-XMCMP D CMP G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
-XMRG VPIX PRE G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
-XMEM VPIX EM D VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMRS ANODE SEL VINT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.252 pd=2.04 ps=2.04
-XMWR DATA WR C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
-XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 pd=2.04 ps=1.02
+XMCMP D CMP G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+XMRG VPIX PRE G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+XMEM VPIX EM D VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0609 as=0.126 pd=0.71 ps=1.44
+XMRS ANODE SEL VINT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.126 pd=1.44 ps=1.44
+XMWR DATA WR C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
 
 * CAPACITORS
 * CST (72 fF) and the driver gate (48 fF at mid-gray, from .ac) hold G with 120 fF. CCP (283 fF)
@@ -25,12 +25,5 @@ XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.252 as=0.126 
 * across the 15 um pitch, so that the bottom plates of neighbouring columns keep capm.2b's 1.2 um.
 XCST G ANODE sky130_fd_pr__cap_mim_m3_1 w=10 l=3.4
 XCCP G C sky130_fd_pr__cap_mim_m3_1 w=13 l=10.6
-
-* ESTIMATED WIRE LOADS
-Cwire_g G VSS 2f
-Cwire_c C VSS 6f
-Cwire_s ANODE VSS 3f
-Cwire_d D VSS 1f
-Cwire_data DATA VSS 1f
 
 .ends pixel
