@@ -234,17 +234,21 @@ def pixel():
         rect(cell, MET2, 0, bottom, PITCH, bottom + ROW_WIDTH)
     for left, right in COLUMN_LINES.values():
         rect(cell, MET1, left, 0, right, HEIGHT)
+
+    # DATA SHIELD
     band = (min(ROW_LINES.values()) - 0.14, max(ROW_LINES.values()) + ROW_WIDTH + 0.14)
     rect(cell, MET2, SHIELD[0], 0, SHIELD[1], band[0])
     rect(cell, MET2, SHIELD[0], band[1], SHIELD[1], HEIGHT)
-    rect(cell, MET1, GUARD[0], 0, GUARD[1], HEIGHT)
     vss_x = sum(COLUMN_LINES["VSS"]) / 2
-    guard_x = sum(GUARD) / 2
     for y in (2.0, 9.0, 16.0):
         square(cell, VIA, vss_x, y, 0.075)
-        square(cell, VIA, guard_x, y, 0.075)
 
-    # VSS li over the WR gate, between the DATA and C contacts
+    # DATA GUARD
+    # The li part lies over the WR gate, between the DATA and C contacts.
+    guard_x = sum(GUARD) / 2
+    rect(cell, MET1, GUARD[0], 0, GUARD[1], HEIGHT)
+    for y in (2.0, 9.0, 16.0):
+        square(cell, VIA, guard_x, y, 0.075)
     wr_x = data_side["DATA"] + 0.145 + SWITCH_LENGTH / 2
     rect(cell, LI, wr_x - 0.085, STRIP_BOTTOM - 0.2, wr_x + 0.085, 16.35)
     rect(cell, LI, guard_x - 0.085, 16.18, wr_x + 0.085, 16.35)
@@ -268,7 +272,7 @@ def label(cell, layer, text, x, y, pin=True):
         cell.add(gdstk.Label(text, (x, y), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
-def pixel_array(probed_row=7):
+def pixel_array(probed_row=0):
     cell = pixel()
     top = gdstk.Cell("pixel_array")
     places = ROWS + 2
@@ -297,7 +301,7 @@ def pixel_array(probed_row=7):
     label(top, MET2, f"G{probed_row}", 12.8, base + G_PAD[1], pin=False)
     label(top, MET2, f"C{probed_row}", C_STACK[0], base + C_STACK[1], pin=False)
 
-    rect(top, HVI, -0.6, -0.6, PITCH + 0.6, places * HEIGHT + 0.6)
+    rect(top, HVI, 0, 0, PITCH, places * HEIGHT)
     return top
 
 
