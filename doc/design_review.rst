@@ -63,8 +63,8 @@ First review
    * - R10
      - medium
      - DATA steps every line while other pixels hold, and 0.18 fF of coupling to G or C costs 3%.
-     - The droop bench steps DATA full scale on every line. Shielding waits for the layout.
-     - droop bench; the extracted check waits for the layout (pending)
+     - The droop bench steps DATA full scale on every line. In the drawn pixel DATA has VSS met1 on both sides and VSS met2 over it, and C reaches its plate on met1 beyond the guard.
+     - coupling bench, row data_coupling of signoff/pixel_array.toml: 0.0067 to 0.0071 fF over the five corners, extracted (`signoff run signoff/pixel_array.toml`)
    * - R11
      - medium
      - CI time on a 2-core machine and an unbounded droop transient.

@@ -11,7 +11,7 @@ numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display d
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
 ```
 
-The design is a first cut at transistor level. Every analog block is drawn from kit devices and simulated on its schematic, with junction areas and estimated wire loads. No block is drawn in layout yet.
+The design is a first cut at transistor level. Every analog block is drawn from kit devices and simulated on its schematic, with junction areas and estimated wire loads. The pixel array is drawn in layout, and the rest is not yet.
 
 ## Results
 
@@ -45,6 +45,39 @@ Every figure below comes from the `signoff run signoff/numpixcolumn.toml` that `
 
 The trim codes that the codes bench picked were 16 at tt and ss_cold, 10 at fs_cold, 25 at ff_hot and 30 at sf_hot, of 0 to 31. The droop_gmin run (`make droop-gmin`, tt at 70 C, run by hand) read 1.396% at gmin 1e-17 S against 1.415% for the droop bench at 1e-16 S.
 
+## Layout
+
+layout/pixel_array.py draws pixel_array with gdstk (`make layout` writes build/gds/pixel_array.gds, and `make layout-plot` writes doc/pixel_array.png). One pixel cell is placed eighteen times up the column, sixteen rows and an end dummy at each end, all in the same orientation. The dummies' row lines and anodes are tied to VSS in the top cell.
+
+![pixel and column](doc/pixel_array.png)
+
+| item | size |
+|---|---|
+| pixel | 15 um wide (the column pitch) by 17.3 um |
+| pixel_array | 15 um by 311.4 um, 4671 um2 |
+
+The height is set by the two MIM capacitors stacked up the pixel. Their bottom plates keep capm.2b's 1.2 um from each other and from the next row, and C's plate carries a tab for its via2, which may not lie under capm. The four driver segments lie side by side under the capacitors, joined in pairs by diffusion beyond their gates. The switches sit in one line at the top of the pixel, with their gates running down to the six row lines on met2. DATA, VREF, VINT, VPIX and VSS run up the column on met1. DATA has VSS met1 on both sides and VSS met2 over it, so its coupling to G and C stays in the aF range (design note on the DATA shield).
+
+`signoff run signoff/pixel_array.toml` (kind analog, extracted with capacitance only) ended SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| drc | no error in the kit's KLayout deck or in Magic's full rules |
+| lvs | netgen matches cells/pixel_array.spice uniquely |
+| data_coupling, DATA to G and to C of a held pixel (at most 0.03 fF) | 0.0067 to 0.0071 fF over the five corners, all from C, extracted |
+| faults | tests/faults/data_guard.patch (the guards beside DATA left out) reads 0.264 to 0.266 fF and fails the row |
+
+The coupling bench reads 0.0017 fF at tt on the schematic (`signoff sim signoff/pixel_array.toml coupling --corner tt --schematic`), which is its noise floor.
+
+The models configuration simulates the extracted array too (the layout key of pixel_array in signoff/numpixcolumn.toml). At tt, with the schematic's figures for comparison:
+
+| run | schematic | extracted |
+|---|---|---|
+| `signoff sim signoff/numpixcolumn.toml mismatch --corner tt --samples 0`, mid-gray | 27.85 nA in 11 s | 21.54 nA in 14 s |
+| `signoff sim signoff/numpixcolumn.toml droop --corner tt --at temp=70`, droop | 0.737% (from 37.4 nA) in 55 s | 0.686% (from 31.5 nA) in 88 s |
+
+The extraction puts 6.6 fF of wiring on G and 8.8 fF on C in each pixel, more than the 2 fF and 6 fF that the schematic used to estimate, so k and the mid-gray current fall.
+
 ## Use
 
 Two commands do all of the set-up on a fresh machine of this project's kind:
@@ -60,7 +93,7 @@ The project needs these tools, which this kind of machine carries:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 - ngspice 45 with d_cosim, and Icarus Verilog 13.
 - The sky130A PDK under PDK_ROOT.
-- Python 3.11 with numpy, matplotlib and pytest.
+- Python 3.11 with numpy, matplotlib, pytest and gdstk.
 
 ## Ports
 
@@ -88,6 +121,7 @@ The project needs these tools, which this kind of machine carries:
 | model/ | gm/ID table builder, trim procedure, code law, and the command benches that need the trim |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest cases, planted faults in tests/faults/ |
+| layout/ | the gdstk script that draws pixel_array, and its plot |
 | doc/ | design review, design notes and plots |
 
 ## Sizing
