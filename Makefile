@@ -33,6 +33,7 @@ pytest: tables
 
 check: all
 	signoff run $(CONFIG)
+	signoff run signoff/pixel_array.toml
 
 test: pytest check
 	@echo "Pending list (signoff/pending):"
