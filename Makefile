@@ -1,11 +1,17 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl demo check test pytest droop-gmin clean
+.PHONY: all tables rtl demo check test pytest droop-gmin open-line clean
 
 all: tables rtl
 
-tables:
+# Python packages, installed once
+build/python.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
+
+tables: build/python.stamp
 	$(PYTHON) -m model.gmid build
 
 rtl: build/rtl/pixel_sequencer.vvp
@@ -15,23 +21,30 @@ build/rtl/pixel_sequencer.vvp: rtl/pixel_sequencer.sv rtl/pixel_sequencer_cosim.
 	iverilog -g2012 -Wall -o $@ -s pixel_sequencer_cosim $^
 
 # Whole column at tt, with a plot of its main waveforms
-demo: rtl
+demo: rtl build/python.stamp
 	signoff sim $(CONFIG) column --corner tt
 	$(PYTHON) -m model.plot_column build/signoff/numpixcolumn.sim.column/spec/column/tt/column_waves doc/column_tt.png
 
-pytest: tables
+pytest: tables build/python.stamp
 	$(PYTHON) -m pytest -q tests
 
 check: all
 	signoff run $(CONFIG)
 
-test: pytest check
+test: build/python.stamp pytest check
 	@echo "Pending list (signoff/pending):"
 	@cat signoff/pending
 
 # Recorded run: the droop figure with gmin ten times lower than the benches use
 droop-gmin: all
 	signoff sim $(CONFIG) droop_gmin --corner tt --at temp=70
+
+# Open-line levels of the mismatch bench, from nominal runs. Name other corners, and the
+# configuration that holds them, to add them to the table.
+OPEN_CONFIG ?= $(CONFIG)
+OPEN_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
+open-line: build/python.stamp
+	$(PYTHON) -m model.open_line --config $(OPEN_CONFIG) $(OPEN_CORNERS)
 
 clean:
 	rm -rf build

@@ -1,14 +1,13 @@
 mid-gray spread of one column, with and without compensation
 * One sample is one column: buffer, VREF DAC and array draw their own mismatch. Row 0 is
 * written mid-gray twice in the same run. The second line leaves out compensation: PRE is
-* driven to a lower level so that the gate is set by the precharge follower alone, and DIN is
-* moved so that the mean current stays near mid-gray.
+* driven to vpre_open so that the gate is set by the precharge follower alone, and DIN moves
+* to vdata_open. model.mismatch_bench runs this deck and sets both levels from the corner's
+* entry in open_line_levels.toml, where the open line carries the compensated line's current.
 .include fixture.spice
 .include ../cells/column_buffer.spice
 .include rows_held.spice
 .include data_table.spice
-.param vpre_open=3.0
-.param vdata_open=0.82
 .option gmin=1e-15 klu
 
 * TRIM AT THE MIDDLE CODE

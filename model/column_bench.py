@@ -29,10 +29,14 @@ class BenchError(RuntimeError):
     pass
 
 
+def bench_text(name):
+    """A file of benches/ with its own includes made absolute."""
+    text = (BENCHES / name).read_text()
+    return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(BENCHES / match[1]).resolve()}", text)
+
+
 def fixture():
-    """The shared fixture with its own includes made absolute."""
-    text = (BENCHES / "fixture.spice").read_text()
-    return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCHES / match[1]}", text)
+    return bench_text("fixture.spice")
 
 
 def corner_temperature(name):

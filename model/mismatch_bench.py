@@ -1,0 +1,124 @@
+"""Mismatch bench: row 0 written mid-gray with and without the compensation phase.
+
+A signoff command bench, once for each corner and sample. `measure` runs the deck with the
+corner's open-line levels from the table. `search` finds those levels on a nominal run and
+leaves them in open_line_found.toml in its run folder for model.open_line.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from model import open_line
+from model.column_bench import bench_text
+from model.open_line import Levels, OpenLineError
+
+FIGURES = ("midgray_na", "uncompensated_na")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck(levels):
+    title, body = bench_text("mismatch.spice").split("\n", 1)
+    return "\n".join([
+        title,
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".param vpre_open={levels.vpre_open:.6g}",
+        f".param vdata_open={levels.vdata_open:.6g}",
+        body,
+    ])
+
+
+def read_figures(text, name="run"):
+    """The compensated and open currents in nA, as ngspice printed them."""
+    values = []
+    for figure in FIGURES:
+        found = re.search(rf"(?m)^{figure}\s*=\s*(\S+)", text)
+        if not found:
+            raise BenchError(f"{name}: {figure} was not printed")
+        try:
+            value = float(found[1])
+        except ValueError:
+            raise BenchError(f"{name}: {figure} is not a number: {found[1]!r}") from None
+        if not math.isfinite(value) or value <= 0:
+            raise BenchError(f"{name}: {figure} is not a positive current: {found[1]!r}")
+        values.append(value)
+    return tuple(values)
+
+
+def simulate(name, levels):
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    path = folder / f"{name}.spice"
+    path.write_text(deck(levels))
+    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error", output):
+        raise BenchError(f"ngspice failed on {path}; see {name}.log")
+    return read_figures(done.stdout, name)
+
+
+def conditions():
+    try:
+        return (os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"],
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set; the bench runs under signoff") from None
+
+
+def measure():
+    levels = open_line.levels_for(*conditions())
+    compensated, uncompensated = simulate("mismatch", levels)
+    print(f"midgray_na = {compensated:.5g}")
+    print(f"uncompensated_na = {uncompensated:.5g}")
+    print(f"open_pre_v = {levels.vpre_open:.4f}")
+    return 0
+
+
+def nominal(header_text):
+    """True where the kit's header has device mismatch switched off."""
+    return re.search(r"(?mi)^\.param\s+mc_mm_switch\s*=\s*0\s*$", header_text) is not None
+
+
+def search():
+    corner, process, vdd, temp = conditions()
+    if not nominal(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()):
+        raise BenchError("the open line's levels are searched on nominal runs only (--samples 0)")
+
+    level, readings = open_line.FIRST_PRE, []
+    for run in range(open_line.RUNS):
+        trial = Levels(process, vdd, temp, level, open_line.DIN)
+        compensated, uncompensated = simulate(f"search{run}", trial)
+        target = compensated * 1e-9
+        readings.append((level, uncompensated * 1e-9))
+        print(f"search run {run}: PRE {level:.4f} V, open {uncompensated:.4g} nA, compensated {compensated:.4g} nA")
+        if open_line.landed(readings[-1], target):
+            found = Levels(process, vdd, temp, level, open_line.DIN, compensated, uncompensated)
+            folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+            (folder / "open_line_found.toml").write_text(open_line.table_text({corner: found}))
+            print(f"open_pre_v = {level:.4f}")
+            print(f"search_runs = {run + 1}")
+            return 0
+        level = round(open_line.next_level(readings, target, open_line.PRE_LOWEST, vdd), 4)
+    raise BenchError(f"the open line did not land within {open_line.RUNS} runs")
+
+
+def main(argv):
+    modes = {"measure": measure, "search": search}
+    if len(argv) != 1 or argv[0] not in modes:
+        raise BenchError(f"usage: python3 -m model.mismatch_bench {{{','.join(modes)}}}")
+    return modes[argv[0]]()
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (BenchError, OpenLineError) as error:
+        print(f"mismatch bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,56 @@
+import pytest
+
+from model import mismatch_bench
+from model.mismatch_bench import BenchError, read_figures
+from model.open_line import Levels, OpenLineError
+
+LOG = """midgray_na = 2.432700e+01
+uncompensated_na = 2.604400e+01
+"""
+
+
+def test_figures_in_order():
+    assert read_figures(LOG) == (pytest.approx(24.327), pytest.approx(26.044))
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("uncompensated_na", "open"), "uncompensated_na was not printed"),
+    (LOG.replace("2.432700e+01", "nan"), "not a positive"),
+    (LOG.replace("2.604400e+01", "-2.6e+01"), "not a positive"),
+    (LOG.replace("2.604400e+01", "2.6.0"), "not a number"),
+])
+def test_garbled_figures_fail(text, message):
+    with pytest.raises(BenchError, match=message):
+        read_figures(text)
+
+
+def test_deck_sets_the_levels(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = mismatch_bench.deck(Levels("fs", 4.5, 0.0, 3.5432, 0.82))
+    lines = text.splitlines()
+    assert lines[0].startswith("mid-gray spread")
+    assert lines[1:5] == [".include header.spice", ".include cells.spice",
+                          ".param vpre_open=3.5432", ".param vdata_open=0.82"]
+    assert "{vdata_open}" in text and "{vpre_open}" in text
+    assert ".include fixture.spice" not in text
+
+
+def test_nominal_header():
+    assert mismatch_bench.nominal(".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n")
+    assert not mismatch_bench.nominal(".param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n")
+    assert not mismatch_bench.nominal("")
+
+
+def test_missing_corner_fails(monkeypatch):
+    for name, value in {"SIGNOFF_CORNER": "nokit_hot", "SIGNOFF_PROCESS": "ss",
+                        "SIGNOFF_VDD": "4.5", "SIGNOFF_TEMP": "70"}.items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(OpenLineError, match="nokit_hot"):
+        mismatch_bench.measure()
+
+
+def test_unset_corner_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
+        mismatch_bench.conditions()
