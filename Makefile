@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl demo check test pytest droop-gmin clean
+.PHONY: all tables rtl demo check test pytest droop-gmin crossed clean
 
 all: tables rtl
 
@@ -32,6 +32,11 @@ test: pytest check
 # Recorded run: the droop figure with gmin ten times lower than the benches use
 droop-gmin: all
 	signoff sim $(CONFIG) droop_gmin --corner tt --at temp=70
+
+# Crossed corners, outside CI: every figure and log in build/crossed/
+CROSSED_JOBS ?= 3
+crossed:
+	$(PYTHON) -m model.crossed --jobs $(CROSSED_JOBS)
 
 clean:
 	rm -rf build

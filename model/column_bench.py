@@ -1,9 +1,10 @@
-"""Column benches that need the trim: codes and black.
+"""Column benches that need the trim: codes, black and tempco.
 
 Each runs as a signoff command bench, once for each corner, with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. Both first trim VREF from codes 1 and 16 at the middle code.
+$SIGNOFF_NETLIST. Each first trims VREF from codes 1 and 16, read at the middle code and again at each code picked.
 """
 
+import math
 import os
 import pathlib
 import re
@@ -13,16 +14,20 @@ import tomllib
 
 from model import line
 from model.codes import data_table, law_error
-from model.trim import Reading, TrimError, in_window, needed_code, offset, target_offset
+from model.trim import Reading, TrimError, offset, refined_code, target_offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-LIMITS = ROOT / "signoff" / "numpixcolumn.limits.toml"
+# The locked corners first, then the crossings
+CONFIGURATIONS = (ROOT / "signoff" / "numpixcolumn.toml", ROOT / "sweeps" / "crossed.toml")
 MIDDLE_CODE = 16
+TRIM_PASSES = 3
 VREF_STEP = 0.0079  # V per trim code, from the dac bench at tt
 START = 1e-6
 SETTLE = 12e-6
 BLACK_SETTLE = 600e-6  # several time constants of the anode at tens of pA
+TEMPCO_TEMPERATURES = (0, 25, 70)
+REFERENCE_TEMPERATURE = 25
 
 
 class BenchError(RuntimeError):
@@ -35,13 +40,33 @@ def fixture():
     return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {BENCHES / match[1]}", text)
 
 
-def corner_temperature(name):
+def configuration_corners(path, seen=None):
+    """Every corner of a configuration and of the files it includes, by name."""
+    path = pathlib.Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return {}
+    seen.add(path.resolve())
+    try:
+        text = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"can't read {path}: {error}") from None
+    corners = {}
+    included = text.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        corners.update(configuration_corners(ROOT / name, seen))
+    for corner in text.get("corner", []):
+        corners[corner["name"]] = corner
+    return corners
+
+
+def corner_temperature(name, configurations=CONFIGURATIONS):
     """The corner's own temperature, where a row's `at` has moved the run to another."""
-    corners = tomllib.loads(LIMITS.read_text()).get("corner", [])
-    for corner in corners:
-        if corner.get("name") == name:
+    for path in configurations:
+        corner = configuration_corners(path).get(name)
+        if corner is not None:
             return float(corner["temp"])
-    raise BenchError(f"corner {name!r} is not in {LIMITS.name}")
+    raise BenchError(f"corner {name!r} is in none of {', '.join(pathlib.Path(path).name for path in configurations)}")
 
 
 def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
@@ -127,13 +152,17 @@ def read_currents(text, rows, name="run"):
 
 
 def trim_code(codes, temp=None):
-    """Codes 1 and 16 at the middle code give the offset; the trim moves it onto the table's."""
+    """Codes 1 and 16 give the offset at the middle code, and again at each code picked; the trim
+    moves the offset onto the table's."""
     target = target_offset(codes[0], codes[1] - codes[0])
-    reading, _ = simulate("trim", [(0, codes[0]), (1, codes[15])], MIDDLE_CODE, temp=temp)
-    first, last = Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
-    needed = needed_code(first, last, MIDDLE_CODE, VREF_STEP, target)
+
+    def read(code):
+        reading, _ = simulate(f"trim_{code}", [(0, codes[0]), (1, codes[15])], code, temp=temp)
+        return Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
+
+    code, needed = refined_code(read, MIDDLE_CODE, VREF_STEP, target, TRIM_PASSES)
     print(f"trim_needed = {needed}")
-    return in_window(needed), target
+    return code, target
 
 
 def codes_bench():
@@ -165,8 +194,53 @@ def black_bench():
     return 0
 
 
+def slope(points):
+    """Least-squares slope through (temperature, value) points, in any order."""
+    try:
+        pairs = [(float(temp), float(value)) for temp, value in points]
+    except (TypeError, ValueError):
+        raise BenchError(f"readings are not numbers: {points!r}") from None
+    if not all(math.isfinite(number) for pair in pairs for number in pair):
+        raise BenchError(f"readings are not finite: {points!r}")
+    temps = [temp for temp, _ in pairs]
+    if len(set(temps)) < 2 or len(set(temps)) != len(temps):
+        raise BenchError(f"readings need two or more distinct temperatures: {temps}")
+    mean_temp = sum(temps) / len(temps)
+    mean_value = sum(value for _, value in pairs) / len(pairs)
+    spread = sum((temp - mean_temp) ** 2 for temp in temps)
+    return sum((temp - mean_temp) * (value - mean_value) for temp, value in pairs) / spread
+
+
+def tempco(points, reference=REFERENCE_TEMPERATURE):
+    """Slope of the current against temperature as a fraction of the current at the reference, per kelvin."""
+    rise = slope(points)
+    at_reference = [float(value) for temp, value in points if float(temp) == reference]
+    if len(at_reference) != 1:
+        raise BenchError(f"one reading at {reference} C is needed")
+    if not at_reference[0] > 0:
+        raise BenchError(f"the current at {reference} C is {at_reference[0]!r}; it must be positive")
+    return rise / at_reference[0]
+
+
+def tempco_bench():
+    """Codes 1, 5 (mid-gray) and 16 at the code that the trim gives at 25 C, run at each temperature."""
+    _, codes = data_table()
+    trim, _ = trim_code(codes, REFERENCE_TEMPERATURE)
+    midgray, offsets = [], []
+    for temp in TEMPCO_TEMPERATURES:
+        currents, _ = simulate(f"tempco_{temp}", [(0, codes[0]), (1, codes[4]), (2, codes[15])], trim, temp=temp)
+        midgray.append((temp, currents[1]))
+        offsets.append((temp, offset(Reading(codes[0], currents[0]), Reading(codes[15], currents[2]))))
+        print(f"midgray_na_{temp}c = {currents[1] * 1e9:.4f}")
+        print(f"offset_v_{temp}c = {offsets[-1][1]:.5f}")
+    print(f"trim_code = {trim}")
+    print(f"offset_tc_mv_per_k = {slope(offsets) * 1e3:.4f}")
+    print(f"midgray_pct_per_k = {tempco(midgray) * 100:.4f}")
+    return 0
+
+
 def main(argv):
-    benches = {"codes": codes_bench, "black": black_bench}
+    benches = {"codes": codes_bench, "black": black_bench, "tempco": tempco_bench}
     if len(argv) != 1 or argv[0] not in benches:
         raise BenchError(f"usage: python3 -m model.column_bench {{{','.join(benches)}}}")
     return benches[argv[0]]()

@@ -71,3 +71,20 @@ def in_window(code):
 
 def pick_code(first, second, code, step, target):
     return in_window(needed_code(first, second, code, step, target))
+
+
+def refined_code(read, code, step, target, passes=2):
+    """The code picked from readings at `code`, then read again at each pick, for at most `passes` reads.
+
+    read(code) gives the two readings at that code. The two-point offset follows VREF by less
+    than one for one far from the code it was read at, so a single pick falls short.
+    Returns the code in the window and the code last needed.
+    """
+    if passes < 1:
+        raise TrimError("at least one read is needed")
+    for _ in range(passes):
+        needed = needed_code(*read(code), code, step, target)
+        if in_window(needed) == code:
+            break
+        code = in_window(needed)
+    return in_window(needed), needed

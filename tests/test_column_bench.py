@@ -53,6 +53,60 @@ def test_corner_temperature_from_limits():
     assert column_bench.corner_temperature("sf_hot") == 70
 
 
+def test_corner_temperature_of_crossings():
+    assert column_bench.corner_temperature("ss_hot") == 70
+    assert column_bench.corner_temperature("ff_cold") == 0
+
+
+def test_included_corners_are_found(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "slow"\ntemp = 0\n')
+    (tmp_path / "sweep.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                         '[[corner]]\nname = "cross"\ntemp = 70\n')
+    found = [tmp_path / "sweep.toml"]
+    assert column_bench.corner_temperature("slow", found) == 0
+    assert column_bench.corner_temperature("cross", found) == 70
+
+
+def test_first_configuration_wins(tmp_path):
+    (tmp_path / "one.toml").write_text('[[corner]]\nname = "tt"\ntemp = 25\n')
+    (tmp_path / "two.toml").write_text('[[corner]]\nname = "tt"\ntemp = 70\n')
+    assert column_bench.corner_temperature("tt", [tmp_path / "one.toml", tmp_path / "two.toml"]) == 25
+    assert column_bench.corner_temperature("tt", [tmp_path / "two.toml", tmp_path / "one.toml"]) == 70
+
+
 def test_unknown_corner_fails():
     with pytest.raises(column_bench.BenchError, match="nokit_hot"):
         column_bench.corner_temperature("nokit_hot")
+
+
+def test_garbled_configuration_fails(tmp_path):
+    (tmp_path / "bad.toml").write_text("[[corner]\nname = ")
+    with pytest.raises(column_bench.BenchError, match="can't read"):
+        column_bench.corner_temperature("tt", [tmp_path / "bad.toml"])
+
+
+def test_tempco_known_answer():
+    # 20 nA at 25 C rising 0.1 nA/K is 0.5 %/K
+    points = [(0, 17.5e-9), (25, 20e-9), (70, 24.5e-9)]
+    assert column_bench.tempco(points) == pytest.approx(0.005)
+    assert column_bench.slope([(0, 1.6), (70, 1.46)]) == pytest.approx(-0.002)
+
+
+def test_tempco_in_either_order():
+    points = [(0, 17.5e-9), (25, 20e-9), (70, 26e-9)]
+    forward = column_bench.tempco(points)
+    assert column_bench.tempco(points[::-1]) == pytest.approx(forward)
+    assert forward > 0
+    assert column_bench.tempco([(0, 26e-9), (25, 20e-9), (70, 17.5e-9)]) < 0
+
+
+@pytest.mark.parametrize("points", [
+    [(0, 17.5e-9), (70, 24.5e-9)],
+    [(0, 17.5e-9), (25, "n/a"), (70, 24.5e-9)],
+    [(0, 17.5e-9), (25, float("nan")), (70, 24.5e-9)],
+    [(25, 20e-9), (25, 21e-9)],
+    [(0, 17.5e-9), (25, 0.0), (70, 24.5e-9)],
+])
+def test_tempco_garbled_fails(points):
+    with pytest.raises(column_bench.BenchError):
+        column_bench.tempco(points)

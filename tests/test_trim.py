@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.trim import Reading, TrimError, needed_code, offset, pick_code, target_offset
+from model.trim import Reading, TrimError, needed_code, offset, pick_code, refined_code, target_offset
 
 SCALE = 250e-9  # A/V^2
 V0 = 1.42
@@ -67,3 +67,40 @@ def test_garbled_readings_fail(first, second, message):
 def test_bad_step_fails():
     with pytest.raises(TrimError, match="step"):
         pick_code(law(1.615), law(2.245), code=16, step=0.0, target=1.42)
+
+
+def follower(share, v0_middle=1.42, middle=16, step=0.008):
+    """A pixel whose offset follows VREF by `share` of a step per code."""
+    return lambda code: (law(1.615, v0_middle + share * step * (code - middle)),
+                         law(2.245, v0_middle + share * step * (code - middle)))
+
+
+def test_refined_code_reaches_the_target_where_one_pick_falls_short():
+    # offset 48 mV high at the middle code, following VREF by 0.75: the target is 8 codes down
+    read = follower(0.75, v0_middle=1.42 + 0.048)
+    single = pick_code(*read(16), code=16, step=0.008, target=1.42)
+    assert single == 10
+    assert refined_code(read, 16, 0.008, 1.42, passes=2) == (9, 9)
+    assert refined_code(read, 16, 0.008, 1.42, passes=3) == (8, 8)
+
+
+def test_refined_code_stops_at_a_code_that_holds():
+    calls = []
+
+    def read(code):
+        calls.append(code)
+        return law(1.615), law(2.245)
+
+    assert refined_code(read, 16, 0.008, 1.42, passes=3) == (16, 16)
+    assert calls == [16]
+
+
+def test_refined_code_reports_a_code_outside_the_window():
+    read = follower(0.75, v0_middle=1.42 + 0.160)
+    code, needed = refined_code(read, 16, 0.008, 1.42)
+    assert code == 0 and needed < 0
+
+
+def test_refined_code_needs_a_read():
+    with pytest.raises(TrimError):
+        refined_code(follower(1.0), 16, 0.008, 1.42, passes=0)

@@ -1,0 +1,44 @@
+import pytest
+
+from model import crossed
+
+RUN = """$ signoff sim sweeps/crossed.toml black --corner ss_hot -j 1 --out build/crossed/runs/black/ss_hot
+black ss_hot temp=70: trim_needed=46, trim_code=31, current_pa=18.129, drift_pa=0.0079
+row black_current, met on the schematic: 18.1292 pA (at most 50) at ss_hot temp=70
+exit 0
+"""
+
+
+def test_figures_and_rows_of_a_run():
+    figures, rows = crossed.parse(RUN, "black", "ss_hot")
+    assert figures == [("temp=70", {"trim_needed": "46", "trim_code": "31", "current_pa": "18.129", "drift_pa": "0.0079"})]
+    assert rows == [("black_current", "met", "schematic", "18.1292 pA (at most 50) at ss_hot temp=70")]
+
+
+def test_each_sweep_point_is_kept():
+    text = ("levelshift ff_cold vdd=4.5 vlogic=1.62: delay_ns=3.3761\n"
+            "levelshift ff_cold vdd=5.5 vlogic=1.98: delay_ns=2.9\nexit 0\n")
+    figures, _ = crossed.parse(text, "levelshift", "ff_cold")
+    assert [where for where, _ in figures] == ["vdd=4.5 vlogic=1.62", "vdd=5.5 vlogic=1.98"]
+
+
+def test_other_corner_is_not_read():
+    with pytest.raises(crossed.CrossedError, match="no figures"):
+        crossed.parse(RUN, "black", "ss_hot_low")
+
+
+def test_unfinished_run_fails():
+    with pytest.raises(crossed.CrossedError, match="did not finish"):
+        crossed.parse(RUN.replace("exit 0\n", ""), "black", "ss_hot")
+
+
+def test_crossings_are_not_locked_corners():
+    names = crossed.crossings()
+    assert "ss_hot" in names and "ff_cold" in names
+    assert "tt" not in names and "ss_cold" not in names
+
+
+def test_typical_rows_are_known():
+    rows = crossed.typical_rows()
+    assert {"code_first", "code_last", "column_midgray_typical"} <= rows
+    assert "code_law" not in rows

@@ -53,6 +53,7 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 |---|---|
 | `make demo` | builds the gm/ID tables and the RTL, runs the whole column at tt (sequencer in d_cosim, level shifters, buffer, VREF DAC, array and OLEDs) and writes doc/column_tt.png |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
+| `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about an hour on three cores) |
 
 `bash .ci/run` installs the Python packages in requirements.txt and calls `make test`.
 
@@ -85,8 +86,9 @@ The project needs these tools, which this kind of machine carries:
 | cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the OLED model and the shared fixture |
-| model/ | gm/ID table builder, trim procedure, code law, and the command benches that need the trim |
+| model/ | gm/ID table builder, trim procedure, code law, the command benches that need the trim, and the crossed-corner runner |
 | signoff/ | the configuration, the locked limits and the pending list |
+| sweeps/ | configurations that CI never runs: the crossed corners |
 | tests/ | pytest cases, planted faults in tests/faults/ |
 | doc/ | design review, design notes and plots |
 
