@@ -86,7 +86,8 @@ def table(benches, corners):
                 lines.append(f"| {bench} | {corner} | | void: {error} | |")
                 missed += 1
                 continue
-            failed = [f"{name} {reading}" for name, status, _, reading in rows if status != "met" and name not in typical]
+            failed = [f"{name} {reading}" for name, status, _, reading in rows
+                      if status not in ("met", "measured") and name not in typical]
             missed += len(failed)
             for index, (where, pairs) in enumerate(figures):
                 text = ", ".join(f"{key} {value}" for key, value in pairs.items())

@@ -42,3 +42,17 @@ def test_typical_rows_are_known():
     rows = crossed.typical_rows()
     assert {"code_first", "code_last", "column_midgray_typical"} <= rows
     assert "code_law" not in rows
+
+
+def test_table_lists_missed_rows_only(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossed, "OUT", tmp_path)
+    (tmp_path / "logs").mkdir()
+    (tmp_path / "logs" / "codes-ff_cold.log").write_text(
+        "codes ff_cold: law_error_pct=6.4264, first_na=6.6745\n"
+        "row code_law, missed on the schematic: 6.4264 % (at most 6) at ff_cold\n"
+        "row code_first, missed on the schematic: 6.6745 nA (at least 9, at most 11) at ff_cold\n"
+        "row uncompensated_sigma, measured on the schematic: 0.11 sigma/mean (no limit) at ff_cold\nexit 1\n")
+    text, missed = crossed.table(["codes", "mismatch"], ["ff_cold"])
+    assert missed == 2
+    assert "code_law 6.4264 %" in text and "code_first" not in text and "uncompensated_sigma" not in text
+    assert "| mismatch | ff_cold | | void:" in text

@@ -53,7 +53,7 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 |---|---|
 | `make demo` | builds the gm/ID tables and the RTL, runs the whole column at tt (sequencer in d_cosim, level shifters, buffer, VREF DAC, array and OLEDs) and writes doc/column_tt.png |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
-| `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about an hour on three cores) |
+| `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about 40 minutes on three cores) |
 
 `bash .ci/run` installs the Python packages in requirements.txt and calls `make test`.
 

@@ -1,7 +1,11 @@
 # Offset against temperature
 
 ## Failure
-At a fixed trim code the mid-gray current at tt rises from 18.6 nA at 0 C to 35.5 nA at 70 C, 0.995 %/K. The square law's offset falls by about 1.76 mV/K, so a part trimmed at one temperature drifts by about 10 codes between 25 C and 70 C. At the crossed corners the process and temperature shifts add, and the trim needs codes 1 (ff_cold) to 46 (ss_hot), more than the 32 of the window (see the crossed corners note).
+At a fixed trim code the mid-gray current at tt rises with temperature by about 1 %/K. The tempco bench, which trims at 25 C and then runs codes 1, 5 and 16 at 0, 25 and 70 C, prints 1.027 %/K (17.23, 22.80 and 33.57 nA) and a two-point offset that falls by 3.00 mV/K, so a part trimmed at 25 C would need about 17 codes more at 70 C:
+
+    signoff sim signoff/numpixcolumn.toml tempco --corner tt
+
+At the crossed corners the process and temperature shifts add, and the trim needs codes 1 (ff_cold) to 46 (ss_hot) of the 32 in the window, read once on the previous string (see the crossed corners note).
 
 ## Cause
 We split the drift with the tempco_parts bench, on the schematic at tt:
@@ -20,7 +24,7 @@ The bench writes row 0 mid-gray at the middle code and reads V(G,S) at the end o
 | driver scale beta, 10 to 100 nA | 0.297 uA/V2 | 0.260 uA/V2 | 0.209 uA/V2 | |
 | mid-gray current, middle code | 18.56 nA | 24.33 nA | 35.46 nA | 0.995 %/K |
 
-The gate drive that emission needs beyond the sampled V(G,S) is the body term less the residual, and it falls by 1.20 mV/K. Divided by k (0.68) that is the offset's 1.76 mV/K. Slopes are least-squares fits over the three temperatures (`tempco` and `slope` in model/column_bench.py).
+The gate drive that emission needs beyond the sampled V(G,S) is the body term less the residual, and it falls by 1.20 mV/K. Divided by k (0.68) that is 1.76 mV/K of data at 25 nA. The two-point offset that the trim reads moves by more (3.0 mV/K). It is a fit through codes 1 and 16, and lower on the curve the driver's gate voltage falls faster with temperature (0.96 mV/K at 10 nA against 0.65 mV/K at 25 nA in the same runs). Slopes are least-squares fits over the three temperatures (`tempco` and `slope` in model/column_bench.py).
 
 - Mobility sets the larger part, through the residual (64%). The diode settle stops at nearly the same V(G,S) at every temperature, while the driver's gate voltage at a fixed current falls by 0.65 mV/K. After a fixed 4 us the settle ends where the driver's current equals the gate capacitance's discharge, about 2C²/(beta t²) for a square law, and beta falls by 30% from 0 C to 70 C, so the hot pixel ends compensation at a higher current.
 - The body term sets the rest (36%). The OLED's -2 mV/K lowers the anode in emission by 1.5 mV/K (less than 2 because the current rises), and the driver's threshold at the emission source voltage falls with it, while the compensation sampled it at the fixed VINT.
@@ -44,4 +48,4 @@ Each is the same bench with one level changed, on the schematic at tt.
 A VREF string that rises with temperature was considered and not run. With REFIN fixed, the string's slope is REFIN r (1 - r) times the difference of the two resistor coefficients, where r (0.89) is the tap's fraction. The kit's largest difference to res_high_po (0.51e-3/K) among the resistors usable at 150 kohm is diffusion's 1.4e-3/K, which gives 0.16 mV/K against the 1.76 mV/K needed.
 
 ## Fix
-None committed. The trim window is centred on the drift that remains (see the trim window note), and the crossings that still need a code outside the window are on the pending list.
+None committed. The trim window is centred on the drift that remains (see the trim window note), and the crossings that still need a code outside the window stay open.

@@ -18,12 +18,27 @@ The offset's slope could not be cut within the pixel, so the window was moved up
 | window, least | 252.6 mV (ff_hot) | 252.55 mV (ff_hot, sf_hot) |
 | codes picked at tt, ss_cold, ff_hot, fs_cold, sf_hot | 17, 16, 25, 10, 30 (one read) | 10, 9, 22, 2, 29 |
 
-The "before" codes come from the codes bench with one read on the previous string, the "after" codes from the codes bench with the second read on the new string, each run one corner at a time on the schematic:
+The "before" window and steps are those of the last full sign-off run on the previous string, and its codes come from the codes bench with one read on that string. The "after" figures come from the codes and dac benches with the second read on the new string, each run one corner at a time on the schematic:
 
     signoff sim signoff/numpixcolumn.toml codes --corner CORNER
     signoff sim signoff/numpixcolumn.toml dac --corner CORNER
 
-The locked corners keep two codes of margin at each end. Four crossings still need a code outside the window, and they stand on the pending list:
+At the locked corners, after the change, one corner a run:
+
+| corner | code | offset left | code_law | codes 1 / 5 / 16 | black at 70 C |
+|---|---|---|---|---|---|
+| tt | 10 | 1.40 mV | 3.62% | 9.83 / 22.80 / 98.94 nA | 22.4 pA |
+| ss_cold | 9 | 0.51 mV | 2.93% | 10.58 / 24.83 / 106.07 nA | 40.2 pA |
+| ff_hot | 22 | 1.37 mV | 5.18% | 7.84 / 17.52 / 77.93 nA | 11.1 pA |
+| fs_cold | 2 | 3.67 mV | 2.97% | 11.71 / 27.70 / 119.19 nA | 38.3 pA |
+| sf_hot | 29 | 2.72 mV | 5.12% | 7.10 / 15.82 / 70.09 nA | 16.2 pA |
+
+    signoff sim signoff/numpixcolumn.toml black --corner CORNER
+    signoff sim signoff/numpixcolumn.toml column --corner tt
+
+The whole column at tt read 23.54 nA at code 10 (column_midgray_typical, 22.5 to 27.5 nA) and 0.0047% between mid-gray after white and after black. With the trim now on its target, code_law at ff_hot and sf_hot reads 5.2% and 5.1%, where the single read, which left the offset 22 mV and 34 mV off, read 4.4% and 4.1%. The benches that run at the middle code (mismatch, settle, buffer_loop, follower_loop) now sit six codes above the tt trim: the mismatch bench's mid-gray at tt reads 18.6 to 19.6 nA over its 30 samples, with sigma/mean 0.0116.
+
+The locked corners keep two codes of margin at each end. Six crossings still need a code outside the window, and they stay open:
 
 | crossing | trim_needed | code used | offset left | code_law |
 |---|---|---|---|---|
