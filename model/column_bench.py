@@ -1,7 +1,8 @@
 """Column benches that need the trim: codes, black and tempco.
 
 Each runs as a signoff command bench, once for each corner, with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. Each first trims VREF from codes 1 and 16, read at the middle code and again at each code picked.
+$SIGNOFF_NETLIST. Each first trims VREF from codes 1 and 16, read at the middle code and
+again at each code picked.
 """
 
 import math
@@ -66,7 +67,8 @@ def corner_temperature(name, configurations=CONFIGURATIONS):
         corner = configuration_corners(path).get(name)
         if corner is not None:
             return float(corner["temp"])
-    raise BenchError(f"corner {name!r} is in none of {', '.join(pathlib.Path(path).name for path in configurations)}")
+    names = ", ".join(pathlib.Path(path).name for path in configurations)
+    raise BenchError(f"corner {name!r} is in none of {names}")
 
 
 def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
@@ -212,7 +214,7 @@ def slope(points):
 
 
 def tempco(points, reference=REFERENCE_TEMPERATURE):
-    """Slope of the current against temperature as a fraction of the current at the reference, per kelvin."""
+    """Slope of the current against temperature, per kelvin, as a fraction of the current at the reference."""
     rise = slope(points)
     at_reference = [float(value) for temp, value in points if float(temp) == reference]
     if len(at_reference) != 1:
