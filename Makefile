@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed clean
 
 all: tables rtl layout
 
@@ -55,6 +55,11 @@ OPEN_CONFIG ?= $(CONFIG)
 OPEN_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
 open-line: build/python.stamp
 	$(PYTHON) -m model.open_line --config $(OPEN_CONFIG) $(OPEN_CORNERS)
+
+# Crossed corners, outside CI: every figure and log in build/crossed/
+CROSSED_JOBS ?= 3
+crossed: all
+	$(PYTHON) -m model.crossed --jobs $(CROSSED_JOBS)
 
 clean:
 	rm -rf build
