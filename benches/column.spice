@@ -9,15 +9,7 @@ whole column writing mid-gray after a white and after a black line
 .include data_table.spice
 .option gmin=1e-15 klu
 
-* TRIM AT CODE 10
-* The code that the codes bench's trim picks at tt. Other corners run untrimmed at it.
-Vtrim3 trim3_source 0 {vlogic}
-Rtrim3 trim3_source trim3 1k
-Vtrim1 trim1_source 0 {vlogic}
-Rtrim1 trim1_source trim1 1k
-Rtrim4 trim4 0 1k
-Rtrim2 trim2 0 1k
-Rtrim0 trim0 0 1k
+.include trim_typical.spice
 
 * HOST LOGIC
 Vclock clock_source 0 pulse(0 {vlogic} 50n 2n 2n 48n 100n)

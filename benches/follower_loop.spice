@@ -16,13 +16,7 @@ vbufferin BUFFERIN 0 1.4
 xbuffer BUFFERIN DATANEAR IBUF VPIX 0 column_buffer
 xline DATANEAR DATA 0 data_load
 
-* TRIM AT MID CODE 10000
-vtrimhigh TRIMHIGH 0 {vlogic}
-rtrim4 TRIMHIGH TRIM4 1k
-rtrim3 0 TRIM3 1k
-rtrim2 0 TRIM2 1k
-rtrim1 0 TRIM1 1k
-rtrim0 0 TRIM0 1k
+.include trim_typical.spice
 
 * DIVIDER AND FOLLOWER
 * The loop is opened between the follower's output and its inverting input, which only the

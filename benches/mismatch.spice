@@ -10,13 +10,7 @@ mid-gray spread of one column, with and without compensation
 .include data_table.spice
 .option gmin=1e-15 klu
 
-* TRIM AT THE MIDDLE CODE
-Vtrim4 trim4_source 0 {vlogic}
-Rtrim4 trim4_source trim4 1k
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
+.include trim_typical.spice
 
 * BUFFER AND HOST DATA
 * DIN moves at the start of the second line, with a 20 ns edge

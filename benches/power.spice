@@ -9,13 +9,7 @@ static power of the idle column
 .include data_table.spice
 .option gmin=1e-15
 
-* TRIM AT THE MIDDLE CODE
-Vtrim4 trim4_source 0 {vlogic}
-Rtrim4 trim4_source trim4 1k
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
+.include trim_typical.spice
 
 * HOST LOGIC, IDLE
 Rclock clk 0 1k

@@ -5,13 +5,7 @@ column buffer settling of a full-scale step into the data line and the sixteen p
 .include rows_held.spice
 .include ../cells/column_buffer.spice
 
-* TRIM AT THE MIDDLE CODE
-Vtrim4 trim4_source 0 {vlogic}
-Rtrim4 trim4_source trim4 1k
-Rtrim3 trim3 0 1k
-Rtrim2 trim2 0 1k
-Rtrim1 trim1 0 1k
-Rtrim0 trim0 0 1k
+.include trim_typical.spice
 
 * ROW 0 IN WRITE
 Rsel0 sel0 vpix 2k
