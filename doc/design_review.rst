@@ -98,3 +98,43 @@ Second review
      - No run pairs VDDL 1.62 V with VPIX 5.5 V, where the shifter's contention is worst.
      - The level_shifter_flip row runs every corner at VPIX 4.5 and 5.5 V and VDDL 1.62 and 1.98 V, which covers fs at 0 C with 1.62 V and 5.5 V. Both output edges must complete within 50 ns, half of one guard cycle.
      - levelshift bench, row level_shifter_flip
+
+Review of the first column
+--------------------------
+
+The first column was read against the kit's layout rules and its crossed corners before the array was drawn. Figures below name their run. The array is simulated from its extracted layout (capacitance only) wherever a bench holds it, and the other blocks from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R12
+     - high
+     - The offset of the square law moves about 3 mV/K of data at a fixed trim code, so the locked corners, which pair slow with cold and fast with hot, used most of the 32 codes, and a crossing of process against temperature needs a code outside them.
+     - The drift was split into the settle's residual (64%, from mobility) and the body term under the OLED's -2 mV/K (36%). Three attempts to cut it are recorded in the design note on the offset against temperature. None fits the pixel and its host levels, so none is committed. The trim now reads again at the code it picks, the window was placed on the five locked corners of the extracted array (codes 1 to 30), and the crossings that still need a code outside it are listed in signoff/pending with their figures.
+     - `make crossed` (design note on crossed corners), codes and black benches, row midgray_tempco (1.03 %/K at tt on the schematic, design note on the trim window)
+   * - R13
+     - medium
+     - The uncompensated line was set by the precharge switch as a follower at a fixed PRE level, so it sat far from mid-gray away from tt, and its spread measured the switch more than the driver.
+     - PRE of the open line is found for each corner on a nominal run (`make open-line`) and read from a generated table. The README and the design note on the uncompensated line say what sets each figure.
+     - mismatch bench, rows midgray_sigma and uncompensated_sigma: the open line's 30-sample mean lies within 1.1% of the compensated mean at every locked corner, extracted array
+   * - R14
+     - high
+     - Three 20 um driver segments and a 14 um wide CCP can't be drawn at a 15 um pitch.
+     - Four 15 um segments laid along the column, CCP 13 um by 10.6 um, CST 10 um by 3.4 um, the same k, hold capacitance and driver length. The pixel is 15 um by 17.3 um.
+     - DRC and LVS of pixel_array (`signoff run signoff/pixel_array.toml`), every row that holds the array on the extracted netlist
+   * - R15
+     - medium
+     - `make demo` ran its plot without installing the Python packages.
+     - One Makefile step installs requirements.txt (gdstk included) once, and demo, tables, pytest and test depend on it. .ci/run calls it.
+     - `bash .ci/run` on a fresh clone
+   * - R17
+     - high
+     - Under a layout fault only nets labelled in the top cell can be probed, so a coupling row that probes G and C inside a pixel would void rather than fail.
+     - Row 0's G and C carry text labels (G0, C0) on metal in the top cell, and the coupling bench reads them there.
+     - `signoff run signoff/pixel_array.toml --only faults`: tests/faults/data_guard.patch reads 0.264 to 0.266 fF against 0.03 fF and fails the row data_coupling

@@ -9,34 +9,35 @@ The compensated current rises with temperature, 1.03 %/K at a fixed code at tt. 
 ## Fix
 The trim is a production step at the part's own temperature, so the black bench trims at the corner's own temperature and then runs black at 70 C. The trim holds a code outside the window to the end code and prints the code it needed (trim_needed), and it reads again at each code it picks (see the note on the trim's second read).
 
-The offset's slope could not be cut within the pixel, so the window was moved up by seven codes to centre the five locked corners. The offset resistor went from 147.7 kohm to 153.3 kohm and the top resistor from 6.7 kohm to 1.42 kohm, which keeps the string's 10 uA and its step. The column bench runs at code 10, the code that the trim picks at tt.
+The offset's slope could not be cut within the pixel, so the window was placed on the five locked corners in two steps, each keeping the string's 10 uA and its step.
 
-| | before | after |
+- On the schematic, with its estimated wire loads, the window moved up by seven codes: the offset resistor went from 147.7 kohm to 153.3 kohm and the top resistor from 6.7 kohm to 1.42 kohm. The corners then picked 10 (tt), 9 (ss_cold), 22 (ff_hot), 2 (fs_cold) and 29 (sf_hot).
+- Once the array was drawn, the extraction put 6.6 fF of wiring on G, which lowered k and the current scale, so code 1 fell to 9.42 nA at tt and fs_cold needed code -1. The data table's step went from 42 mV to 43.9 mV and code 1 from 1.615 V to 1.628 V, which restores the 10 to 100 nA range and keeps the table's offset at 1.324 V. The window then moved down by two codes: the offset resistor is 151.7 kohm and the top 3.0 kohm.
+
+Every bench that does not trim runs at code 10, the code that the trim picks at tt (benches/trim_typical.spice).
+
+| | first string | final string |
 |---|---|---|
-| window at tt (code 0 to 31) | 1.474 V to 1.719 V | 1.5296 V to 1.7744 V |
+| window at tt (code 0 to 31) | 1.474 V to 1.719 V | 1.5138 V to 1.7587 V |
 | largest step, worst corner | 7.91 mV (ss_cold) | 7.907 mV (fs_cold) |
-| window, least | 252.6 mV (ff_hot) | 252.55 mV (ff_hot, sf_hot) |
-| codes picked at tt, ss_cold, ff_hot, fs_cold, sf_hot | 17, 16, 25, 10, 30 (one read) | 10, 9, 22, 2, 29 |
+| window, least | 252.6 mV (ff_hot) | 252.56 mV (ff_hot) |
+| codes picked at tt, ss_cold, ff_hot, fs_cold, sf_hot | 17, 16, 25, 10, 30 (one read, schematic) | 10, 9, 22, 1, 30 (extracted array) |
 
-The "before" window and steps are those of the last full sign-off run on the previous string, and its codes come from the codes bench with one read on that string. The "after" figures come from the codes and dac benches with the second read on the new string, each run one corner at a time on the schematic:
+The first string's figures are those of the last full sign-off run before the array was drawn. The final figures come from the codes and dac benches with the second read, each run one corner at a time, with the extracted array:
 
     signoff sim signoff/numpixcolumn.toml codes --corner CORNER
     signoff sim signoff/numpixcolumn.toml dac --corner CORNER
-
-At the locked corners, after the change, one corner a run:
+    signoff sim signoff/numpixcolumn.toml black --corner CORNER --at temp=70
 
 | corner | code | offset left | code_law | codes 1 / 5 / 16 | black at 70 C |
 |---|---|---|---|---|---|
-| tt | 10 | 1.40 mV | 3.62% | 9.83 / 22.80 / 98.94 nA | 22.4 pA |
-| ss_cold | 9 | 0.51 mV | 2.93% | 10.58 / 24.83 / 106.07 nA | 40.2 pA |
-| ff_hot | 22 | 1.37 mV | 5.18% | 7.84 / 17.52 / 77.93 nA | 11.1 pA |
-| fs_cold | 2 | 3.67 mV | 2.97% | 11.71 / 27.70 / 119.19 nA | 38.3 pA |
-| sf_hot | 29 | 2.72 mV | 5.12% | 7.10 / 15.82 / 70.09 nA | 16.2 pA |
+| tt | 10 | 4.54 mV | 3.49% | 10.13 / 23.74 / 103.42 nA | 25.2 pA |
+| ss_cold | 9 | 3.05 mV | 2.77% | 10.97 / 26.00 / 111.25 nA | 45.2 pA |
+| ff_hot | 22 | 1.61 mV | 5.07% | 8.23 / 18.42 / 81.74 nA | 11.7 pA |
+| fs_cold | 1 | 0.84 mV | 2.68% | 12.65 / 29.86 / 126.97 nA | 45.1 pA |
+| sf_hot | 30 | 1.06 mV | 5.19% | 7.21 / 16.19 / 72.42 nA | 16.4 pA |
 
-    signoff sim signoff/numpixcolumn.toml black --corner CORNER
-    signoff sim signoff/numpixcolumn.toml column --corner tt
-
-The whole column at tt read 23.54 nA at code 10 (column_midgray_typical, 22.5 to 27.5 nA) and 0.0047% between mid-gray after white and after black. With the trim now on its target, code_law at ff_hot and sf_hot reads 5.2% and 5.1%, where the single read, which left the offset 22 mV and 34 mV off, read 4.4% and 4.1%. The benches that run at the middle code (mismatch, settle, buffer_loop, follower_loop) now sit six codes above the tt trim: the mismatch bench's mid-gray at tt reads 18.6 to 19.6 nA over its 30 samples, with sigma/mean 0.0116.
+The whole column at tt read 24.35 nA at code 10 (`signoff sim signoff/numpixcolumn.toml column --corner tt`, column_midgray_typical at 22.5 to 27.5 nA). The locked corners keep one code of margin at each end, because the extracted array needs 30 of the 32 codes where the schematic needed 28. Black at ss_cold and fs_cold now reads 45 pA against 50 pA, because the lower k leaves less gate drive below the offset at the black level.
 
 The locked corners keep two codes of margin at each end. Six crossings still need a code outside the window, and they stay open:
 
