@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and a second review of the plan followed. Each finding below was worked as a failing case. The table gives our fix and the run that now covers it. Figures name their run, and every run here is on the schematic.
+The plan was reviewed before any circuit existed, and a second review of the plan followed. Each finding below was worked as a failing case. The table gives our fix and the run that now covers it. Figures name their run and their view. Since the array was drawn, every bench that holds it simulates its extracted layout (capacitance only), while the buffer, the VREF DAC, the bias and the level shifters are still schematics.
 
 First review
 ------------
@@ -28,18 +28,18 @@ First review
    * - R3
      - high
      - With k of 0.45 to 0.5 and the trim window at 0.74 to 1.06 V, black at 70 C read 150 to 800 pA.
-     - k is 0.68 and the window sits at 1.47 to 1.72 V, with code 16 at 2.245 V. The design note on black current and the VREF window gives the runs.
+     - k is 0.68 on the schematic, a little less on the extracted array, and the window sits at 1.51 to 1.76 V at tt, with code 16 at 2.287 V. The design notes on black current and on the trim window give the runs.
      - black bench, row black_current at every corner
    * - R4
      - high
      - ngspice's default gmin drains the held gate and coupling node, and reads as tens of percent of droop.
      - Every bench that holds a floating node runs with gmin of 1e-15 S or less, and the droop bench at 1e-16 S. The droop_gmin bench repeats the droop run at 1e-17 S.
-     - droop_gmin bench (make droop-gmin): 1.415% at 1e-16 S and 1.396% at 1e-17 S, tt and 70 C, schematic. At 1e-15 S it read 1.605%, which the design note on droop and gmin covers.
+     - droop_gmin bench (`make droop-gmin`): 0.649% at 1e-17 S against 0.667% for the droop bench at 1e-16 S, tt and 70 C, extracted array. On the schematic with its estimated wire loads the pair read 1.396% and 1.415%, and 1.605% at 1e-15 S, which the design note on droop and gmin covers.
    * - R5
      - high
      - Four separate diffusions on G and C leak about 65 fA at 70 C, which is 4.9% droop.
-     - MRG and MCMP share one diffusion on G, and MWR and MRC one on C (half the junction area on each device). CST and the driver give about 140 fF on G.
-     - droop bench, row droop
+     - MRG and MCMP share one diffusion on G, and MWR and MRC one on C (half the junction area on each device), in the schematic and in the drawn pixel. CST and the driver give about 140 fF on G.
+     - droop bench, row droop: 0.53% (ss_cold) to 0.86% (sf_hot) at 70 C, extracted array (`signoff sim signoff/numpixcolumn.toml droop --corner CORNER --at temp=70`)
    * - R6
      - high
      - A trim solved from interior gray levels misses the best offset by 30 mV.
@@ -48,7 +48,7 @@ First review
    * - R7
      - medium
      - A driver in moderate inversion and the anode's rise across the codes leave a code-law error near 6%.
-     - Three 20 um segments, 0.42 um wide (gm/ID about 10 at 10 nA). The data table stays evenly spaced.
+     - Four 15 um segments, 0.42 um wide (gm/ID about 10 at 10 nA). The data table stays evenly spaced.
      - codes bench, row code_law
    * - R8
      - medium

@@ -11,39 +11,54 @@ numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display d
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
 ```
 
-The design is a first cut at transistor level. Every analog block is drawn from kit devices and simulated on its schematic, with junction areas and estimated wire loads. The pixel array is drawn in layout, and the rest is not yet.
+The design is a first cut at transistor level, built from kit devices. The pixel array is drawn in layout, passes DRC and LVS, and is simulated from its extraction wherever a bench holds it. The buffer, the VREF DAC, the bias cell and the level shifters are simulated on their schematics, with junction areas and estimated wire loads.
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/numpixcolumn.toml` that `bash .ci/run` made on a fresh clone on 2026-12-19, on the schematic at all five corners (tt, ss_cold, ff_hot, fs_cold, sf_hot), the worst corner shown. No layout is drawn yet, so no figure is extracted. The run ended SIGNOFF OPEN, with every failure on the pending list, after 16 minutes on 8 cores.
+The figures below come from one bench at one corner at a time, `signoff sim signoff/numpixcolumn.toml BENCH --corner CORNER` (with `--at temp=70` for black and droop), on the design as committed, at the five locked corners, the worst corner shown. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". `bash .ci/run` runs the same rows with the same seeds in `signoff run`.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0118 | fs_cold | schematic |
-| code_law, worst error against the square law after trim | at most 6% | 4.33% | ff_hot | schematic |
-| code_first, code 1 after trim | 9 to 11 nA | 10.33 nA | tt | schematic |
-| code_last, code 16 after trim | 90 to 110 nA | 101.8 nA | tt | schematic |
-| black_current, black at 70 C with the corner's trim code | at most 50 pA | 36.8 pA | ss_cold at 70 C | schematic |
-| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 1.80% | ff_hot at 70 C | schematic |
-| buffer_settle, full-scale step to 1 mV | at most 2 us | 0.90 us | fs_cold | schematic |
-| static_power, OLED current excluded | at most 0.5 mW | 0.228 mW | tt | schematic |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0121 | fs_cold | extracted |
+| code_law, worst error against the square law after trim | at most 6% | 5.19% | sf_hot | extracted |
+| code_first, code 1 after trim | 9 to 11 nA | 10.13 nA | tt | extracted |
+| code_last, code 16 after trim | 90 to 110 nA | 103.4 nA | tt | extracted |
+| black_current, black at 70 C with the corner's trim code | at most 50 pA | 45.2 pA | ss_cold at 70 C | extracted |
+| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 0.856% | sf_hot at 70 C | extracted |
+| buffer_settle, full-scale step to 1 mV | at most 2 us | 0.894 us | fs_cold | extracted |
+| static_power, OLED current excluded | at most 0.5 mW | 0.228 mW | tt | extracted |
 | model_agreement | at most 3% | not built | | pending |
-| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.62 nA | tt | schematic |
-| column_midgray, whole column, untrimmed | 12.5 to 50 nA | 22.2 to 30.1 nA | fs_cold, sf_hot | schematic |
-| buffer_stability, phase margin | at least 60 deg | 71.5 deg | sf_hot | schematic |
+| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.35 nA | tt | extracted |
+| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 22.05 to 29.86 nA | fs_cold, sf_hot | extracted |
+| buffer_stability, phase margin | at least 60 deg | 71.0 deg | sf_hot | extracted |
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
 | logic_bench, logic_reset, flow_* | | not built | | pending |
-| uncompensated_sigma (stretch) | no limit | 0.0957 at tt, up to 0.206 | sf_hot | schematic |
-| compensation_gain (stretch, goal 5), the two rows' figures above in ratio | | 8.1 | | schematic |
-| current_noise (stretch), estimate from .noise | at most 0.5% | 0.065% | fs_cold | schematic |
-| column_history, mid-gray after white against after black | at most 1% | 0.021% | fs_cold | schematic |
+| uncompensated_sigma (stretch) | no limit | 0.1015 at tt, 0.0834 to 0.1124 | sf_hot, fs_cold | extracted |
+| compensation_gain (goal 5), the ratio of the two sigma figures | | 9.0 to 9.8 at each corner | ss_cold, sf_hot | extracted |
+| current_noise (stretch), estimate from .noise | at most 0.5% | 0.065% | fs_cold | extracted |
+| midgray_tempco (stretch), mid-gray at a fixed code, 0 to 70 C | no limit | 1.03 %/K | tt | extracted |
+| column_history, mid-gray after white against after black | at most 1% | 0.016% | fs_cold | extracted |
 | level_shifter_flip, worse edge into 1 pF | at most 50 ns | 4.1 ns | sf_hot, 4.5 V, 1.62 V | schematic |
 | sequencer_write_start, WR rise after line start | 49.9 to 50.2 cycles | 50.07 | fs_cold | schematic |
 | sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | every corner | schematic |
-| vref_step, largest trim step | at most 8 mV | 7.91 mV | ss_cold | schematic |
+| vref_step, largest trim step | at most 8 mV | 7.91 mV | fs_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
+| data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | tt | extracted |
 
-The trim codes that the codes bench picked were 16 at tt and ss_cold, 10 at fs_cold, 25 at ff_hot and 30 at sf_hot, of 0 to 31. The droop_gmin run (`make droop-gmin`, tt at 70 C, run by hand) read 1.396% at gmin 1e-17 S against 1.415% for the droop bench at 1e-16 S.
+The trim picks codes 10 at tt, 9 at ss_cold, 22 at ff_hot, 1 at fs_cold and 30 at sf_hot, of 0 to 31, and every bench that does not trim runs at code 10. The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S. At a fixed code the mid-gray current rises 1.03 %/K at tt (17.98, 23.79 and 35.00 nA at 0, 25 and 70 C, the tempco bench), because the settle ends further above threshold as mobility falls and the OLED's -2 mV/K lowers the body term in emission. The trim is therefore taken at the part's own temperature, and the window covers the five locked corners with one code to spare at each end. It does not cover the crossed corners (below).
+
+### Crossed corners
+
+`make crossed` runs the short benches at seven crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0147 at worst (ff_cold), black at 44.4 pA (ss_cold_rclow), settle at 0.855 us and both phase margins above 71 deg. The trim does not: the needed codes run from -10 (ff_cold) to 43 (ss_hot), so six crossings are held at an end code, and code_law at ff_cold reads 6.56% against 6%. Both stand in signoff/pending. The drift is the settle's residual growing as mobility falls (64%) and the body term under the OLED's -2 mV/K (36%). Of three attempts to cut it, the one that works needs VINT, a host level, to fall 2.8 mV/K (design notes on the offset against temperature and on the trim window).
+
+### What sets the mismatch figures
+
+The mismatch bench writes row 0 mid-gray twice in each sample, once compensated and once with the compensation phase left out. The open line's PRE level comes from a per-corner table that `make open-line` finds on nominal runs, so both lines carry the same nominal current, and the open line's 30-sample mean lies within 1.1% of the compensated mean at every locked corner.
+
+Both figures are the driver's d ln(I)/dV(G), 5.3 to 7.0 /V, times a spread of the gate voltage. The spreads come from the kit's coefficients (nfet_g5v0d10v5 vth0 8.2 mV um, pfet_g5v0d10v5 12 mV um, cap_mim_m3_1 0.47% um, res_high_po 2.06% um).
+- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k as 1.45 mV. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. About 1.5 mV at G predicts 0.96% at tt, against 1.07% measured, which is within the scatter of a 30-sample sigma.
+- uncompensated_sigma is set by the precharge switch MRG (0.42 by 0.5 um), whose 17.9 mV threshold sigma reaches G through the follower. The driver's 1.63 mV and the column's 1.45 mV add about 18.0 mV at G in all.
+- The ratio of the two is therefore near 12 by hand and 9.0 to 9.8 measured. It compares the precharge switch with the column's amplifiers. The driver's own threshold, if left uncancelled, would give only 1.63 mV against the column's 1.45 mV.
 
 ## Layout
 
@@ -69,14 +84,7 @@ The height is set by the two MIM capacitors stacked up the pixel. Their bottom p
 
 The coupling bench reads 0.0017 fF at tt on the schematic (`signoff sim signoff/pixel_array.toml coupling --corner tt --schematic`), which is its noise floor.
 
-The models configuration simulates the extracted array too (the layout key of pixel_array in signoff/numpixcolumn.toml). At tt, with the schematic's figures for comparison:
-
-| run | schematic | extracted |
-|---|---|---|
-| `signoff sim signoff/numpixcolumn.toml mismatch --corner tt --samples 0`, mid-gray | 27.85 nA in 11 s | 21.54 nA in 14 s |
-| `signoff sim signoff/numpixcolumn.toml droop --corner tt --at temp=70`, droop | 0.737% (from 37.4 nA) in 55 s | 0.686% (from 31.5 nA) in 88 s |
-
-The extraction puts 6.6 fF of wiring on G and 8.8 fF on C in each pixel, more than the 2 fF and 6 fF that the schematic used to estimate, so k and the mid-gray current fall.
+The models configuration simulates the extracted array too (the layout key of pixel_array in signoff/numpixcolumn.toml), so every row above that holds the array is judged on it. The extraction puts 6.6 fF of wiring on G, 8.8 fF on C and 5.9 fF on the anode of each pixel, against the 2, 6 and 3 fF that the schematic used to estimate. k and the current scale fell by about 6%, so the data table's step and the trim window were laid out again from the extracted array (design note on the trim window).
 
 ## Use
 
@@ -86,9 +94,16 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 |---|---|
 | `make demo` | builds the gm/ID tables and the RTL, runs the whole column at tt (sequencer in d_cosim, level shifters, buffer, VREF DAC, array and OLEDs) and writes doc/column_tt.png |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
-| `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about 40 minutes on three cores) |
 
-`bash .ci/run` installs the Python packages in requirements.txt and calls `make test`.
+Both install the Python packages in requirements.txt first (one Makefile step, build/python.stamp). `bash .ci/run` checks the tools and calls `make test`. Other targets:
+
+| command | what it does |
+|---|---|
+| `make layout` | writes build/gds/pixel_array.gds from layout/pixel_array.py |
+| `make layout-plot` | draws doc/pixel_array.png from the GDS |
+| `make open-line` | finds the mismatch bench's open-line PRE level at each corner on nominal runs, into benches/open_line_levels.toml (`OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS="..."` for the crossings) |
+| `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about 25 minutes with `CROSSED_JOBS=5`) |
+| `make droop-gmin` | repeats the droop bench at gmin 1e-17 S |
 
 The project needs these tools, which this kind of machine carries:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
@@ -103,7 +118,7 @@ The project needs these tools, which this kind of machine carries:
 | DIN | 0.5 to 2.3 V | data from the host, changed at each line start |
 | DATA | 0.5 to 2.3 V | buffered data line to the pixels |
 | REFIN | 1.8 V through 1 kohm | host reference for the VREF string |
-| TRIM[4:0] | VDDL | VREF trim code, 16 is the middle of the window |
+| TRIM[4:0] | VDDL | VREF trim code from the trim procedure, 10 at tt |
 | IBIAS | 1 uA into the macro | host bias current |
 | VPIX | 4.5 to 5.5 V | pixel, buffer, follower and row line supply |
 | VDDL | 1.62 to 1.98 V | logic, level shifter inputs and DAC switches |
@@ -119,7 +134,7 @@ The project needs these tools, which this kind of machine carries:
 | cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | benches/ | ngspice testbenches, the OLED model and the shared fixture |
-| model/ | gm/ID table builder, trim procedure, code law, the command benches that need the trim, and the crossed-corner runner |
+| model/ | gm/ID table builder, trim procedure, code law, the command benches (codes, black, tempco, mismatch), the open-line search and the crossed-corner runner |
 | signoff/ | the configuration, the locked limits and the pending list |
 | sweeps/ | configurations that CI never runs: the crossed corners |
 | tests/ | pytest cases, planted faults in tests/faults/ |

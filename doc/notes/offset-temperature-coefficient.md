@@ -49,3 +49,5 @@ A VREF string that rises with temperature was considered and not run. With REFIN
 
 ## Fix
 None committed. The trim window is centred on the drift that remains (see the trim window note), and the crossings that still need a code outside the window stay open.
+
+With the array drawn and extracted, the tempco bench (`signoff sim signoff/numpixcolumn.toml tempco --corner tt`) reads 17.98, 23.79 and 35.00 nA at 0, 25 and 70 C at code 10, 1.03 %/K, and a two-point offset slope of -3.12 mV/K.
