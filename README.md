@@ -34,7 +34,7 @@ The figures below come from one bench at one corner at a time, `signoff sim sign
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
 | logic_bench, logic_reset, flow_* | | not built | | pending |
 | uncompensated_sigma (stretch) | no limit | 0.1015 at tt, 0.0834 to 0.1124 | sf_hot, fs_cold | extracted |
-| compensation_gain (goal 5), the ratio of the two sigma figures | | 9.0 to 9.8 at each corner | ss_cold, sf_hot | extracted |
+| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.38 (9.0 to 9.8 corner by corner) | tt over fs_cold | extracted |
 | current_noise (stretch), estimate from .noise | at most 0.5% | 0.065% | fs_cold | extracted |
 | midgray_tempco (stretch), mid-gray at a fixed code, 0 to 70 C | no limit | 1.03 %/K | tt | extracted |
 | column_history, mid-gray after white against after black | at most 1% | 0.016% | fs_cold | extracted |
