@@ -129,16 +129,21 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
 
 def simulate(name, writes, trim, settle=SETTLE, temp=None):
     """The current of each written row, averaged at the end of the run, and its drift before."""
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd, vlogic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"])
     text, rows = deck(writes, trim, vdd, vlogic, settle, temp)
+    return read_currents(run_ngspice(name, text), rows, name)
+
+
+def run_ngspice(name, text):
+    """Runs a deck in the run folder, keeps its log there, and returns what ngspice printed."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / f"{name}.spice"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed on {path}; see {name}.log")
-    return read_currents(done.stdout, rows, name)
+    return done.stdout
 
 
 def read_currents(text, rows, name="run"):

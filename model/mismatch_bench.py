@@ -9,18 +9,13 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 from model import open_line
-from model.column_bench import bench_text
+from model.column_bench import BenchError, bench_text, run_ngspice
 from model.open_line import Levels, OpenLineError
 
 FIGURES = ("midgray_na", "uncompensated_na")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def deck(levels):
@@ -53,15 +48,7 @@ def read_figures(text, name="run"):
 
 
 def simulate(name, levels):
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / f"{name}.spice"
-    path.write_text(deck(levels))
-    done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=3600)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0 or re.search(r"(?m)^\s*Error", output):
-        raise BenchError(f"ngspice failed on {path}; see {name}.log")
-    return read_figures(done.stdout, name)
+    return read_figures(run_ngspice(name, deck(levels)), name)
 
 
 def conditions():
