@@ -12,7 +12,7 @@ build/python.stamp: requirements.txt
 	touch $@
 
 tables: build/python.stamp
-	$(PYTHON) -m model.gmid build
+	$(PYTHON) -m sizing.gmid build
 
 rtl: build/rtl/pixel_sequencer.vvp
 
@@ -32,7 +32,7 @@ layout-plot: layout
 # Whole column at tt, with a plot of its main waveforms
 demo: rtl build/python.stamp
 	signoff sim $(CONFIG) column --corner tt
-	$(PYTHON) -m model.plot_column build/signoff/numpixcolumn.sim.column/spec/column/tt/column_waves doc/column_tt.png
+	$(PYTHON) -m plots.column build/signoff/numpixcolumn.sim.column/spec/column/tt/column_waves doc/column_tt.png
 
 pytest: tables build/python.stamp
 	$(PYTHON) -m pytest -q tests
@@ -54,12 +54,12 @@ droop-gmin: all
 OPEN_CONFIG ?= $(CONFIG)
 OPEN_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
 open-line: build/python.stamp
-	$(PYTHON) -m model.open_line --config $(OPEN_CONFIG) $(OPEN_CORNERS)
+	$(PYTHON) -m benches.open_line --config $(OPEN_CONFIG) $(OPEN_CORNERS)
 
 # Crossed corners, outside CI: every figure and log in build/crossed/
 CROSSED_JOBS ?= 3
 crossed: all
-	$(PYTHON) -m model.crossed --jobs $(CROSSED_JOBS)
+	$(PYTHON) -m sweeps.crossed --jobs $(CROSSED_JOBS)
 
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@ mid-gray spread of one column, with and without compensation
 * One sample is one column: buffer, VREF DAC and array draw their own mismatch. Row 0 is
 * written mid-gray twice in the same run. The second line leaves out compensation: PRE is
 * driven to vpre_open so that the gate is set by the precharge follower alone, and DIN moves
-* to vdata_open. model.mismatch_bench runs this deck and sets both levels from the corner's
+* to vdata_open. benches.mismatch_bench runs this deck and sets both levels from the corner's
 * entry in open_line_levels.toml, where the open line carries the compensated line's current.
 .include fixture.spice
 .include ../cells/column_buffer.spice

@@ -1,6 +1,6 @@
 import pytest
 
-from model.codes import LawError, data_table, law_error
+from benches.codes import LawError, data_table, law_error
 
 OFFSET = 1.42
 LEVELS = [1.615 + 0.042 * code for code in range(16)]

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from model import column_bench, line
+from benches import column_bench, line
 
 LOG = """light0              =  -1.027651e-08 from=  2.640000e-05 to=  2.840000e-05
 light1              =  -1.016837e-07 from=  2.640000e-05 to=  2.840000e-05

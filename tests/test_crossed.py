@@ -1,6 +1,6 @@
 import pytest
 
-from model import crossed
+from sweeps import crossed
 
 RUN = """$ signoff sim sweeps/crossed.toml black --corner ss_hot -j 1 --out build/crossed/runs/black/ss_hot
 black ss_hot temp=70: trim_needed=46, trim_code=31, current_pa=18.129, drift_pa=0.0079

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import gmid
+from sizing import gmid
 
 KP = 100e-6
 VTO = 0.7

@@ -1,6 +1,6 @@
 import pytest
 
-from model import line
+from benches import line
 
 
 def intervals():

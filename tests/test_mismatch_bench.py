@@ -1,8 +1,8 @@
 import pytest
 
-from model import mismatch_bench
-from model.mismatch_bench import BenchError, read_figures
-from model.open_line import Levels, OpenLineError
+from benches import mismatch_bench
+from benches.mismatch_bench import BenchError, read_figures
+from benches.open_line import Levels, OpenLineError
 
 LOG = """midgray_na = 2.432700e+01
 uncompensated_na = 2.604400e+01

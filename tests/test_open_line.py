@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-from model import open_line
-from model.open_line import Levels, OpenLineError, landed, levels_for, next_level, read_table, table_text
+from benches import open_line
+from benches.open_line import Levels, OpenLineError, landed, levels_for, next_level, read_table, table_text
 
 TARGET = 25e-9
 SOLUTION = 3.25  # V

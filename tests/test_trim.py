@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.trim import Reading, TrimError, needed_code, offset, pick_code, refined_code, target_offset
+from trim.procedure import Reading, TrimError, needed_code, offset, pick_code, refined_code, target_offset
 
 SCALE = 250e-9  # A/V^2
 V0 = 1.42

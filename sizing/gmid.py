@@ -1,6 +1,6 @@
 """gm/ID tables of the 5 V devices, swept in ngspice over L, VGS, VDS and VSB.
 
-Build them with `make tables` (python3 -m model.gmid build). Look one up with
+Build them with `make tables` (python3 -m sizing.gmid build). Look one up with
 
     table = Table.load("nfet_g5v0d10v5")
     point = table.lookup(length=2, vds=1.0, vsb=0.6, gm_id=10)
@@ -182,7 +182,7 @@ def build(names=("nfet_g5v0d10v5", "pfet_g5v0d10v5"), process="tt", jobs=2, fold
 
 
 def write(path, rows, device, process):
-    header = f"{device.name} {process} W={WIDTH} um 25 C, written by model/gmid.py\n" + ",".join(COLUMNS)
+    header = f"{device.name} {process} W={WIDTH} um 25 C, written by sizing/gmid.py\n" + ",".join(COLUMNS)
     np.savetxt(path, rows, delimiter=",", header=header, fmt="%.6g")
 
 

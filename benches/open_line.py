@@ -5,7 +5,7 @@ the corner far more than the compensated line's. PRE is searched at each corner 
 run until the open line carries the compensated line's current, and the levels are kept in a
 table that the mismatch bench reads. A sample's own mismatch never sets its levels.
 
-    python3 -m model.open_line --config signoff/numpixcolumn.toml tt ss_cold
+    python3 -m benches.open_line --config signoff/numpixcolumn.toml tt ss_cold
 
 reruns the search at the named corners and rewrites their entries, keeping the others.
 """
@@ -20,7 +20,7 @@ from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TABLE = ROOT / "benches" / "open_line_levels.toml"
-GENERATOR = "make open-line (python3 -m model.open_line)"
+GENERATOR = "make open-line (python3 -m benches.open_line)"
 
 # SEARCH
 # PRE stays at 2.5 V or more, so that MRG charges G above where the compensated line left it

@@ -13,9 +13,9 @@ import subprocess
 import sys
 import tomllib
 
-from model import line
-from model.codes import data_table, law_error
-from model.trim import Reading, TrimError, offset, refined_code, target_offset
+from benches import line
+from benches.codes import data_table, law_error
+from trim.procedure import Reading, TrimError, offset, refined_code, target_offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -253,7 +253,7 @@ def tempco_bench():
 def main(argv):
     benches = {"codes": codes_bench, "black": black_bench, "tempco": tempco_bench}
     if len(argv) != 1 or argv[0] not in benches:
-        raise BenchError(f"usage: python3 -m model.column_bench {{{','.join(benches)}}}")
+        raise BenchError(f"usage: python3 -m benches.column_bench {{{','.join(benches)}}}")
     return benches[argv[0]]()
 
 

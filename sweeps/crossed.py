@@ -96,7 +96,7 @@ def table(benches, corners):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m model.crossed")
+    parser = argparse.ArgumentParser(prog="python3 -m sweeps.crossed")
     parser.add_argument("--benches", default=",".join(BENCHES))
     parser.add_argument("--corners", default="")
     parser.add_argument("--jobs", type=int, default=3)

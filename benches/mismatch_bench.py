@@ -2,7 +2,7 @@
 
 A signoff command bench, once for each corner and sample. `measure` runs the deck with the
 corner's open-line levels from the table. `search` finds those levels on a nominal run and
-leaves them in open_line_found.toml in its run folder for model.open_line.
+leaves them in open_line_found.toml in its run folder for benches.open_line.
 """
 
 import math
@@ -11,9 +11,9 @@ import pathlib
 import re
 import sys
 
-from model import open_line
-from model.column_bench import BenchError, bench_text, run_ngspice
-from model.open_line import Levels, OpenLineError
+from benches import open_line
+from benches.column_bench import BenchError, bench_text, run_ngspice
+from benches.open_line import Levels, OpenLineError
 
 FIGURES = ("midgray_na", "uncompensated_na")
 
@@ -99,7 +99,7 @@ def search():
 def main(argv):
     modes = {"measure": measure, "search": search}
     if len(argv) != 1 or argv[0] not in modes:
-        raise BenchError(f"usage: python3 -m model.mismatch_bench {{{','.join(modes)}}}")
+        raise BenchError(f"usage: python3 -m benches.mismatch_bench {{{','.join(modes)}}}")
     return modes[argv[0]]()
 
 

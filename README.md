@@ -133,10 +133,13 @@ The project needs these tools, which this kind of machine carries:
 |---|---|
 | cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
-| benches/ | ngspice testbenches, the OLED model and the shared fixture |
-| model/ | gm/ID table builder, trim procedure, code law, the command benches (codes, black, tempco, mismatch), the open-line search and the crossed-corner runner |
+| benches/ | ngspice testbenches, the OLED model and the shared fixture, and the command benches in Python (codes, black, tempco, mismatch with its open-line search) with the code law they measure |
+| model/ | the behavioural pixel model |
+| trim/ | the VREF trim procedure that picks a code from two measured gray levels |
 | signoff/ | the configuration, the locked limits and the pending list |
-| sweeps/ | configurations that CI never runs: the crossed corners |
+| sweeps/ | configurations that CI never runs (the crossed corners) and their runner |
+| sizing/ | the gm/ID table builder |
+| plots/ | scripts that draw the plots in doc/ |
 | tests/ | pytest cases, planted faults in tests/faults/ |
 | layout/ | the gdstk script that draws pixel_array, and its plot |
 | doc/ | design review, design notes and plots |

@@ -24,7 +24,7 @@ The bench writes row 0 mid-gray at the middle code and reads V(G,S) at the end o
 | driver scale beta, 10 to 100 nA | 0.297 uA/V2 | 0.260 uA/V2 | 0.209 uA/V2 | |
 | mid-gray current, middle code | 18.56 nA | 24.33 nA | 35.46 nA | 0.995 %/K |
 
-The gate drive that emission needs beyond the sampled V(G,S) is the body term less the residual, and it falls by 1.20 mV/K. Divided by k (0.68) that is 1.76 mV/K of data at 25 nA. The two-point offset that the trim reads moves by more (3.0 mV/K). It is a fit through codes 1 and 16, and lower on the curve the driver's gate voltage falls faster with temperature (0.96 mV/K at 10 nA against 0.65 mV/K at 25 nA in the same runs). Slopes are least-squares fits over the three temperatures (`tempco` and `slope` in model/column_bench.py).
+The gate drive that emission needs beyond the sampled V(G,S) is the body term less the residual, and it falls by 1.20 mV/K. Divided by k (0.68) that is 1.76 mV/K of data at 25 nA. The two-point offset that the trim reads moves by more (3.0 mV/K). It is a fit through codes 1 and 16, and lower on the curve the driver's gate voltage falls faster with temperature (0.96 mV/K at 10 nA against 0.65 mV/K at 25 nA in the same runs). Slopes are least-squares fits over the three temperatures (`tempco` and `slope` in benches/column_bench.py).
 
 - Mobility sets the larger part, through the residual (64%). The diode settle stops at nearly the same V(G,S) at every temperature, while the driver's gate voltage at a fixed current falls by 0.65 mV/K. After a fixed 4 us the settle ends where the driver's current equals the gate capacitance's discharge, about 2C²/(beta t²) for a square law, and beta falls by 30% from 0 C to 70 C, so the hot pixel ends compensation at a higher current.
 - The body term sets the rest (36%). The OLED's -2 mV/K lowers the anode in emission by 1.5 mV/K (less than 2 because the current rises), and the driver's threshold at the emission source voltage falls with it, while the compensation sampled it at the fixed VINT.

@@ -8,9 +8,9 @@ Without the settle, G is set by MRG as a source follower from VPIX during the 0.
 
 ## Fix
 PRE of the open line is set for each corner from a nominal run, and DIN stays at 0.82 V.
-- `make open-line` runs the open_line bench (`python3 -m model.mismatch_bench search`) with `--samples 0` at each corner. A secant on ln(current) moves PRE until the open line carries the compensated line's nominal current within 1%, in two to five runs. The search refuses a header with device mismatch switched on.
+- `make open-line` runs the open_line bench (`python3 -m benches.mismatch_bench search`) with `--samples 0` at each corner. A secant on ln(current) moves PRE until the open line carries the compensated line's nominal current within 1%, in two to five runs. The search refuses a header with device mismatch switched on.
 - The levels go into benches/open_line_levels.toml, which says that it is generated. `make open-line OPEN_CONFIG=... OPEN_CORNERS="ss_hot"` adds or refreshes a corner by name and keeps the others.
-- The mismatch bench is now a command bench (`python3 -m model.mismatch_bench measure`). It reads the corner's entry and fails where the corner is missing or was found at another process, supply or temperature, so a run at `--at temp=70` can't reuse the 25 C levels.
+- The mismatch bench is now a command bench (`python3 -m benches.mismatch_bench measure`). It reads the corner's entry and fails where the corner is missing or was found at another process, supply or temperature, so a run at `--at temp=70` can't reuse the 25 C levels.
 - PRE is held at 2.5 V or more. At sf_hot (PRE 2.62 V) a nominal run of the search deck with G saved showed the follower raising G from 1.78 V to 1.88 V during PRE, so the follower still sets the gate rather than the previous line.
 - DIN was tried first as the searched level with PRE at 3.0 V. At ff_hot DIN reached the buffer's lower end (0.5 V) with the open line still at 36 nA, so PRE was chosen.
 
