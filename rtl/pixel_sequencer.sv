@@ -30,7 +30,9 @@ module pixel_sequencer (
   logic       next_busy;
   logic       start;
 
-  assign start = line_start && !busy;
+  // The next line may start on the edge that ends this one, so lines can follow
+  // each other every LineCycles cycles.
+  assign start = line_start && (!busy || cycle == 7'(LineCycles - 1));
 
   // CYCLE COUNT
   always_comb begin
