@@ -96,7 +96,7 @@ module sequencer_tb;
     end
   endtask
 
-  // Mid-cycle, away from every edge of clk, line_start and rst_n
+  // Mid-cycle, away from every output edge
   always @(negedge clk) if (checking) compare("mid-cycle");
 
   // Reset must clear the outputs at once, without a clock edge
