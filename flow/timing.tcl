@@ -1,0 +1,49 @@
+# INPUTS
+foreach name {TIMING_ODB TIMING_SPEF TIMING_LIB TIMING_SDC} {
+  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
+    puts stderr "timing: $name is not a readable file"
+    exit 1
+  }
+}
+
+# DESIGN
+read_db $::env(TIMING_ODB)
+read_liberty $::env(TIMING_LIB)
+read_spef $::env(TIMING_SPEF)
+set ::clock_tree_built 1
+source $::env(TIMING_SDC)
+set_propagated_clock [all_clocks]
+
+# SLACK
+puts "period_ns = [get_property [get_clocks clk] period]"
+puts "setup_slack_ns = [format %.4f [worst_slack -max]]"
+puts "hold_slack_ns = [format %.4f [worst_slack -min]]"
+report_checks -path_delay max -format full_clock_expanded -digits 4
+report_checks -path_delay min -format full_clock_expanded -digits 4
+
+# DERATE
+# The derate is read back from one register-to-register path, timed with and without it.
+proc data_delay {from to side} {
+  set ends [find_timing_paths -from $from -to $to -path_delay $side]
+  if {[llength $ends] == 0} { error "no path from [get_full_name $from] to [get_full_name $to]" }
+  set points [get_property [lindex $ends 0] points]
+  return [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+}
+
+proc register_path {side} {
+  set ends [find_timing_paths -from [all_registers -clock_pins] -to [all_registers -data_pins] \
+    -path_delay $side -sort_by_slack]
+  if {[llength $ends] == 0} { error "no register-to-register path" }
+  set points [get_property [lindex $ends 0] points]
+  return [list [get_property [lindex $points 0] pin] [get_property [lindex $points end] pin]]
+}
+
+lassign [register_path max] late_from late_to
+lassign [register_path min] early_from early_to
+set late [data_delay $late_from $late_to max]
+set early [data_delay $early_from $early_to min]
+unset_timing_derate
+set late_plain [data_delay $late_from $late_to max]
+set early_plain [data_delay $early_from $early_to min]
+puts "derate_late_pct = [format %.3f [expr {100.0 * ($late / $late_plain - 1.0)}]]"
+puts "derate_early_pct = [format %.3f [expr {100.0 * (1.0 - $early / $early_plain)}]]"
