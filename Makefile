@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow clean
 
 all: tables rtl layout
 
@@ -60,6 +60,10 @@ open-line: build/python.stamp
 CROSSED_JOBS ?= 3
 crossed: all
 	$(PYTHON) -m sweeps.crossed --jobs $(CROSSED_JOBS)
+
+# Sequencer through the stock OpenROAD flow, with its work folders in build/flow
+flow:
+	$(PYTHON) -m flow.run --work build/flow
 
 clean:
 	rm -rf build
