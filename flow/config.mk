@@ -8,6 +8,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(abspath $(FLOW_DESIGN_DIR)/../rtl/pixel_sequencer.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DESIGN_DIR)pixel_sequencer.sdc
+# The flow would read the SDC period as 100 ps, so ABC gets it here.
 export ABC_CLOCK_PERIOD_IN_PS = 100000
 
 # CORNERS
