@@ -1,0 +1,66 @@
+import pytest
+
+from benches import model_bench
+from benches.column_bench import BenchError
+
+
+def test_numbers_reads_each_name():
+    text = "vgs_comp_0          =  1.142748e+00\nk = 0.65\n"
+    assert model_bench.numbers(text, ["vgs_comp_0", "k"], "run") == {"vgs_comp_0": 1.142748, "k": 0.65}
+
+
+@pytest.mark.parametrize("text", ["k = 0.65\n", "k = 0.65\nvgs = failed\n", "k = 0.65\nvgs = nan\n"])
+def test_numbers_refuses_a_missing_or_garbled_value(text):
+    with pytest.raises(BenchError):
+        model_bench.numbers(text, ["k", "vgs"], "run")
+
+
+def test_table_skips_the_names_and_the_scale(tmp_path):
+    path = tmp_path / "oled.txt"
+    path.write_text(" v-sweep va ia\n 2.0 2.0 1e-12\n 2.02 2.02 2e-12\n")
+    assert model_bench.table_with_names(path, 2, "run") == [[2.0, 1e-12], [2.02, 2e-12]]
+    assert model_bench.table_with_names(path, 2, "run", scale=True)[1] == [2.02, 2.02, 2e-12]
+
+
+@pytest.mark.parametrize("body", ["", " v-sweep va ia\n", " v-sweep va ia\n 2.0 2.0\n", " v-sweep va ia\n 2.0 x 1e-12\n"])
+def test_table_refuses_an_empty_short_or_garbled_file(tmp_path, body):
+    path = tmp_path / "oled.txt"
+    path.write_text(body)
+    with pytest.raises(BenchError):
+        model_bench.table_with_names(path, 2, "run")
+
+
+def test_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.table_with_names(tmp_path / "none.txt", 2, "run")
+
+
+@pytest.mark.parametrize("netlist, expected", [
+    (".subckt pixel_array DATA\nX0 ANODE0 xrow0_g xrow0_drv3 VSS nfet\n.ends\n", "xarray.xrow0_g"),
+    (".subckt pixel_array DATA\nXROW0 DATA VREF pixel\n.ends\n", "xarray.xrow0.g"),
+])
+def test_gate_net_in_either_netlist(tmp_path, monkeypatch, netlist, expected):
+    path = tmp_path / "cells.spice"
+    path.write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert model_bench.node("g") == expected
+
+
+def test_gate_net_missing_fails(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt pixel_array DATA\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    with pytest.raises(BenchError):
+        model_bench.node("g")
+
+
+def test_interpolate_between_and_beyond_the_codes_run():
+    values = {0: 1.0, 4: 3.0, 15: -2.0}
+    assert model_bench.interpolate(2, values) == pytest.approx(2.0)
+    assert model_bench.interpolate(15, values) == pytest.approx(-2.0)
+    assert model_bench.interpolate(20, values) == pytest.approx(-2.0)
+
+
+def test_oled_is_taken_out_of_row_zero_only():
+    text = model_bench.without_oled()
+    assert "Xoled0 " not in text and "Xoled1 anode1 cathode1 oled" in text
