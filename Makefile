@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots clean
 
 all: tables rtl layout
 
@@ -64,6 +64,21 @@ crossed: all
 # Sequencer through the stock OpenROAD flow, with its work folders in build/flow
 flow:
 	$(PYTHON) -m flow.run --work build/flow
+
+# Per-code records of the pixel model at the five corners, outside CI, and their table in doc/
+RECORD_CORNERS ?= tt ss_cold ff_hot fs_cold sf_hot
+RECORD_JOBS ?= 3
+model-records: all
+	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(RECORD_JOBS) -I{} signoff sim $(CONFIG) model_records --corner {} -j 1 --out build/model/{}
+	$(PYTHON) -m plots.datasheet records build/model doc/model_records.md
+
+# Runs behind the datasheet's curves, and the curves
+datasheet-plots: all
+	signoff sim $(CONFIG) settle --corner tt -j 1 --out build/datasheet/settle
+	signoff sim $(CONFIG) droop --corner tt --at temp=70 -j 1 --out build/datasheet/droop
+	signoff sim $(CONFIG) mismatch --corner tt -j 2 --out build/datasheet/mismatch
+	signoff sim $(CONFIG) model --corner tt --samples 30 -j 3 --out build/datasheet/budget
+	$(PYTHON) -m plots.datasheet curves build/model build/datasheet doc
 
 clean:
 	rm -rf build

@@ -33,4 +33,6 @@ meas tran end avg i(vlight0) from=8.30m to=8.32m
 let midgray_pct = 100 * abs(start - end) / abs(start)
 let start_na = abs(start) * 1e9
 print midgray_pct start_na
+set wr_vecnames
+wrdata droop_waves i(vlight0)
 .endc

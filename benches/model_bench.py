@@ -269,6 +269,9 @@ def agreement():
     measured, _ = simulate("column_midgray", [(0, codes[MIDGRAY])], TRIM)
     transistor = measured[0]
     error = abs(model_current - transistor) / transistor
+    record = {**pixel.to_record(params), "data_mid": data[MIDGRAY], "model_na": model_current * 1e9,
+              "transistor_na": transistor * 1e9}
+    (folder() / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
     print(f"vref_v = {params.vref:.5f}")
     print(f"k = {params.k:.5f}")

@@ -67,6 +67,9 @@ if ran and reached and steady
 end
 print rise_time fall_time
 print time_us
+set wr_singlescale
+set wr_vecnames
+wrdata settle_waves v(inp) v(data)
 .endc
 
 .end

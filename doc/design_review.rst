@@ -138,3 +138,28 @@ The first column was read against the kit's layout rules and its crossed corners
      - Under a layout fault only nets labelled in the top cell can be probed, so a coupling row that probes G and C inside a pixel would void rather than fail.
      - Row 0's G and C carry text labels (G0, C0) on metal in the top cell, and the coupling bench reads them there.
      - `signoff run signoff/pixel_array.toml --only faults`: tests/faults/data_guard.patch reads 0.264 to 0.266 fF against 0.03 fF and fails the row data_coupling
+
+Review of the model, the logic and the power-up
+-----------------------------------------------
+
+The pixel model, the sequencer's bench and flow, and the column's power-up were worked through with concrete cases. Figures below name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R18
+     - medium
+     - CCP drawn short (8 um in place of 10.6 um, in the schematic and the layout alike, so LVS still matches) lowers k from 0.656 to 0.592 at tt. Every code's current falls with k squared, code 16 reads 80.2 nA against 90 nA after trim, and the model moves with it (mid-gray 23.61 nA to 15.29 nA, against 15.28 nA on the transistors).
+     - None needed in the design. The case is the second circuit fault, tests/faults/coupling_capacitor_short.patch, built with `make layout`, and it is caught by the code_last row. The model bench reads k from the gate's step on the extracted array, so a slip in the drawn CCP reaches the model.
+     - `[[fault]]` with fails = "spec:code_last"; `signoff sim signoff/numpixcolumn.toml codes --corner tt` and `model --corner tt` on a patched copy
+   * - R19
+     - high
+     - Lines started every 77 cycles, as a 120 Hz frame of 1080 lines needs, lost every second start, because a start on the edge that ends a line was refused while busy was still high.
+     - The sequencer also takes a start in the last cycle of a line (design note on line starts refused on the last cycle).
+     - logic bench, row logic_bench (back-to-back lines at 77 cycles)

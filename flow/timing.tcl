@@ -23,8 +23,8 @@ report_checks -path_delay min -format full_clock_expanded -digits 4
 
 # DERATE
 # The derate is read back from the cell arcs of one register-to-register path, timed with and
-# without it. Wire delays are left out, because the delay calculator splits a stage's delay
-# between its cell and its wire differently once the cell is derated.
+# without it. Wire delays are left out, because with them the whole path read a few parts in
+# 10^5 short of the factor.
 proc cell_delay {from to side} {
   set ends [find_timing_paths -from $from -to $to -path_delay $side]
   if {[llength $ends] == 0} { error "no path from [get_full_name $from] to [get_full_name $to]" }

@@ -1,0 +1,48 @@
+import pytest
+
+from model import pixel
+from plots import datasheet
+from plots.datasheet import PlotError
+
+
+def sample(vref=1.0, data=1.3, vgs_comp=0.8):
+    params = pixel.Parameters(
+        driver=pixel.DriverLaw(beta=2e-6, vt0=0.8, gamma=0.0, phi=0.7, slope_scale=1.0, theta=0.0, ut=1e-4),
+        oled=pixel.OledLaw(saturation=1e-30, ideality_ut=0.052, series=1e5), vref=vref, vint=0.2, cathode=-2.1,
+        vgs_comp=vgs_comp, k=0.5, q_write=0.0, q_emit=0.0, channel_share=0.0, bootstrap_loss=0.0)
+    return {**pixel.to_record(params), "data_mid": data, "transistor_na": 25.0}
+
+
+def test_budget_puts_a_column_spread_on_the_column():
+    shares = datasheet.budget([sample(vref=vref) for vref in (0.99, 1.0, 1.01)])
+    assert shares["pixel"] == pytest.approx(0, abs=1e-12)
+    assert shares["column"] == pytest.approx(shares["model"], rel=1e-9)
+    assert shares["column"] > 0.01
+
+
+def test_budget_puts_a_pixel_spread_on_the_pixel():
+    shares = datasheet.budget([sample(vgs_comp=value) for value in (0.805, 0.8, 0.795)])
+    assert shares["column"] == pytest.approx(0, abs=1e-12)
+    # square law at 0.15 V of overdrive: +-5 mV moves the current by about +-6.7%
+    assert shares["pixel"] == pytest.approx(0.0667, rel=0.02)
+
+
+def test_budget_needs_samples():
+    with pytest.raises(PlotError):
+        datasheet.budget([sample(), sample()])
+
+
+def test_printed_needs_exactly_one_value(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("midgray_na = 24.056\nuncompensated_na = 20.121\n")
+    assert datasheet.printed(path, "midgray_na") == pytest.approx(24.056)
+    path.write_text("midgray_na = 24.056\nmidgray_na = 24.1\n")
+    with pytest.raises(PlotError):
+        datasheet.printed(path, "midgray_na")
+
+
+def test_waves_refuses_a_short_line(tmp_path):
+    path = tmp_path / "waves"
+    path.write_text(" time i(vlight0)\n 0 1e-9\n 1e-6\n")
+    with pytest.raises(PlotError):
+        datasheet.waves(path)

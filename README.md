@@ -104,10 +104,14 @@ Both install the Python packages in requirements.txt first (one Makefile step, b
 | `make open-line` | finds the mismatch bench's open-line PRE level at each corner on nominal runs, into benches/open_line_levels.toml (`OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS="..."` for the crossings) |
 | `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about 25 minutes with `CROSSED_JOBS=5`) |
 | `make droop-gmin` | repeats the droop bench at gmin 1e-17 S |
+| `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 1.5 minutes) and prints the seven flow figures |
+| `make model-records` | runs the pixel model's per-code records at the five corners into build/model/ (about 6 minutes with `RECORD_JOBS=3`) and writes doc/model_records.md |
+| `make datasheet-plots` | runs the settle, droop, mismatch and 30-sample model benches at tt into build/datasheet/ and draws the datasheet's curves into doc/ from them and from the model records |
 
 The project needs these tools, which this kind of machine carries:
 - `signoff`, the sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 - ngspice 45 with d_cosim, and Icarus Verilog 13.
+- OpenROAD-flow-scripts under FLOW_HOME with its OpenROAD and Yosys (read_slang built in), for the flow bench.
 - The sky130A PDK under PDK_ROOT.
 - Python 3.11 with numpy, matplotlib, pytest and gdstk.
 
@@ -133,6 +137,7 @@ The project needs these tools, which this kind of machine carries:
 |---|---|
 | cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's OpenROAD flow configuration, SDC, post-CTS repair, one-corner timing script and its runner |
 | benches/ | ngspice testbenches, the OLED model and the shared fixture, and the command benches in Python (codes, black, tempco, mismatch with its open-line search) with the code law they measure |
 | model/ | the behavioural pixel model |
 | trim/ | the VREF trim procedure that picks a code from two measured gray levels |
