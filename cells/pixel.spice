@@ -15,7 +15,7 @@ XMDRV4 DRV3 G ANODE VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=15 ad=0.297 as=0.1
 XMCMP D CMP G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
 XMRG VPIX PRE G VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 XMEM VPIX EM D VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.0609 as=0.126 pd=0.71 ps=1.44
-XMRS ANODE SEL VINT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.126 pd=1.44 ps=1.44
+XMRS ANODE SEL VINT VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.126 as=0.126 pd=1.44 ps=1.44  ; long, to cut its leakage into an idle anode at 70 C
 XMWR DATA WR C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
 XMRC VREF REF C VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
 

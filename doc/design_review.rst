@@ -163,3 +163,8 @@ The pixel model, the sequencer's bench and flow, and the column's power-up were 
      - Lines started every 77 cycles, as a 120 Hz frame of 1080 lines needs, lost every second start, because a start on the edge that ends a line was refused while busy was still high.
      - The sequencer also takes a start in the last cycle of a line (design note on line starts refused on the last cycle).
      - logic bench, row logic_bench (back-to-back lines at 77 cycles)
+   * - R16
+     - high
+     - With VPIX up before VDDL, both pull-downs of each cross-coupled level shifter are off, so the pair can come up either way. With the sequencer in reset, row 0's six lines sat at 1.7 to 3.1 V at tt and at 5.06 V at ff_hot until VDDL arrived, and the OLED current peaked at 254.6 pA at ff_hot when they fell. Once the lines stayed low, the idle pixel itself still read 55.7 pA at sf_hot, from leakage into its floating anode as VPIX rose.
+     - A 10.6 fF MIM capacitor from X to VPIX and one from Y to VSS set the pair with its row line low while VDDL is absent, and MRS is 1 um long (schematic and layout) to cut its leakage into the idle anode. The worst shifter edge grows from 3.89 to 4.82 ns (ss_cold). The design note on the level shifter at power-up gives the runs and the changes that were tried and dropped.
+     - powerup bench, rows powerup_row_line (at most 0.2 V) and powerup_dark (at most 50 pA), at the five corners; levelshift bench, row level_shifter_flip

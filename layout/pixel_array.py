@@ -34,6 +34,7 @@ ROWS = 16
 WIDTH = 0.42
 DRIVER_LENGTH = 15.0
 SWITCH_LENGTH = 0.5
+RESET_LENGTH = 1.0  # MRS, long to cut its leakage into the idle anode
 STRIP_BOTTOM = 15.45
 STRIP_TOP = STRIP_BOTTOM + WIDTH
 STRIP_MIDDLE = (STRIP_BOTTOM + STRIP_TOP) / 2
@@ -109,7 +110,7 @@ def poly_contact(cell, x, y):
     square(cell, LI, x, y, 0.085, 0.165)
 
 
-def switch_strip(cell, left, terminals, rows):
+def switch_strip(cell, left, terminals, rows, gate_length=SWITCH_LENGTH):
     """Draw a horizontal strip of switches that share their diffusions.
 
     terminals names each diffusion from left to right, rows the row line of each gate
@@ -126,13 +127,13 @@ def switch_strip(cell, left, terminals, rows):
         square(cell, LI, centre, STRIP_MIDDLE, 0.085, 0.165)
         x += length
         if index < len(rows):
-            gate_centre = x + SWITCH_LENGTH / 2
+            gate_centre = x + gate_length / 2
             pad_y = ROW_LINES[rows[index]] + ROW_WIDTH / 2
-            rect(cell, POLY, x, pad_y - 0.165, x + SWITCH_LENGTH, STRIP_TOP + 0.13)
+            rect(cell, POLY, x, pad_y - 0.165, x + gate_length, STRIP_TOP + 0.13)
             poly_contact(cell, gate_centre, pad_y)
             square(cell, MCON, gate_centre, pad_y, 0.085)
             met1_to_met2(cell, gate_centre, pad_y)
-            x += SWITCH_LENGTH
+            x += gate_length
     rect(cell, DIFF, left, STRIP_BOTTOM, x, STRIP_TOP)
     return contacts
 
@@ -168,7 +169,7 @@ def pixel():
 
     # SWITCHES
     data_side = switch_strip(cell, 1.45, ["DATA", "C", "VREF"], ["WR", "REF"])
-    reset_side = switch_strip(cell, 3.70, ["VINT", "ANODE"], ["SEL"])
+    reset_side = switch_strip(cell, 3.70, ["VINT", "ANODE"], ["SEL"], RESET_LENGTH)
     gate_side = switch_strip(cell, 9.07, ["D", "G", "VPIX", "D2"], ["CMP", "PRE", "EM"])
     rect(cell, NSDM, 1.325, STRIP_BOTTOM - 0.125, DRIVER_LEFT, STRIP_TOP + 0.125)
 
@@ -285,7 +286,8 @@ def pixel_array(probed_row=0):
         base = place * HEIGHT
         for bottom in ROW_LINES.values():
             square(top, VIA, vss_x, base + bottom + ROW_WIDTH / 2, 0.075)
-        rect(top, MET2, SHIELD[1] - 0.1, base + ANODE_STACK_Y - 0.15, 4.6, base + ANODE_STACK_Y + 0.15)
+        rect(top, MET2, SHIELD[1] - 0.1, base + ANODE_STACK_Y - 0.15, 4.1 + RESET_LENGTH,
+             base + ANODE_STACK_Y + 0.15)
 
     # PORTS
     for name, (left, right) in COLUMN_LINES.items():

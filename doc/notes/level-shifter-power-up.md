@@ -35,5 +35,14 @@ Two other changes were tried first and dropped:
 - loadB at half the width of loadA mended tt and not ff_hot (lines at 5.10 V, OLED peak 226 nA).
 - That change with an NMOS keeper from Y to VSS, gated by X, held at all five corners, but one of 30 mismatch samples at ff_hot still put 1.27 V on the lines, and the shifter no longer flipped at VPIX 5.5 V and VDDL 1.62 V (tt and ss_cold), because the keeper held Y low against the narrow loadB.
 
-## Still open
-At sf_hot the OLED current of the unwritten pixel reaches 55.7 pA with every row line at VSS, before and after the change, against 50 pA. At 70 C the off reset switch leaks from VINT into the anode, and the off emission switch leaks from VPIX into the driver's drain (0.29 V at full VPIX) and on through the driver. The anode rests 0.1 to 0.14 V above VSS, and with VCAT at -2.1 V the OLED conducts there. This is the pixel's own idle leakage, not the level shifter.
+## The idle pixel's own current
+At sf_hot the OLED current of the unwritten pixel still reached 55.7 pA with every row line at VSS, before and after the change above, against 50 pA. The anode is left floating, and the current peaks at the end of the VPIX ramp (54.8 pA at 110 us with VPIX first) and then relaxes towards 27 to 33 pA. Leakage into the anode lifts it from 0.06 V to 0.14 V as VPIX comes up, and with VCAT at -2.1 V the OLED conducts there. The anode is fed by the off reset switch MRS from VINT, and by the off supply switch from VPIX through the driver.
+
+Three changes were run at sf_hot on the schematic (`signoff sim signoff/numpixcolumn.toml powerup --corner sf_hot --schematic` on scratch copies, 40.8 pA before):
+- MEM 1 um long read 40.0 pA, so the supply path is not the one that counts.
+- SEL held high through reset, so that MRS pins the anode to VINT, read 152 pA, because 0.2 V is above where the idle anode rests.
+- MRS 1 um long read 25.6 pA.
+
+MRS is now 1 um long in the schematic and in the layout (`make layout`, LVS and DRC clean). On the extracted array the powerup bench reads 36.5 pA at sf_hot and 21.0 pA at ff_hot. The codes bench at tt, fs_cold and sf_hot gave the same trim codes as before (10, 1 and 30), and code_law at tt and sf_hot within 0.03% of its earlier figures (3.48% and 5.17%).
+
+A 1 ms VPIX ramp was also run on the extracted array before the change (the deck edited, outside signoff), and read 32.1 pA at sf_hot, so a slower host ramp lowers the peak as well. The bench keeps the 100 us ramp.
