@@ -1,9 +1,5 @@
-"""Pixel model bench: block runs at the corner give the model's parameters, and the model's
-mid-gray current is held against a transistor run of the column that it did not see.
-
-    python3 -m benches.model_bench agreement   the model_agreement row, at each corner
-    python3 -m benches.model_bench records     per-code current error, droop and noise
-"""
+"""Block runs at the corner give the pixel model's parameters, and its mid-gray current is
+held against a transistor run of the column that it did not see."""
 
 import csv
 import json
@@ -99,28 +95,6 @@ def folder():
 
 # BLOCK RUNS
 
-def levels_run(codes, temp=None):
-    """VREF at the trim code and DATA for the given buffer inputs, from the DAC and buffer at DC."""
-    parts = ["vref and data levels", *header(), *supplies(),
-             f".include {ROOT / 'cells' / 'vref_dac.spice'}", f".include {ROOT / 'cells' / 'column_buffer.spice'}",
-             "Vpix vpix 0 {vdd}", "Vddl vddl 0 {vlogic}", "Vrefin refin_source 0 1.8", "Rrefin refin_source refin 1k",
-             "Ihost vpix ibias 1u", "Xbias ibias ibuf idac vpix 0 bias",
-             "Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac",
-             "Vdin din 0 1.5", "Xbuffer din data ibuf vpix 0 column_buffer"]
-    for bit in range(5):
-        level = "{vlogic}" if TRIM >> bit & 1 else "0"
-        parts.append(f"Vtrim{bit} trim{bit} 0 {level}")
-    if temp is not None:
-        parts.append(f".temp {temp:g}")
-    parts += [".control", "set num_threads=1"]
-    for index, level in enumerate(codes):
-        parts += [f"alter Vdin dc = {level:.6g}", "op", f"let data_{index} = v(data)", f"print data_{index}"]
-    parts += ["let vref_trim = v(vref)", "print vref_trim", ".endc", ".end"]
-    text = run_ngspice("model_levels", "\n".join(parts) + "\n")
-    found = numbers(text, ["vref_trim"] + [f"data_{index}" for index in range(len(codes))], "model_levels")
-    return found["vref_trim"], [found[f"data_{index}"] for index in range(len(codes))]
-
-
 def without_oled():
     """The array fixture with row 0's OLED taken out, so that a source can hold its anode."""
     text = bench_text("array_fixture.spice")
@@ -174,7 +148,7 @@ def phases_run(levels, temp=None):
     if temp is not None:
         parts.append(f".temp {temp:g}")
     stop = starts[-1] + span
-    parts += [".control", "set num_threads=1", f"save v({gate}) v(anode0) i(vanode)",
+    parts += [".control", "set num_threads=1", f"save v({gate}) v(anode0) v(vref) v(data)",
               f"tran 50n {stop:.9g} 0 0.5u", f"let vgs = v({gate}) - v(anode0)"]
     names = []
     for index, start in enumerate(starts):
@@ -185,9 +159,13 @@ def phases_run(levels, temp=None):
         for mark, at in marks.items():
             parts.append(f"meas tran vgs_{mark}_{index} find vgs at={at:.9g}")
             names.append(f"vgs_{mark}_{index}")
+        parts += [f"meas tran vref_{index} find v(vref) at={start + 47.5 * line.CYCLE:.9g}",
+                  f"meas tran data_{index} find v(data) at={start + 69.5 * line.CYCLE:.9g}"]
+        names += [f"vref_{index}", f"data_{index}"]
     parts += [".endc", ".end"]
     found = numbers(run_ngspice("model_phases", "\n".join(parts) + "\n"), names, "model_phases")
     return [{"comp": found[f"vgs_comp_{index}"], "write": found[f"vgs_write_{index}"],
+             "vref": found[f"vref_{index}"], "data": found[f"data_{index}"],
              "emit": [(step, found[f"vgs_emit{step_index}_{index}"]) for step_index, step in enumerate(ANODE_STEPS)]}
             for index in range(len(levels))]
 
@@ -250,16 +228,20 @@ def oled_run(temp=None):
 
 def parameters(temp=None):
     """Every parameter of the pixel model at this corner, from the block runs alone, with the
-    data level of each code."""
+    data level of each code at DATA. VREF and DATA are read in the same run as the gate's steps,
+    so that a mismatch sample's column offsets are the ones that the gate saw."""
     temp_c = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
     _, codes = data_table()
-    vref, data = levels_run(codes, temp)
     phases = phases_run([codes[0], codes[15]], temp)
+    vref = sum(phase["vref"] for phase in phases) / len(phases)
+    offsets = [phase["data"] - level for phase, level in zip(phases, (codes[0], codes[15]))]
+    data = [level + offsets[0] + (offsets[1] - offsets[0]) * (level - codes[0]) / (codes[15] - codes[0])
+            for level in codes]
     driver = pixel.fit_driver(driver_run(temp), temp_c)
     oled = pixel.fit_oled(oled_run(temp))
     params = pixel.Parameters(
         driver=driver, oled=oled, vref=vref, vint=VINT, cathode=CATHODE,
-        **pixel.coupling_from_phases([data[0], data[15]], vref, VINT, phases, driver))
+        **pixel.coupling_from_phases([phase["data"] for phase in phases], vref, VINT, phases, driver))
     return params, codes, data
 
 

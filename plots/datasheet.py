@@ -1,8 +1,4 @@
-"""Tables and curves of the datasheet, from the runs that make-targets leave in build/.
-
-    python3 -m plots.datasheet records build/model doc/model_records.md
-    python3 -m plots.datasheet curves build/model build/datasheet doc
-"""
+"""Tables and curves of the datasheet, from the runs that make targets leave in build/."""
 
 import csv
 import json

@@ -15,37 +15,48 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from one bench at one corner at a time, `signoff sim signoff/numpixcolumn.toml BENCH --corner CORNER` (with `--at temp=70` for black and droop), on the design as committed, at the five locked corners, the worst corner shown. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". `bash .ci/run` runs the same rows with the same seeds in `signoff run`.
+The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff run signoff/pixel_array.toml`, as `make test` runs them, on the design as committed, at the five locked corners (black and droop at 70 C), the worst corner shown. Both ended SIGNOFF PASS. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0121 | fs_cold | extracted |
-| code_law, worst error against the square law after trim | at most 6% | 5.19% | sf_hot | extracted |
-| code_first, code 1 after trim | 9 to 11 nA | 10.13 nA | tt | extracted |
-| code_last, code 16 after trim | 90 to 110 nA | 103.4 nA | tt | extracted |
-| black_current, black at 70 C with the corner's trim code | at most 50 pA | 45.2 pA | ss_cold at 70 C | extracted |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0132 | fs_cold | extracted |
+| code_law, worst error against the square law after trim | at most 6% | 5.17% | sf_hot | extracted |
+| code_first, code 1 after trim | 9 to 11 nA | 10.16 nA | tt | extracted |
+| code_last, code 16 after trim | 90 to 110 nA | 103.6 nA | tt | extracted |
+| black_current, black at 70 C with the corner's trim code | at most 50 pA | 45.5 pA | ss_cold at 70 C | extracted |
 | droop, mid-gray over 8.3 ms at 70 C | at most 3% | 0.856% | sf_hot at 70 C | extracted |
 | buffer_settle, full-scale step to 1 mV | at most 2 us | 0.894 us | fs_cold | extracted |
 | static_power, OLED current excluded | at most 0.5 mW | 0.228 mW | tt | extracted |
-| model_agreement | at most 3% | not built | | pending |
-| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.35 nA | tt | extracted |
-| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 22.05 to 29.86 nA | fs_cold, sf_hot | extracted |
+| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 0.31% | ff_hot | model against extracted |
+| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.38 nA | tt | extracted |
+| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 22.12 to 29.96 nA | fs_cold, sf_hot | extracted |
 | buffer_stability, phase margin | at least 60 deg | 71.0 deg | sf_hot | extracted |
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
-| logic_bench, logic_reset, flow_* | | not built | | pending |
-| uncompensated_sigma (stretch) | no limit | 0.1015 at tt, 0.0834 to 0.1124 | sf_hot, fs_cold | extracted |
-| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.38 (9.0 to 9.8 corner by corner) | tt over fs_cold | extracted |
+| logic_bench, sequencer against its step-table model on every cycle | at most 0 | 0 failures | RTL in Icarus | RTL |
+| logic_reset, unknown outputs from the first clock edge after reset | at most 0 | 0 | RTL in Icarus | RTL |
+| flow_route, routing violations of the stock OpenROAD flow (sky130hd) | at most 0 | 0 | routed | routed layout |
+| flow_period, flow_derate | at most 100 ns, at least 5% | 100 ns, 5.000% | slow and fast | routed layout |
+| flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.92 ns, 79.13 ns | | routed layout, OpenRCX parasitics |
+| flow hold slack, slow and fast | at least 0 | 0.643 ns, 0.197 ns | | routed layout, OpenRCX parasitics |
+| uncompensated_sigma (stretch) | no limit | 0.1014 at tt, 0.0833 to 0.1123 | sf_hot, fs_cold | extracted |
+| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 7.69 | tt over fs_cold | extracted |
 | current_noise (stretch), estimate from .noise | at most 0.5% | 0.065% | fs_cold | extracted |
 | midgray_tempco (stretch), mid-gray at a fixed code, 0 to 70 C | no limit | 1.03 %/K | tt | extracted |
-| column_history, mid-gray after white against after black | at most 1% | 0.016% | fs_cold | extracted |
-| level_shifter_flip, worse edge into 1 pF | at most 50 ns | 4.1 ns | sf_hot, 4.5 V, 1.62 V | schematic |
+| column_history, mid-gray after white against after black | at most 1% | 0.0067% | ff_hot | extracted |
+| level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.11 ns | fs_cold, 5.5 V, 1.62 V | schematic |
+| powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 3.4 mV | ss_cold | extracted |
+| powerup_dark, highest OLED current of row 0 during and after the ramps | at most 50 pA | 36.5 pA | sf_hot | extracted |
 | sequencer_write_start, WR rise after line start | 49.9 to 50.2 cycles | 50.07 | fs_cold | schematic |
 | sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | every corner | schematic |
 | vref_step, largest trim step | at most 8 mV | 7.91 mV | fs_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
-| data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | tt | extracted |
+| data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0068 fF | ff_hot | extracted |
 
-The trim picks codes 10 at tt, 9 at ss_cold, 22 at ff_hot, 1 at fs_cold and 30 at sf_hot, of 0 to 31, and every bench that does not trim runs at code 10. The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S. At a fixed code the mid-gray current rises 1.03 %/K at tt (17.98, 23.79 and 35.00 nA at 0, 25 and 70 C, the tempco bench), because the settle ends further above threshold as mobility falls and the OLED's -2 mV/K lowers the body term in emission. The trim is therefore taken at the part's own temperature, and the window covers the five locked corners with one code to spare at each end. It does not cover the crossed corners (below).
+The four planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.96 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.25 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (203 failures), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml.
+
+The trim picks codes 10 at tt, 9 at ss_cold, 22 at ff_hot, 1 at fs_cold and 30 at sf_hot, of 0 to 31, and every bench that does not trim runs at code 10. The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened. At a fixed code the mid-gray current rises 1.03 %/K at tt (the tempco bench), because the settle ends further above threshold as mobility falls and the OLED's -2 mV/K lowers the body term in emission. The trim is therefore taken at the part's own temperature, and the window covers the five locked corners with one code to spare at each end. It does not cover the crossed corners (below).
+
+The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) compiles the sequencer in Icarus with two testbenches. One compares every output on every cycle with a model built from the line's step table, over random line intervals, starts while busy, back-to-back lines and resets mid-line. The other counts unknown outputs from power-on with rst_n low. The flow bench (`make flow`, about 1.5 minutes) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate in the SDC, then times the routed design one corner at a time and reads the derate back from the timer.
 
 ### Crossed corners
 
@@ -117,19 +128,7 @@ The project needs these tools, which this kind of machine carries:
 
 ## Ports
 
-| port | level | function |
-|---|---|---|
-| DIN | 0.5 to 2.3 V | data from the host, changed at each line start |
-| DATA | 0.5 to 2.3 V | buffered data line to the pixels |
-| REFIN | 1.8 V through 1 kohm | host reference for the VREF string |
-| TRIM[4:0] | VDDL | VREF trim code from the trim procedure, 10 at tt |
-| IBIAS | 1 uA into the macro | host bias current |
-| VPIX | 4.5 to 5.5 V | pixel, buffer, follower and row line supply |
-| VDDL | 1.62 to 1.98 V | logic, level shifter inputs and DAC switches |
-| VINT | 0.2 V through 100 ohm | anode reset level |
-| VCAT | -2.1 V | OLED cathode (off chip) |
-| clk, rst_n, line_start | VDDL | sequencer clock (10 MHz), asynchronous reset and line start pulse |
-| ANODE[15:0] | | one OLED anode a row |
+The ports, operating conditions and electrical characteristics are in the datasheet, doc/datasheet.md.
 
 ## Layout of the repository
 
@@ -147,7 +146,7 @@ The project needs these tools, which this kind of machine carries:
 | plots/ | scripts that draw the plots in doc/ |
 | tests/ | pytest cases, planted faults in tests/faults/ |
 | layout/ | the gdstk script that draws pixel_array, and its plot |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes, the model's records and plots |
 
 ## Sizing
 
