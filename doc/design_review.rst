@@ -122,7 +122,7 @@ The first column was read against the kit's layout rules and its crossed corners
      - medium
      - The uncompensated line was set by the precharge switch as a follower at a fixed PRE level, so it sat far from mid-gray away from tt, and its spread measured the switch more than the driver.
      - PRE of the open line is found for each corner on a nominal run (`make open-line`) and read from a generated table. The README and the design note on the uncompensated line say what sets each figure.
-     - mismatch bench, rows midgray_sigma and uncompensated_sigma: the open line's 30-sample mean lies within 1.1% of the compensated mean at every locked corner, extracted array
+     - mismatch bench, rows midgray_sigma and uncompensated_sigma: the open line's 30-sample mean lies within 1.2% of the compensated mean at every locked corner, extracted array (1.13% at ss_cold in the sign-off run after MRS was lengthened)
    * - R14
      - high
      - Three 20 um driver segments and a 14 um wide CCP can't be drawn at a 15 um pitch.

@@ -154,16 +154,34 @@ def midgray_spread(folder, target):
     return statistics.stdev(compensated) / statistics.fmean(compensated)
 
 
+def window_means(time, values, width):
+    """Time-weighted means over consecutive windows of the given width, at each window's centre."""
+    means, start, area, covered = [], time[0], 0.0, 0.0
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        area += step * (values[index] + values[index - 1]) / 2
+        covered += step
+        if time[index] - start >= width * (1 - 1e-9):
+            means.append(((start + time[index]) / 2, area / covered))
+            start, area, covered = time[index], 0.0, 0.0
+    return means
+
+
 def droop_curve(folder, target):
     columns = waves(one("spec/droop/*/droop_waves", folder))
     time, current = columns[next(iter(columns))], [abs(value) for value in columns["i(vlight0)"]]
-    start = statistics.fmean(value for moment, value in zip(time, current) if 20e-6 <= moment <= 40e-6)
-    figure, axis = plt.subplots(figsize=(6, 3))
     kept = [(moment, value) for moment, value in zip(time, current) if moment >= 20e-6]
-    axis.plot([moment * 1e3 for moment, _ in kept], [100 * (value / start - 1) for _, value in kept])
+    # DATA swings full scale every few us, and the anode's capacitance passes each edge, so the
+    # curve is the mean over each 100 us
+    means = window_means([moment for moment, _ in kept], [value for _, value in kept], 100e-6)
+    if len(means) < 2:
+        raise PlotError(f"the droop run in {folder} holds too short a hold")
+    start = means[0][1]
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot([moment * 1e3 for moment, _ in means], [100 * (value / start - 1) for _, value in means])
     axis.set_xlabel("time in the hold (ms)")
     axis.set_ylabel("current change (%)")
-    axis.set_title("Mid-gray over one 8.3 ms hold at 70 C, tt, extracted array", fontsize=9)
+    axis.set_title("Mid-gray over one 8.3 ms hold at 70 C, mean over each 100 us, tt, extracted array", fontsize=9)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target, dpi=80)

@@ -46,3 +46,12 @@ def test_waves_refuses_a_short_line(tmp_path):
     path.write_text(" time i(vlight0)\n 0 1e-9\n 1e-6\n")
     with pytest.raises(PlotError):
         datasheet.waves(path)
+
+
+def test_window_means_of_a_ramp_and_a_square_wave():
+    time = [index * 1e-6 for index in range(201)]
+    ramp = [moment * 1e3 for moment in time]
+    means = datasheet.window_means(time, ramp, 50e-6)
+    assert [round(value, 9) for _, value in means] == [0.025, 0.075, 0.125, 0.175]
+    square = [1.0 if index % 2 else -1.0 for index in range(201)]
+    assert all(abs(value) < 1e-9 for _, value in datasheet.window_means(time, square, 50e-6))

@@ -60,16 +60,16 @@ The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) comp
 
 ### Crossed corners
 
-`make crossed` runs the short benches at seven crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0147 at worst (ff_cold), black at 44.4 pA (ss_cold_rclow), settle at 0.855 us and both phase margins above 71 deg. The trim does not: the needed codes run from -10 (ff_cold) to 43 (ss_hot), so six crossings are held at an end code, and code_law at ff_cold reads 6.56% against 6%. Both stand in signoff/pending. The drift is the settle's residual growing as mobility falls (64%) and the body term under the OLED's -2 mV/K (36%). Of three attempts to cut it, the one that works needs VINT, a host level, to fall 2.8 mV/K (design notes on the offset against temperature and on the trim window).
+`make crossed` runs the short benches at seven crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0147 at worst (ff_cold), black at 44.6 pA (ss_cold_rclow), settle at 0.855 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -10 (ff_cold) to 44 (ss_hot), so six crossings are held at an end code, and code_law at ff_cold reads 6.55% against 6%. Both stand in signoff/pending. The drift is the settle's residual growing as mobility falls (64%) and the body term under the OLED's -2 mV/K (36%). Of three attempts to cut it, the one that works needs VINT, a host level, to fall 2.8 mV/K (design notes on the offset against temperature and on the trim window).
 
 ### What sets the mismatch figures
 
-The mismatch bench writes row 0 mid-gray twice in each sample, once compensated and once with the compensation phase left out. The open line's PRE level comes from a per-corner table that `make open-line` finds on nominal runs, so both lines carry the same nominal current, and the open line's 30-sample mean lies within 1.1% of the compensated mean at every locked corner.
+The mismatch bench writes row 0 mid-gray twice in each sample, once compensated and once with the compensation phase left out. The open line's PRE level comes from a per-corner table that `make open-line` finds on nominal runs, so both lines carry the same nominal current, and the open line's 30-sample mean lies within 1.2% of the compensated mean at every locked corner (1.13% at ss_cold, the sign-off run).
 
 Both figures are the driver's d ln(I)/dV(G), 5.3 to 7.0 /V, times a spread of the gate voltage. The spreads come from the kit's coefficients (nfet_g5v0d10v5 vth0 8.2 mV um, pfet_g5v0d10v5 12 mV um, cap_mim_m3_1 0.47% um, res_high_po 2.06% um).
-- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k as 1.45 mV. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. About 1.5 mV at G predicts 0.96% at tt, against 1.07% measured, which is within the scatter of a 30-sample sigma.
+- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k as 1.45 mV. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The model bench's 30 samples at tt put 1.64 mV at G from the column (VREF 1.89 mV, DATA 1.33 mV) and 0.17% from the pixel after compensation, 1.07% in all, against 1.07% for the same samples on the transistors (mismatch budget in the datasheet). The mismatch bench's own 30 samples read 1.19% at tt.
 - uncompensated_sigma is set by the precharge switch MRG (0.42 by 0.5 um), whose 17.9 mV threshold sigma reaches G through the follower. The driver's 1.63 mV and the column's 1.45 mV add about 18.0 mV at G in all.
-- The ratio of the two is therefore near 12 by hand and 9.0 to 9.8 measured. It compares the precharge switch with the column's amplifiers. The driver's own threshold, if left uncancelled, would give only 1.63 mV against the column's 1.45 mV.
+- The ratio of the two is therefore near 12 by hand and 8.5 to 9.8 measured corner by corner. It compares the precharge switch with the column's amplifiers. The driver's own threshold, if left uncancelled, would give only 1.63 mV against the column's 1.45 mV.
 
 ## Layout
 

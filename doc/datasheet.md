@@ -38,7 +38,7 @@ The corners are tt (5.0 V, 1.8 V, 25 C), ss_cold (4.5 V, 1.62 V, 0 C), ff_hot (5
 
 A line starts on line_start. The sequencer raises SEL, PRE and REF at cycle 2, so the anode goes to VINT, the coupling node C to VREF and the gate G is precharged. CMP then connects the driver as a diode from cycle 8 to 48, and G settles towards the threshold with the supply path off. WR connects C to DATA from cycle 50 to 70, which moves G by k (VDATA - VREF), and EM starts emission at cycle 73. The sequencer takes a new line start in the last cycle of a line, so lines can follow every 77 cycles. Every row-line edge is a registered output, and no two switches that share a node are on together.
 
-The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.628 V in steps of 43.9 mV. The host trims VREF once for each part at its own temperature, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns.
+The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.628 V in steps of 43.9 mV. The host trims VREF for each part at its operating temperature, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns.
 
 ## Electrical characteristics
 
@@ -117,13 +117,13 @@ The term s Veff is the channel charge that the gate takes back when the supply s
 
 Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate and anode held at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 10) with the OLED in place.
 
-| corner | VREF (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
+| corner | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5928 | 0.656 | 1.143 | 0.158 | 2.35 | 0.597 | 23.58 | 23.64 | 0.23 |
-| ss_cold | 1.5938 | 0.666 | 1.234 | 0.148 | 2.70 | 0.651 | 24.98 | 25.03 | 0.20 |
-| ff_hot | 1.5915 | 0.639 | 1.052 | 0.169 | 3.28 | 0.513 | 26.56 | 26.48 | 0.31 |
-| fs_cold | 1.5940 | 0.666 | 1.244 | 0.147 | 2.97 | 0.643 | 21.63 | 21.68 | 0.23 |
-| sf_hot | 1.5913 | 0.638 | 1.040 | 0.170 | 3.24 | 0.519 | 29.26 | 29.18 | 0.28 |
+| tt | 1.5924 | 0.656 | 1.143 | 0.158 | 2.35 | 0.597 | 23.58 | 23.64 | 0.23 |
+| ss_cold | 1.5934 | 0.666 | 1.234 | 0.148 | 2.70 | 0.651 | 24.98 | 25.03 | 0.20 |
+| ff_hot | 1.5911 | 0.639 | 1.052 | 0.169 | 3.28 | 0.513 | 26.56 | 26.48 | 0.31 |
+| fs_cold | 1.5936 | 0.666 | 1.244 | 0.147 | 2.97 | 0.643 | 21.63 | 21.68 | 0.23 |
+| sf_hot | 1.5909 | 0.638 | 1.040 | 0.170 | 3.24 | 0.519 | 29.26 | 29.18 | 0.28 |
 
 These are the model bench's figures in the sign-off run (row model_agreement, at most 3%). The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%.
 
@@ -131,15 +131,26 @@ These are the model bench's figures in the sign-off run (row model_agreement, at
 
 | corner | model against transistors, worst code (%) | square-law error, worst code (%) | droop at 70 C, code 5 (%) | droop at 70 C, worst code (%) | noise 1 Hz to 1 kHz, code 5 (%) | sampled kT/C, code 5 (%) |
 |---|---|---|---|---|---|---|
-| tt | 1.98 | 3.64 | 0.752 | 0.948 | 0.0077 | 0.157 |
+| tt | 1.98 | 3.64 | 0.757 | 0.948 | 0.0077 | 0.157 |
 | ss_cold | 1.75 | 3.02 | 0.602 | 0.745 | 0.0077 | 0.144 |
-| ff_hot | 2.06 | 3.01 | 0.965 | 1.203 | 0.0072 | 0.155 |
+| ff_hot | 2.06 | 3.01 | 0.965 | 1.209 | 0.0072 | 0.155 |
 | fs_cold | 2.17 | 4.55 | 0.657 | 0.822 | 0.0081 | 0.160 |
 | sf_hot | 1.68 | 2.21 | 0.959 | 1.189 | 0.0069 | 0.144 |
 
-The model's worst code is code 1, where it reads 1.7 to 2.2% low. Its droop at mid-gray is 11 to 13% above the droop bench's on the transistors (0.666% at tt, 0.856% at sf_hot), because its drift is taken from the first 1.1 ms of the hold and carried over the whole frame. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. The gate's capacitance from a 1 fC step in the hold is 140 fF at tt (130 to 151 fF over the corners).
+The model's worst code is code 1, where it reads 1.7 to 2.2% low. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.666% at tt, 0.856% at sf_hot), because its drift is taken from the first 1.1 ms of the hold and carried over the whole frame. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. The gate's capacitance from a 1 fC step in the hold is 140 fF at tt (130 to 151 fF over the corners).
 
-MISMATCH_SECTION
+## Mismatch budget
+
+The compensated mid-gray sigma is set by the column, not by the pixel. We ran the model bench on the 30 mismatch samples at tt (`signoff sim signoff/numpixcolumn.toml model --corner tt --samples 30`, from `make datasheet-plots`), so that each sample gives the model's parameters together with VREF during the compensation and DATA during the write, all from one draw. The model then carries each sample's column levels alone, with the samples' mean pixel, and each sample's pixel alone, with the mean column levels.
+
+| part | spread at G | mid-gray relative sigma |
+|---|---|---|
+| column: VREF (1.89 mV) and DATA (1.33 mV), DATA - VREF 2.50 mV, times k = 0.656 | 1.64 mV | 0.0106 |
+| pixel after compensation: driver, switches and capacitors | | 0.0017 |
+| both, model | | 0.0107 |
+| both, transistor runs of the same samples | | 0.0107 |
+
+The two parts are uncorrelated (correlation -0.03). At mid-gray the current moves by d ln(I)/dV(G) = 6.46 /V. VGS_comp spreads by 2.05 mV from one pixel to the next, but it follows the driver's own threshold, so the current keeps only 0.17% of it. The mismatch bench's own figure at tt is 0.0119 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0132 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.1014 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
 
 ## Temperature and the trim
 
@@ -153,8 +164,8 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification is met at the five locked corners. signoff/pending holds two items of the project's own, from seven crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, run on the extracted array before MRS was lengthened, outside CI):
-- crossed_trim: the trim needs codes outside 0 to 31 at six crossings (ss_hot 43, fs_hot 37, ff_hot_rchigh 34, ss_cold_rclow -2, sf_cold -6, ff_cold -10). The trim holds them at the end code, with the offset left 18 to 98 mV off.
-- crossed_code_law: code_law at ff_cold (ff, 0 C, 5.5 V) reads 6.56% against 6%, because the trim is held at code 0.
+Every row of the specification is met at the five locked corners. signoff/pending holds two items of the project's own, from seven crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI):
+- crossed_trim: the trim needs codes outside 0 to 31 at six crossings (ss_hot 44, fs_hot 37, ff_hot_rchigh 34, ss_cold_rclow -2, sf_cold -6, ff_cold -10). The trim holds them at the end code, with the offset left 18 to 99 mV off.
+- crossed_code_law: code_law at ff_cold (ff, 0 C, 5.5 V) reads 6.55% against 6%, because the trim is held at code 0. Every other row holds at every crossing.
 
 The design note on the offset against temperature records three attempts to cut the offset's slope. The one that works needs VINT, a host level, to fall 2.8 mV/K.

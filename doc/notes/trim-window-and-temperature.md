@@ -39,15 +39,15 @@ The first string's figures are those of the last full sign-off run before the ar
 
 The whole column at tt read 24.35 nA at code 10 (`signoff sim signoff/numpixcolumn.toml column --corner tt`, column_midgray_typical at 22.5 to 27.5 nA). The locked corners keep one code of margin at each end, because the extracted array needs 30 of the 32 codes where the schematic needed 28. Black at ss_cold and fs_cold now reads 45 pA against 50 pA, because the lower k leaves less gate drive below the offset at the black level.
 
-Six crossings still need a code outside the window, and they stay open (`make crossed`, extracted array):
+Six crossings still need a code outside the window, and they stay open (`make crossed`, extracted array, final design with MRS at 1 um):
 
 | crossing | trim_needed | code used | offset left | code_law |
 |---|---|---|---|---|
-| ss_hot (ss, 70 C) | 43 | 31 | 97.9 mV | 2.11% |
-| fs_hot (fs, 70 C) | 37 | 31 | 42.8 mV | 3.10% |
-| ff_hot_rchigh (ff, 70 C, res and cap high) | 34 | 31 | 20.2 mV | 4.02% |
-| ff_cold (ff, 0 C) | -10 | 0 | 80.0 mV | 6.56%, over the 6% limit |
-| sf_cold (sf, 0 C) | -6 | 0 | 48.1 mV | 5.14% |
-| ss_cold_rclow (ss, 0 C, res and cap low) | -2 | 0 | 18.4 mV | 3.41% |
+| ss_hot (ss, 70 C) | 44 | 31 | 98.7 mV | 2.10% |
+| fs_hot (fs, 70 C) | 37 | 31 | 43.4 mV | 3.08% |
+| ff_hot_rchigh (ff, 70 C, res and cap high) | 34 | 31 | 20.8 mV | 4.01% |
+| ff_cold (ff, 0 C) | -10 | 0 | 79.8 mV | 6.55%, over the 6% limit |
+| sf_cold (sf, 0 C) | -6 | 0 | 47.8 mV | 5.13% |
+| ss_cold_rclow (ss, 0 C, res and cap low) | -2 | 0 | 18.1 mV | 3.40% |
 
-The needed codes span 54, against a window of 32 that the 8 mV step and the 250 mV window fix. At ff_cold the clamped offset leaves code 1 at 6.7 nA and the law's error over its limit. A VINT that falls 2.8 mV/K would cut the slope by 78% (attempt 3 of the offset note), which would bring the crossings inside the window, but VINT is a host level.
+The needed codes span 55, against a window of 32 that the 8 mV step and the 250 mV window fix. At ff_cold the clamped offset leaves code 1 at 6.7 nA and the law's error over its limit. A VINT that falls 2.8 mV/K would cut the slope by 78% (attempt 3 of the offset note), which would bring the crossings inside the window, but VINT is a host level.
