@@ -32,7 +32,7 @@ The pixel array is drawn (gdstk) and every figure that involves it comes from it
 | line (77 clock cycles) | | 7.7 | | us |
 | frame (1080 lines at 120 Hz) | | 8.3 | | ms |
 
-The corners are tt (5.0 V, 1.8 V, 25 C), ss_cold (4.5 V, 1.62 V, 0 C), ff_hot (5.5 V, 1.98 V, 70 C), fs_cold (4.5 V, 1.62 V, 0 C, resistors and capacitors high) and sf_hot (5.5 V, 1.98 V, 70 C, low). The benches reach both ends of the temperature range at each corner where a row asks for it (black and droop run at 70 C).
+The corners are tt (5.0 V, 1.8 V, 25 C, typical resistors and capacitors), ss_cold and fs_cold (4.5 V, 1.62 V, 0 C, resistors and capacitors high), and ff_hot and sf_hot (5.5 V, 1.98 V, 70 C, resistors and capacitors low). The benches reach both ends of the temperature range at each corner where a row asks for it (black and droop run at 70 C).
 
 ## Operation
 
@@ -115,7 +115,7 @@ The gate-source voltage in emission is what the compensation left, moved by the 
 
 The term s Veff is the channel charge that the gate takes back when the supply switch pinches the drain end off. With it the gate's step at that edge is 50 mV at code 1 and 104 mV at code 16 at tt (the model bench's block run, extrapolated to VINT), so a constant step would miss by several percent. Droop is the gate's drift over the hold carried through the same operating point. Noise is an estimate, as ngspice has no periodic noise analysis: the driver's current noise from 1 Hz to 1 kHz from .noise with the gate held and the OLED in place, and the kT/C that each of the gate's two samplings leaves on it.
 
-Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate and anode held at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 10) with the OLED in place.
+Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 10) with the OLED in place.
 
 | corner | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ These are the model bench's figures in the sign-off run (row model_agreement, at
 | fs_cold | 2.17 | 4.55 | 0.657 | 0.822 | 0.0081 | 0.160 |
 | sf_hot | 1.68 | 2.21 | 0.959 | 1.189 | 0.0069 | 0.144 |
 
-The model's worst code is code 1, where it reads 1.7 to 2.2% low. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.666% at tt, 0.856% at sf_hot), because its drift is taken from the first 1.1 ms of the hold and carried over the whole frame. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. The gate's capacitance from a 1 fC step in the hold is 140 fF at tt (130 to 151 fF over the corners).
+The model's worst code is code 1, where it reads 1.7 to 2.2% low. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.666% at tt, 0.856% at sf_hot), Its drift is taken from the first 1.1 ms of a hold with the anode held by a source and carried over the whole frame. Where the difference arises was not traced further. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. The gate's capacitance from a 1 fC step in the hold is 140 fF at tt (130 to 151 fF over the corners).
 
 ## Mismatch budget
 
@@ -150,7 +150,7 @@ The compensated mid-gray sigma is set by the column, not by the pixel. We ran th
 | both, model | | 0.0107 |
 | both, transistor runs of the same samples | | 0.0107 |
 
-The two parts are uncorrelated (correlation -0.03). At mid-gray the current moves by d ln(I)/dV(G) = 6.46 /V. VGS_comp spreads by 2.05 mV from one pixel to the next, but it follows the driver's own threshold, so the current keeps only 0.17% of it. The mismatch bench's own figure at tt is 0.0119 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0132 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.1014 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
+The two parts are uncorrelated (correlation -0.03). At mid-gray the current moves by d ln(I)/dV(G) = 6.46 /V. VGS_comp spreads by 2.05 mV from one sample to the next, but it follows the driver's own threshold, and the pixel's whole part of the current's spread is 0.17%. The mismatch bench's own figure at tt is 0.0119 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0132 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.1014 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
 
 ## Temperature and the trim
 
