@@ -155,7 +155,7 @@ The pixel model, the sequencer's bench and flow, and the column's power-up were 
      - covered by
    * - R18
      - medium
-     - CCP drawn short (8 um in place of 10.6 um, in the schematic and the layout alike, so LVS still matches) lowers k from 0.656 to 0.592 at tt. Every code's current falls with k squared, code 16 reads 80.2 nA against 90 nA after trim, and the model moves with it (mid-gray 23.61 nA to 15.29 nA, against 15.28 nA on the transistors).
+     - CCP drawn short (8 um in place of 10.6 um, in the schematic and the layout alike, so LVS still matches) lowers k from 0.656 to 0.592 at tt. Every code's current falls with k squared, code 16 reads 80.25 nA against 90 nA after trim, and the model moves with it (k 0.656 to 0.592, mid-gray 23.58 nA to 15.28 nA, against 15.31 nA on the transistors, the model's error 0.23% in both).
      - None needed in the design. The case is the second circuit fault, tests/faults/coupling_capacitor_short.patch, built with `make layout`, and it is caught by the code_last row. The model bench reads k from the gate's step on the extracted array, so a slip in the drawn CCP reaches the model.
      - `[[fault]]` with fails = "spec:code_last"; `signoff sim signoff/numpixcolumn.toml codes --corner tt` and `model --corner tt` on a patched copy
    * - R19
