@@ -107,12 +107,7 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
     written = {row: start for start, (row, _) in zip(starts, writes)}
     for row in range(16):
         if row in written:
-            intervals = line.pulses([written[row]])
-            for name in line.STEPS:
-                parts += [f"V{name}{row} {name}{row}_source 0 {line.pwl(intervals[name], vdd)}",
-                          f"R{name}{row} {name}{row}_source {name}{row} 2k"]
-            parts += [f"Vem{row} em{row}_source 0 {line.em_pwl([written[row]], vdd)}",
-                      f"Rem{row} em{row}_source em{row} 2k"]
+            parts += row_sources(row, [written[row]], vdd)
         else:
             parts += [f"Rhold_{name}{row} {name}{row} 0 2k" for name in line.STEPS]
             parts += [f"Rhold_em{row} em{row} vpix 2k"]
@@ -125,6 +120,17 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
     parts += [f"meas tran early{row} avg i(vlight{row}) from={stop - 2 * window:.9g} to={stop - window:.9g}" for row in rows]
     parts += [".endc", ".end"]
     return "\n".join(parts) + "\n", rows
+
+
+def row_sources(row, starts, vdd):
+    """Bench sources that drive one row's lines through 2 kohm for lines starting at the given times."""
+    intervals = line.pulses(starts)
+    parts = []
+    for name in line.STEPS:
+        parts += [f"V{name}{row} {name}{row}_source 0 {line.pwl(intervals[name], vdd)}",
+                  f"R{name}{row} {name}{row}_source {name}{row} 2k"]
+    return parts + [f"Vem{row} em{row}_source 0 {line.em_pwl(starts, vdd)}",
+                    f"Rem{row} em{row}_source em{row} 2k"]
 
 
 def simulate(name, writes, trim, settle=SETTLE, temp=None):

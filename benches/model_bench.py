@@ -11,7 +11,7 @@ import sys
 
 from benches import line
 from benches.codes import data_table
-from benches.column_bench import BenchError, bench_text, run_ngspice, simulate
+from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate
 from model import pixel
 from trim.procedure import Reading, offset
 
@@ -67,10 +67,11 @@ def numbers(text, names, run):
     return found
 
 
-def table(path, columns, run):
-    """Rows of numbers that ngspice's wrdata wrote, as columns of the given count."""
+def table(path, columns, run, skip=0):
+    """Rows of numbers that ngspice's wrdata wrote, as columns of the given count, after the
+    first skip lines."""
     try:
-        lines = pathlib.Path(path).read_text().split("\n")
+        lines = pathlib.Path(path).read_text().split("\n")[skip:]
     except OSError:
         raise BenchError(f"{run}: no data in {path}") from None
     rows = []
@@ -103,18 +104,6 @@ def without_oled():
     return text.replace("Xoled0 anode0 cathode0 oled\n", "")
 
 
-def row_zero(lines):
-    """Row 0's line sources for lines starting at the given times; the other rows hold in emission."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    parts = []
-    intervals = line.pulses(lines)
-    for name in line.STEPS:
-        parts += [f"V{name}0 {name}0_source 0 {line.pwl(intervals[name], vdd)}",
-                  f"R{name}0 {name}0_source {name}0 2k"]
-    parts += [f"Vem0 em0_source 0 {line.em_pwl(lines, vdd)}", "Rem0 em0_source em0 2k"]
-    return parts
-
-
 def phases_run(levels, temp=None):
     """Row 0 written once at each buffer input, through the column's own buffer and DAC at the
     trim code, with its anode held by a source: V(G,S) after the compensation, after the write
@@ -144,7 +133,7 @@ def phases_run(levels, temp=None):
              "Rdin din_source din 1k", "Xbuffer din data_near ibuf vpix 0 column_buffer",
              "Vanode anode_force 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in anode) + ")",
              "Rsense anode_force anode0 1",
-             *row_zero(starts), ".option gmin=1e-15 klu"]
+             *row_sources(0, starts, float(os.environ["SIGNOFF_VDD"])), ".option gmin=1e-15 klu"]
     if temp is not None:
         parts.append(f".temp {temp:g}")
     stop = starts[-1] + span
@@ -202,14 +191,7 @@ def driver_run(temp=None):
 def table_with_names(path, columns, run, scale=False):
     """wrdata's columns after its sweep scale (with the scale first if asked), with the vector
     names on the first line."""
-    try:
-        text = pathlib.Path(path).read_text()
-    except OSError:
-        raise BenchError(f"{run}: no data in {path}") from None
-    body = text.split("\n", 1)[1] if "\n" in text else ""
-    scratch = pathlib.Path(path).with_suffix(".values")
-    scratch.write_text(body)
-    return [row if scale else row[1:] for row in table(scratch, columns + 1, run)]
+    return [row if scale else row[1:] for row in table(path, columns + 1, run, skip=1)]
 
 
 def oled_run(temp=None):
@@ -285,7 +267,7 @@ def hold_run(params, level, anode, temp):
              f"Vanode anode_force 0 pwl(0 {VINT} {end:.9g} {VINT} {end + 0.5e-6:.9g} {anode:.6g})",
              "Rsense anode_force anode0 1",
              f"Ikick 0 {gate} pulse(0 1n {kick:.9g} 1n 1n 1u 1)",
-             *row_zero([START]), ".option gmin=1e-16 klu", f".temp {temp:g}",
+             *row_sources(0, [START], float(os.environ["SIGNOFF_VDD"])), ".option gmin=1e-16 klu", f".temp {temp:g}",
              ".control", "set num_threads=1", f"save v({gate}) v(anode0)",
              f"tran 50n {kick + 30e-6:.9g} 0 1u", f"let vgs = v({gate}) - v(anode0)",
              f"meas tran vgs_from find vgs at={drift_from:.9g}", f"meas tran vgs_to find vgs at={drift_to:.9g}",
