@@ -1,5 +1,3 @@
-"""The code law: each code against I = a (VDATA - V0)^2, with V0 given and a fitted."""
-
 import math
 import pathlib
 import re

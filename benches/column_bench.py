@@ -1,10 +1,3 @@
-"""Column benches that need the trim: codes, black and tempco.
-
-Each runs as a signoff command bench, once for each corner, with $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST. Each first trims VREF from codes 1 and 16, read at the middle code and
-again at each code picked.
-"""
-
 import math
 import os
 import pathlib

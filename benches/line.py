@@ -1,5 +1,3 @@
-"""Row line timing of one 77-cycle line, and PWL sources that play it."""
-
 CYCLE = 100e-9
 EDGE = 10e-9
 LINE = 77 * CYCLE

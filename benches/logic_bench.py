@@ -1,8 +1,3 @@
-"""Sequencer benches in Icarus: the line against its model, and the reset test.
-
-Runs as a signoff command bench in $SIGNOFF_DIR and prints failures and unknown_outputs.
-"""
-
 import os
 import pathlib
 import re

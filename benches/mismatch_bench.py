@@ -1,10 +1,3 @@
-"""Mismatch bench: row 0 written mid-gray with and without the compensation phase.
-
-A signoff command bench, once for each corner and sample. `measure` runs the deck with the
-corner's open-line levels from the table. `search` finds those levels on a nominal run and
-leaves them in open_line_found.toml in its run folder for benches.open_line.
-"""
-
 import math
 import os
 import pathlib

@@ -1,6 +1,3 @@
-"""Block runs at the corner give the pixel model's parameters, and its mid-gray current is
-held against a transistor run of the column that it did not see."""
-
 import csv
 import json
 import math

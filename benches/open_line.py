@@ -1,15 +1,3 @@
-"""Levels of the uncompensated line in the mismatch bench, one pair for each corner.
-
-The line leaves out the compensation phase, so its current at a fixed PRE and DIN moves with
-the corner far more than the compensated line's. PRE is searched at each corner on a nominal
-run until the open line carries the compensated line's current, and the levels are kept in a
-table that the mismatch bench reads. A sample's own mismatch never sets its levels.
-
-    python3 -m benches.open_line --config signoff/numpixcolumn.toml tt ss_cold
-
-reruns the search at the named corners and rewrites their entries, keeping the others.
-"""
-
 import argparse
 import math
 import pathlib
@@ -179,7 +167,7 @@ def search_corner(config, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Levels of the mismatch bench's uncompensated line, one pair for each corner")
     parser.add_argument("--config", required=True)
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("corners", nargs="+")

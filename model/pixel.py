@@ -1,29 +1,3 @@
-"""Behavioural model of the compensated pixel.
-
-The driver follows an EKV-style interpolation from weak to strong inversion,
-
-    VT(VS) = VT0 + gamma (sqrt(phi + VS) - sqrt(phi)),  n = m (1 + gamma / (2 sqrt(phi + VS)))
-    Veff = 2 n Ut ln(1 + exp((VGS - VT(VS)) / (2 n Ut)))
-    I = beta Veff^2 / (2 n (1 + theta Veff))
-
-which tends to (beta / 2n)(VGS - VT)^2 well above threshold and falls by e every n Ut
-well below it. theta is the mobility's fall with the vertical field. The gate-source voltage in
-emission is the one that the compensation left, moved by the write and by the anode's rise,
-
-    VGS_write = VGS_comp + k (VDATA - VREF) + q_write
-    VGS = VGS_write + q_emit + s Veff(VGS_write, VINT) - loss (VA - VINT)
-
-The term s Veff is the channel's charge, which the gate takes back when the supply switch
-pinches the drain end off.
-and the OLED's own law sets the anode,
-
-    VA = VCAT + I Rs + n_oled Ut ln(1 + I / Is).
-
-Droop over a hold is the gate's drift (leakage over the held node's capacitance) carried
-through the same operating point. Noise is an estimate: the driver's and supply switch's
-current noise over a band, and the kT/C that each sampling leaves on the gate.
-"""
-
 import math
 from dataclasses import dataclass
 
@@ -146,6 +120,11 @@ def surface(driver, vs):
 def slope_factor(driver, vs):
     return driver.slope_scale * (1 + driver.gamma / (2 * surface(driver, vs)))
 
+
+# DRIVER, EKV-STYLE FROM WEAK TO STRONG INVERSION
+#     VT(VS) = VT0 + gamma (sqrt(phi + VS) - sqrt(phi)),  n = m (1 + gamma / (2 sqrt(phi + VS)))
+#     Veff = 2 n Ut ln(1 + exp((VGS - VT(VS)) / (2 n Ut)))
+#     I = beta Veff^2 / (2 n (1 + theta Veff))
 
 def threshold(driver, vs):
     return driver.vt0 + driver.gamma * (surface(driver, vs) - math.sqrt(driver.phi))
@@ -277,6 +256,11 @@ def coupling_from_phases(data, vref, vint, phases, driver):
 
 
 # EMISSION
+#     VGS_write = VGS_comp + k (VDATA - VREF) + q_write
+#     VGS = VGS_write + q_emit + s Veff(VGS_write, VINT) - loss (VA - VINT)
+#     VA = VCAT + I Rs + n_oled Ut ln(1 + I / Is)
+# s Veff is the channel's charge, which the gate takes back when the supply switch pinches the
+# drain end off.
 
 def gate_source(params, vdata, anode):
     written = params.vgs_comp + params.k * (vdata - params.vref) + params.q_write

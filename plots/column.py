@@ -1,5 +1,3 @@
-"""Plot the main waveforms of the column bench (written by its wrdata line) to a small PNG."""
-
 import pathlib
 import sys
 

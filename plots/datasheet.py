@@ -1,5 +1,3 @@
-"""Tables and curves of the datasheet, from the runs that make targets leave in build/."""
-
 import csv
 import json
 import pathlib

@@ -1,15 +1,3 @@
-"""gm/ID tables of the 5 V devices, swept in ngspice over L, VGS, VDS and VSB.
-
-Build them with `make tables` (python3 -m sizing.gmid build). Look one up with
-
-    table = Table.load("nfet_g5v0d10v5")
-    point = table.lookup(length=2, vds=1.0, vsb=0.6, gm_id=10)
-    point["id_w"], point["vgs"]
-
-Every quantity is a magnitude, so a PMOS table reads like an NMOS one
-(vgs means VSG, vds means VSD, vsb means VBS). Currents are per um of width.
-"""
-
 import argparse
 import os
 import pathlib
@@ -244,7 +232,7 @@ class Table:
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="gm/ID tables of the 5 V devices")
     parser.add_argument("command", choices=["build", "show"])
     parser.add_argument("--process", default="tt")
     parser.add_argument("--jobs", type=int, default=2)

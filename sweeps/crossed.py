@@ -1,5 +1,3 @@
-"""Short benches at the crossed corners of sweeps/crossed.toml, one bench and one corner a run."""
-
 import argparse
 import concurrent.futures
 import pathlib

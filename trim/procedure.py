@@ -1,10 +1,3 @@
-"""VREF trim from two gray levels.
-
-The pixel follows I = a (VDATA - V0)^2 near its code range, and V0 moves one for one with VREF.
-Two readings (data voltage, current) give V0; the trim moves VREF by the distance from V0 to
-the offset that the data table was laid out for.
-"""
-
 import math
 from dataclasses import dataclass
 
