@@ -29,8 +29,9 @@ build/gds/pixel_array.gds: layout/pixel_array.py | build/python.stamp
 layout-plot: layout
 	$(PYTHON) layout/plot.py build/gds/pixel_array.gds doc/pixel_array.png
 
-# Whole column at tt, with a plot of its main waveforms
-demo: rtl build/python.stamp
+# Whole column at tt, with a plot of its main waveforms. The column bench simulates the
+# extracted array, so the layout is built first.
+demo: rtl layout build/python.stamp
 	signoff sim $(CONFIG) column --corner tt
 	$(PYTHON) -m plots.column build/signoff/numpixcolumn.sim.column/spec/column/tt/column_waves doc/column_tt.png
 
