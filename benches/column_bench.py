@@ -245,7 +245,8 @@ def tempco_bench():
         print(f"offset_v_{temp}c = {offsets[-1][1]:.5f}")
     print(f"trim_code = {trim}")
     print(f"offset_tc_mv_per_k = {slope(offsets) * 1e3:.4f}")
-    print(f"midgray_pct_per_k = {tempco(midgray) * 100:.4f}")
+    print(f"midgray_signed_pct_per_k = {tempco(midgray) * 100:.4f}")
+    print(f"midgray_pct_per_k = {abs(tempco(midgray)) * 100:.4f}")
     return 0
 
 
