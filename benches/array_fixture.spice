@@ -3,8 +3,6 @@
 * SUPPLIES
 Vpix vpix_source 0 {vdd}
 Rpix vpix_source vpix 1
-Vint vint_source 0 0.2
-Rint vint_source vint 100
 Vcat cat 0 -2.1
 
 * ARRAY

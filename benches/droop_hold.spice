@@ -1,4 +1,5 @@
 .include array_fixture.spice
+.include host_vint.spice
 .include rows_held.spice
 .include data_load.spice
 .include data_table.spice

@@ -1,6 +1,7 @@
 .include ../cells/vref_dac.spice
 .include data_load.spice
 .include array_fixture.spice
+.include host_vint.spice
 
 * SUPPLIES OF THE COLUMN
 Vddl vddl_source 0 {vlogic}
@@ -10,7 +11,7 @@ Rrefin refin_source refin 1k
 Ihost vpix ibias 1u
 
 * BIAS AND DATA LINE
-Xbias ibias ibuf idac vpix 0 bias
+Xbias ibias ibuf idac ivint vpix 0 bias
 Xline data_near data 0 data_load
 
 * VREF

@@ -8,7 +8,7 @@ rrefin REFSOURCE REFIN 1k
 
 * BIAS
 ihost VPIX HOST 1u
-xbias HOST IBUF IDAC VPIX 0 bias
+xbias HOST IBUF IDAC IVINT VPIX 0 bias
 * Column buffer on the other bias output, holding its line
 .include ../cells/column_buffer.spice
 .include data_load.spice

@@ -284,7 +284,7 @@ def noise_run(params, data, temp):
     OLED in place, from .noise."""
     gate = node("g")
     parts = ["pixel current noise", *header(), *supplies(), bench_text("array_fixture.spice"),
-             bench_text("rows_held.spice"), "Vvref vref 0 1.6", "Vdata data 0 1.6", f"Vgate {gate} 0 dc 1 ac 1",
+             bench_text("host_vint.spice"), bench_text("rows_held.spice"), "Vvref vref 0 1.6", "Vdata data 0 1.6", f"Vgate {gate} 0 dc 1 ac 1",
              "Rhold_sel0 sel0 0 2k", "Rhold_pre0 pre0 0 2k", "Rhold_ref0 ref0 0 2k",
              "Rhold_cmp0 cmp0 0 2k", "Rhold_wr0 wr0 0 2k", "Rhold_em0 em0 vpix 2k",
              "Hsense sense 0 Vlight0 1", ".option gmin=1e-15", f".temp {temp:g}",

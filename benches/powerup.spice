@@ -49,7 +49,7 @@ xshiftwr bwr wr0 vddl vpix 0 level_shifter
 xshiftem bem em0 vddl vpix 0 level_shifter
 
 * COLUMN
-Xbias ibias ibuf idac vpix 0 bias
+Xbias ibias ibuf idac ivint vpix 0 bias
 Xbuffer din data_near ibuf vpix 0 column_buffer
 Xline data_near data 0 data_load
 Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac
