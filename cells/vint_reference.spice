@@ -2,6 +2,8 @@
 
 * PNP AND ITS FEED
 * One mirror string of vint_amplifier's bias, 0.5 uA: VBE 0.665 V at 25 C and -1.99 mV/K (tt).
+* The slope assumes an IBIAS flat with temperature, as the benches' host source is. An IBIAS
+* rising 1000 ppm/K makes the slope 0.048 mV/K shallower (1.86 VT per unit of tempco).
 XFA1 FEEDA IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XFA2 VBE IBIAS FEEDA VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
