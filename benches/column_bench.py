@@ -38,6 +38,19 @@ def fixture():
     return bench_text("fixture.spice")
 
 
+def typical_trim(text=None):
+    """The code that benches/trim_typical.spice sets: a bit is high where a source drives it."""
+    text = (BENCHES / "trim_typical.spice").read_text() if text is None else text
+    code = 0
+    for bit in range(5):
+        driven = re.search(rf"(?m)^Vtrim{bit}\s+trim{bit}_source\s+0\s+\{{vlogic\}}\s*$", text)
+        tied = re.search(rf"(?m)^Rtrim{bit}\s+trim{bit}\s+0\s+\S+\s*$", text)
+        if bool(driven) == bool(tied):
+            raise BenchError(f"trim bit {bit} is {'both driven and tied low' if driven else 'neither driven nor tied low'}")
+        code |= bool(driven) << bit
+    return code
+
+
 def configuration_corners(path, seen=None):
     """Every corner of a configuration and of the files it includes, by name."""
     path = pathlib.Path(path)

@@ -1,5 +1,7 @@
 .include array_fixture.spice
-.include host_vint.spice
+.include bias_fixture.spice
+Ridle_buf ibuf vpix 1k
+Ridle_dac idac vpix 1k
 .include rows_held.spice
 .include data_load.spice
 .include data_table.spice

@@ -1,17 +1,9 @@
 .include ../cells/vref_dac.spice
 .include data_load.spice
 .include array_fixture.spice
-.include host_vint.spice
+.include bias_fixture.spice
 
-* SUPPLIES OF THE COLUMN
-Vddl vddl_source 0 {vlogic}
-Rddl vddl_source vddl 1
-Vrefin refin_source 0 1.8
-Rrefin refin_source refin 1k
-Ihost vpix ibias 1u
-
-* BIAS AND DATA LINE
-Xbias ibias ibuf idac ivint vpix 0 bias
+* DATA LINE
 Xline data_near data 0 data_load
 
 * VREF

@@ -8,14 +8,12 @@ import sys
 
 from benches import line
 from benches.codes import data_table
-from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate
+from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim
 from model import pixel
 from trim.procedure import Reading, offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TRIM = 10  # the tt trim code, as benches/trim_typical.spice holds it
 MIDGRAY = 4  # code 5
-VINT = 0.2
 CATHODE = -2.1
 ANODE_STEPS = (0.4, 0.5, 0.6, 0.7, 0.8)  # about the emission anodes of codes 1 to 16
 GATE_STEPS = [0.6 + 0.02 * index for index in range(91)]
@@ -93,6 +91,19 @@ def folder():
 
 # BLOCK RUNS
 
+def vint_run(temp=None):
+    """The generator's VINT at the corner, with the column's bias and no pixel load."""
+    parts = ["vint generator level", *header(), *supplies(), "Vpix vpix 0 {vdd}", bench_text("bias_fixture.spice"),
+             "Ridle_buf ibuf vpix 1k", "Ridle_dac idac vpix 1k"]
+    if temp is not None:
+        parts.append(f".temp {temp:g}")
+    parts += [".control", "set num_threads=1", "op", "let vint_v = v(vint)", "print vint_v", ".endc", ".end"]
+    vint = numbers(run_ngspice("model_vint", "\n".join(parts) + "\n"), ["vint_v"], "model_vint")["vint_v"]
+    if not 0 < vint < 1:
+        raise BenchError(f"model_vint: VINT reads {vint:g} V, outside the generator's range")
+    return vint
+
+
 def without_oled():
     """The array fixture with row 0's OLED taken out, so that a source can hold its anode."""
     text = bench_text("array_fixture.spice")
@@ -101,14 +112,14 @@ def without_oled():
     return text.replace("Xoled0 anode0 cathode0 oled\n", "")
 
 
-def phases_run(levels, temp=None):
+def phases_run(levels, vint, temp=None):
     """Row 0 written once at each buffer input, through the column's own buffer and DAC at the
     trim code, with its anode held by a source: V(G,S) after the compensation, after the write
     and in emission at each anode step."""
     span = line.LINE + len(ANODE_STEPS) * STEP_HOLD + STEP_HOLD
     starts = [START + index * span for index in range(len(levels))]
     gate = node("g")
-    anode = [(0.0, VINT)]
+    anode = [(0.0, vint)]
     inputs = [(0.0, levels[0])]
     for start, level in zip(starts, levels):
         inputs += [(start, inputs[-1][1]), (start + 20e-9, level)]
@@ -117,7 +128,7 @@ def phases_run(levels, temp=None):
             at = emission + index * STEP_HOLD
             anode += [(at, anode[-1][1]), (at + 0.1e-6, step)]
         anode += [(emission + len(ANODE_STEPS) * STEP_HOLD, anode[-1][1]),
-                  (emission + len(ANODE_STEPS) * STEP_HOLD + 0.1e-6, VINT)]
+                  (emission + len(ANODE_STEPS) * STEP_HOLD + 0.1e-6, vint)]
     fixture = bench_text("fixture.spice")
     included = re.search(r"(?m)^\.include \S*array_fixture\.spice$", fixture)
     if not included:
@@ -156,14 +167,14 @@ def phases_run(levels, temp=None):
             for index in range(len(levels))]
 
 
-def driver_run(temp=None):
+def driver_run(vint, temp=None):
     """The driver's I-V in place: row 0's gate and anode held by sources, the supply path on."""
     gate = node("g")
     parts = ["driver I-V in place", *header(), *supplies(),
              without_oled(),
              bench_text("rows_held.spice"),
              "Vvref vref 0 1.6", "Vdata data 0 1.6",
-             f"Vgate {gate} 0 1", "Vanode anode_force 0 0.2", "Rsense anode_force anode0 1",
+             f"Vgate {gate} 0 1", "Vanode anode_force 0 0.2", "Rsense anode_force anode0 1", f"Vvint vint 0 {vint:.6g}",
              "Rhold_sel0 sel0 0 2k", "Rhold_pre0 pre0 0 2k", "Rhold_ref0 ref0 0 2k",
              "Rhold_cmp0 cmp0 0 2k", "Rhold_wr0 wr0 0 2k", "Rhold_em0 em0 vpix 2k",
              ".option gmin=1e-15"]
@@ -211,29 +222,31 @@ def parameters(temp=None):
     so that a mismatch sample's column offsets are the ones that the gate saw."""
     temp_c = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
     _, codes = data_table()
-    phases = phases_run([codes[0], codes[15]], temp)
+    vint = vint_run(temp)
+    phases = phases_run([codes[0], codes[15]], vint, temp)
     vref = sum(phase["vref"] for phase in phases) / len(phases)
     offsets = [phase["data"] - level for phase, level in zip(phases, (codes[0], codes[15]))]
     data = [level + offsets[0] + (offsets[1] - offsets[0]) * (level - codes[0]) / (codes[15] - codes[0])
             for level in codes]
-    driver = pixel.fit_driver(driver_run(temp), temp_c)
+    driver = pixel.fit_driver(driver_run(vint, temp), temp_c)
     oled = pixel.fit_oled(oled_run(temp))
     params = pixel.Parameters(
-        driver=driver, oled=oled, vref=vref, vint=VINT, cathode=CATHODE,
-        **pixel.coupling_from_phases([phase["data"] for phase in phases], vref, VINT, phases, driver))
+        driver=driver, oled=oled, vref=vref, vint=vint, cathode=CATHODE,
+        **pixel.coupling_from_phases([phase["data"] for phase in phases], vref, vint, phases, driver))
     return params, codes, data
 
 
 def agreement():
     params, codes, data = parameters()
     model_current = pixel.emission_current(params, data[MIDGRAY])
-    measured, _ = simulate("column_midgray", [(0, codes[MIDGRAY])], TRIM)
+    measured, _ = simulate("column_midgray", [(0, codes[MIDGRAY])], typical_trim())
     transistor = measured[0]
     error = abs(model_current - transistor) / transistor
     record = {**pixel.to_record(params), "data_mid": data[MIDGRAY], "model_na": model_current * 1e9,
               "transistor_na": transistor * 1e9}
     (folder() / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
+    print(f"vint_v = {params.vint:.5f}")
     print(f"vref_v = {params.vref:.5f}")
     print(f"k = {params.k:.5f}")
     print(f"vgs_comp_v = {params.vgs_comp:.5f}")
@@ -261,8 +274,8 @@ def hold_run(params, level, anode, temp):
              bench_text("rows_held.spice"), bench_text("data_load.spice"),
              f"Vvref vref_source 0 {params.vref:.6g}", "Rvref vref_source vref 1k",
              f"Vdata data_source 0 {swing}", "Rdata data_source data_near 1k", "Xline data_near data 0 data_load",
-             f"Vanode anode_force 0 pwl(0 {VINT} {end:.9g} {VINT} {end + 0.5e-6:.9g} {anode:.6g})",
-             "Rsense anode_force anode0 1",
+             f"Vanode anode_force 0 pwl(0 {params.vint:.6g} {end:.9g} {params.vint:.6g} {end + 0.5e-6:.9g} {anode:.6g})",
+             "Rsense anode_force anode0 1", f"Vvint vint 0 {params.vint:.6g}",
              f"Ikick 0 {gate} pulse(0 1n {kick:.9g} 1n 1n 1u 1)",
              *row_sources(0, [START], float(os.environ["SIGNOFF_VDD"])), ".option gmin=1e-16 klu", f".temp {temp:g}",
              ".control", "set num_threads=1", f"save v({gate}) v(anode0)",
@@ -284,7 +297,8 @@ def noise_run(params, data, temp):
     OLED in place, from .noise."""
     gate = node("g")
     parts = ["pixel current noise", *header(), *supplies(), bench_text("array_fixture.spice"),
-             bench_text("host_vint.spice"), bench_text("rows_held.spice"), "Vvref vref 0 1.6", "Vdata data 0 1.6", f"Vgate {gate} 0 dc 1 ac 1",
+             f"Vvint vint 0 {params.vint:.6g}", bench_text("rows_held.spice"), "Vvref vref 0 1.6", "Vdata data 0 1.6",
+             f"Vgate {gate} 0 dc 1 ac 1",
              "Rhold_sel0 sel0 0 2k", "Rhold_pre0 pre0 0 2k", "Rhold_ref0 ref0 0 2k",
              "Rhold_cmp0 cmp0 0 2k", "Rhold_wr0 wr0 0 2k", "Rhold_em0 em0 vpix 2k",
              "Hsense sense 0 Vlight0 1", ".option gmin=1e-15", f".temp {temp:g}",
@@ -326,7 +340,7 @@ def records():
     capacitance = sum(value[1] for value in held.values()) / len(held)
 
     spectra, noise_currents = noise_run(params, data, temp)
-    measured, _ = simulate("codes", [(row, codes[row]) for row in range(16)], TRIM)
+    measured, _ = simulate("codes", [(row, codes[row]) for row in range(16)], typical_trim())
     noises = [pixel.noise(params, level, spectrum, NOISE_BAND, capacitance, temp)
               for level, spectrum in zip(data, spectra)]
 

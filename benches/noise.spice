@@ -3,7 +3,9 @@ driver current noise at mid-gray, 1 Hz to 1 kHz
 * set by a bisection to mid-gray. The OLED's own small-signal resistance turns the anode noise
 * back into current. ngspice has no periodic noise analysis, so this is an estimate.
 .include array_fixture.spice
-.include host_vint.spice
+.include bias_fixture.spice
+Ridle_buf ibuf vpix 1k
+Ridle_dac idac vpix 1k
 .include rows_held.spice
 
 * VREF AND DATA

@@ -26,10 +26,10 @@ Xbuffer din data_near ibuf vpix 0 column_buffer
 
 .control
 set num_threads=1
-save v(vpix_source) v(vddl_source) i(vpix) i(vddl) i(vrefin) i(vint) i(vlight0) i(vlight1) i(vlight2) i(vlight3) i(vlight4) i(vlight5) i(vlight6) i(vlight7) i(vlight8) i(vlight9) i(vlight10) i(vlight11) i(vlight12) i(vlight13) i(vlight14) i(vlight15)
+save v(vpix_source) v(vddl_source) i(vpix) i(vddl) i(vrefin) i(vlight0) i(vlight1) i(vlight2) i(vlight3) i(vlight4) i(vlight5) i(vlight6) i(vlight7) i(vlight8) i(vlight9) i(vlight10) i(vlight11) i(vlight12) i(vlight13) i(vlight14) i(vlight15)
 tran 10n 20u
 let oled = abs(i(vlight0) + i(vlight1) + i(vlight2) + i(vlight3) + i(vlight4) + i(vlight5) + i(vlight6) + i(vlight7) + i(vlight8) + i(vlight9) + i(vlight10) + i(vlight11) + i(vlight12) + i(vlight13) + i(vlight14) + i(vlight15))
-let rails = v(vpix_source) * (abs(i(vpix)) - oled) + v(vddl_source) * abs(i(vddl)) + 1.8 * abs(i(vrefin)) + 0.2 * abs(i(vint))
+let rails = v(vpix_source) * (abs(i(vpix)) - oled) + v(vddl_source) * abs(i(vddl)) + 1.8 * abs(i(vrefin))
 meas tran static_w avg rails from=15u to=20u
 meas tran vpix_a avg i(vpix) from=15u to=20u
 let static_mw = static_w * 1e3

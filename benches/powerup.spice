@@ -1,13 +1,14 @@
 power-up of the row lines with the sequencer held in reset, both supply orders
 * Row 0's six level shifters are driven as in the row driver, through kit buffers on VDDL.
 * rst_n is held low, so every sequencer output is low, and the buffers' inputs sit at VSS.
-* Rows 1 to 15 have their lines tied to VSS. The host's VINT, VCAT, REFIN, DIN and IBIAS are
+* Rows 1 to 15 have their lines tied to VSS. The host's VCAT, REFIN, DIN and IBIAS are
 * present from the start, which is the worst case for light, because the cathode is already
 * negative when the row lines come up.
 .include oled.spice
 .include data_load.spice
 .include ../cells/vref_dac.spice
 .include ../cells/column_buffer.spice
+.include ../cells/vint_generator.spice
 .include data_table.spice
 .option gmin=1e-15
 
@@ -24,8 +25,6 @@ Vddl vddl_source 0 pwl(0 0 {vddl_start} 0 {vddl_start+vddl_ramp} {vlogic})
 Rddl vddl_source vddl 1
 
 * HOST LEVELS
-Vint vint_source 0 0.2
-Rint vint_source vint 100
 Vcat cat 0 -2.1
 Vrefin refin_source 0 1.8
 Rrefin refin_source refin 1k
@@ -50,6 +49,8 @@ xshiftem bem em0 vddl vpix 0 level_shifter
 
 * COLUMN
 Xbias ibias ibuf idac ivint vpix 0 bias
+Xvint vint refin ivint vpix 0 vint_generator
+Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 Xbuffer din data_near ibuf vpix 0 column_buffer
 Xline data_near data 0 data_load
 Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac
