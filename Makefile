@@ -20,10 +20,13 @@ build/rtl/pixel_sequencer.vvp: rtl/pixel_sequencer.sv rtl/pixel_sequencer_cosim.
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s pixel_sequencer_cosim $^
 
-layout: build/gds/pixel_array.gds
+layout: build/gds/pixel_array.gds build/gds/pixel_tile.gds
 
 build/gds/pixel_array.gds: layout/pixel_array.py | build/python.stamp
 	$(PYTHON) layout/pixel_array.py $@
+
+build/gds/pixel_tile.gds: layout/pixel_tile.py layout/pixel_array.py | build/python.stamp
+	$(PYTHON) layout/pixel_tile.py $@
 
 # Pixel and column drawing for the docs
 layout-plot: layout
@@ -40,6 +43,7 @@ pytest: tables build/python.stamp
 check: all
 	signoff run $(CONFIG)
 	signoff run signoff/pixel_array.toml
+	signoff run signoff/pixel_tile.toml
 
 test: build/python.stamp pytest check
 	@echo "Pending list (signoff/pending):"

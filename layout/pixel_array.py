@@ -38,7 +38,9 @@ RESET_LENGTH = 1.0  # MRS, long to cut its leakage into the idle anode
 STRIP_BOTTOM = 15.45
 STRIP_TOP = STRIP_BOTTOM + WIDTH
 STRIP_MIDDLE = (STRIP_BOTTOM + STRIP_TOP) / 2
-DRIVER_LEFT = 12.15
+# The driver's gate poly ends 2.14 um short of the right edge, because the next column's DATA
+# runs 0.85 um past that edge and Magic counts its fringe to field poly up to 8 um away.
+DRIVER_LEFT = 10.15
 DRIVER_STEP = 0.72
 GATE_BOTTOM = 0.9
 
@@ -52,7 +54,7 @@ COLUMN_LINES = {
     "DATA": (0.85, 1.15),
     "VREF": (3.07, 3.30),
     "VINT": (3.74, 3.97),
-    "VPIX": (10.69, 10.92),
+    "VPIX": (8.69, 8.92),
 }
 
 # DATA shield: VSS met2 over it, broken only where the row lines cross, and VSS met1 on
@@ -70,7 +72,7 @@ C_STACK = (2.395, 11.6)
 ANODE_STACK_Y = 16.45
 ANODE_TAB_X = 12.26
 G_ISLAND = (13.65, 14.875)
-G_PAD = (11.865, 14.875)
+G_PAD = (9.865, 14.875)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -170,7 +172,7 @@ def pixel():
     # SWITCHES
     data_side = switch_strip(cell, 1.45, ["DATA", "C", "VREF"], ["WR", "REF"])
     reset_side = switch_strip(cell, 3.70, ["VINT", "ANODE"], ["SEL"], RESET_LENGTH)
-    gate_side = switch_strip(cell, 9.07, ["D", "G", "VPIX", "D2"], ["CMP", "PRE", "EM"])
+    gate_side = switch_strip(cell, 7.07, ["D", "G", "VPIX", "D2"], ["CMP", "PRE", "EM"])
     rect(cell, NSDM, 1.325, STRIP_BOTTOM - 0.125, DRIVER_LEFT, STRIP_TOP + 0.125)
 
     # DRIVER

@@ -15,7 +15,7 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff run signoff/pixel_array.toml`, as `make test` runs them, on the design as committed, at the five locked corners (black and droop at 70 C), the worst corner shown. Both ended SIGNOFF PASS. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff run signoff/pixel_array.toml`, as `make test` runs them, on the design as committed, at the five locked corners (black and droop at 70 C), the worst corner shown. Both ended SIGNOFF PASS. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure. The last two rows come from `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml` on the present layout, which also ended SIGNOFF PASS. The rows of signoff/numpixcolumn.toml have not been run again since the driver moved 2 um away from the pixel's right edge, which added 0.46 fF of wiring to G's 436 fF.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -50,7 +50,8 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff
 | sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | every corner | schematic |
 | vref_step, largest trim step | at most 8 mV | 7.91 mV | fs_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
-| data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0068 fF | ff_hot | extracted |
+| data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
+| neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C of a held pixel, three columns tiled | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 
 The four planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.96 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.25 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (203 failures), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml.
 
@@ -73,7 +74,7 @@ Both figures are the driver's d ln(I)/dV(G), 5.3 to 7.0 /V, times a spread of th
 
 ## Layout
 
-layout/pixel_array.py draws pixel_array with gdstk (`make layout` writes build/gds/pixel_array.gds, and `make layout-plot` writes doc/pixel_array.png). One pixel cell is placed eighteen times up the column, sixteen rows and an end dummy at each end, all in the same orientation. The dummies' row lines and anodes are tied to VSS in the top cell.
+layout/pixel_array.py draws pixel_array with gdstk (`make layout` writes build/gds/pixel_array.gds, and `make layout-plot` writes doc/pixel_array.png). One pixel cell is placed eighteen times up the column, sixteen rows and an end dummy at each end, all in the same orientation. The dummies' row lines and anodes are tied to VSS in the top cell. layout/pixel_tile.py places three such columns side by side at the 15 um pitch, in the same orientation, as pixel_tile (build/gds/pixel_tile.gds), so that a column's coupling to its neighbours can be checked.
 
 ![pixel and column](doc/pixel_array.png)
 
@@ -81,8 +82,9 @@ layout/pixel_array.py draws pixel_array with gdstk (`make layout` writes build/g
 |---|---|
 | pixel | 15 um wide (the column pitch) by 17.3 um |
 | pixel_array | 15 um by 311.4 um, 4671 um2 |
+| pixel_tile | 45 um by 311.4 um, 14013 um2 |
 
-The height is set by the two MIM capacitors stacked up the pixel. Their bottom plates keep capm.2b's 1.2 um from each other and from the next row, and C's plate carries a tab for its via2, which may not lie under capm. The four driver segments lie side by side under the capacitors, joined in pairs by diffusion beyond their gates. The switches sit in one line at the top of the pixel, with their gates running down to the six row lines on met2. DATA, VREF, VINT, VPIX and VSS run up the column on met1. DATA has VSS met1 on both sides and VSS met2 over it, so its coupling to G and C stays in the aF range (design note on the DATA shield).
+The height is set by the two MIM capacitors stacked up the pixel. Their bottom plates keep capm.2b's 1.2 um from each other and from the next row, and C's plate carries a tab for its via2, which may not lie under capm. The four driver segments lie side by side under the capacitors, joined in pairs by diffusion beyond their gates, and their gate poly ends 2.14 um short of the right edge. The next column's DATA runs 0.85 um past that edge, and the first drawing, with the poly 0.14 um from the edge, took 27 aF onto G from it (design note on the neighbour's DATA). The switches sit in one line at the top of the pixel, with their gates running down to the six row lines on met2. DATA, VREF, VINT, VPIX and VSS run up the column on met1. DATA has VSS met1 on both sides and VSS met2 over it, so its coupling to G and C stays in the aF range (design note on the DATA shield).
 
 `signoff run signoff/pixel_array.toml` (kind analog, extracted with capacitance only) ended SIGNOFF PASS:
 
@@ -95,7 +97,17 @@ The height is set by the two MIM capacitors stacked up the pixel. Their bottom p
 
 The coupling bench reads 0.0017 fF at tt on the schematic (`signoff sim signoff/pixel_array.toml coupling --corner tt --schematic`), which is its noise floor.
 
-The models configuration simulates the extracted array too (the layout key of pixel_array in signoff/numpixcolumn.toml), so every row above that holds the array is judged on it. The extraction puts 6.6 fF of wiring on G, 8.8 fF on C and 5.9 fF on the anode of each pixel, against the 2, 6 and 3 fF that the schematic used to estimate. k and the current scale fell by about 6%, so the data table's step and the trim window were laid out again from the extracted array (design note on the trim window).
+`signoff run signoff/pixel_tile.toml` (kind analog, extracted with capacitance only) ended SIGNOFF PASS:
+
+| check | result |
+|---|---|
+| drc | no error in the kit's KLayout deck or in Magic's full rules, at the seams too |
+| lvs | netgen matches cells/pixel_tile.spice uniquely |
+| neighbour_coupling, the largest coupling from any column's DATA to another column's G or C of a holding pixel (at most 0.03 fF) | 0.0074 to 0.0078 fF over the five corners, all to G from the DATA of the column to its right, extracted. DATA to another column's C reads 0.4 aF or less |
+
+The tile's ports are the row lines and VSS, which it shares, and each column's DATA, VREF, VINT, VPIX and ANODE0 to ANODE15 with the suffix _LEFT, _MIDDLE or _RIGHT. The end dummies' row lines join VSS across the seams. Row 0's G and C in each column carry text labels in the top cell (G0_MIDDLE, C0_MIDDLE and so on). The tile coupling bench holds row 0 of every column and steps each column's DATA in turn, first with G floating and then with C floating. It prints the six couplings to G and the six to C between different columns, and their largest as neighbour_ff. On the schematic, where the columns share no capacitance, it reads 0 fF at tt (`signoff sim signoff/pixel_tile.toml tile_coupling --corner tt --schematic`).
+
+The models configuration simulates the extracted array too (the layout key of pixel_array in signoff/numpixcolumn.toml), so every row above that holds the array is judged on it. The extraction puts 7.1 fF of wiring on G, 8.8 fF on C and 5.8 fF on the anode of each pixel (6.6, 8.8 and 5.9 fF before the driver moved away from the edge), against the 2, 6 and 3 fF that the schematic used to estimate. k and the current scale fell by about 6%, so the data table's step and the trim window were laid out again from the extracted array (design note on the trim window).
 
 ## Use
 
@@ -110,7 +122,7 @@ Both install the Python packages in requirements.txt first (one Makefile step, b
 
 | command | what it does |
 |---|---|
-| `make layout` | writes build/gds/pixel_array.gds from layout/pixel_array.py |
+| `make layout` | writes build/gds/pixel_array.gds and build/gds/pixel_tile.gds from layout/pixel_array.py and layout/pixel_tile.py |
 | `make layout-plot` | draws doc/pixel_array.png from the GDS |
 | `make open-line` | finds the mismatch bench's open-line PRE level at each corner on nominal runs, into benches/open_line_levels.toml (`OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS="..."` for the crossings) |
 | `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about 25 minutes with `CROSSED_JOBS=5`) |
@@ -134,7 +146,7 @@ The ports, operating conditions and electrical characteristics are in the datash
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias |
+| cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias, and pixel_tile (three pixel_array columns) |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, post-CTS repair, one-corner timing script and its runner |
 | benches/ | ngspice testbenches, the OLED model and the shared fixture, and the command benches in Python (codes, black, tempco, mismatch with its open-line search) with the code law they measure |
@@ -145,7 +157,7 @@ The ports, operating conditions and electrical characteristics are in the datash
 | sizing/ | the gm/ID table builder |
 | plots/ | scripts that draw the plots in doc/ |
 | tests/ | pytest cases, planted faults in tests/faults/ |
-| layout/ | the gdstk script that draws pixel_array, and its plot |
+| layout/ | the gdstk scripts that draw pixel_array and the three-column pixel_tile, and the plot |
 | doc/ | datasheet, design review, design notes, the model's records and plots |
 
 ## Sizing

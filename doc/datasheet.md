@@ -42,7 +42,7 @@ The host writes the data table of benches/data_table.spice: black at 0.5 V, and 
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml for the coupling), as `make test` runs it, and the run column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, and the run column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
@@ -68,7 +68,8 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | overlap of switches that share a node | at the 5 V row lines | 0 | 0 | 0 | at most 0 | ns | rowdrive | schematic |
 | row lines at power-up | VPIX and VDDL in either order, rst_n low | 1.9 (sf_hot) | 2.8 | 3.4 (ss_cold) | at most 200 | mV | powerup | extracted |
 | OLED current at power-up | row 0, during and after the ramps | 0.04 (fs_cold) | 0.76 | 36.5 (sf_hot) | at most 50 | pA | powerup | extracted |
-| DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 | 0.0068 | 0.0068 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
+| DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 (ss_cold) | 0.0068 | 0.0071 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
+| neighbour's DATA coupling to G and C | three columns tiled at the 15 um pitch | 0.0074 (sf_hot) | 0.0075 | 0.0078 (ss_cold) | at most 0.03 | fF | tile_coupling (pixel_tile) | extracted |
 | pixel model against transistors | mid-gray | 0.20 (ss_cold) | 0.23 | 0.31 (ff_hot) | at most 3 | % | model | model against extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
