@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots temperature-curves clean
 
 all: tables rtl layout
 
@@ -84,6 +84,12 @@ datasheet-plots: all
 	signoff sim $(CONFIG) mismatch --corner tt -j 2 --out build/datasheet/mismatch
 	signoff sim $(CONFIG) model --corner tt --samples 30 -j 3 --out build/datasheet/budget
 	$(PYTHON) -m plots.datasheet curves build/model build/datasheet doc
+
+# Mid-gray against temperature at the five corners, with the generator and with VINT held, outside CI
+TEMPERATURE_JOBS ?= 3
+temperature-curves: all
+	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) tempco_curve --corner {} -j 1 --out build/temperature/{}
+	$(PYTHON) -m plots.datasheet temperature build/temperature doc/midgray_temperature.png
 
 clean:
 	rm -rf build

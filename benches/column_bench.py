@@ -21,6 +21,7 @@ START = 1e-6
 SETTLE = 12e-6
 BLACK_SETTLE = 600e-6  # several time constants of the anode at tens of pA
 TEMPCO_TEMPERATURES = (0, 25, 70)
+CURVE_TEMPERATURES = (0, 10, 25, 40, 55, 70)
 REFERENCE_TEMPERATURE = 25
 
 
@@ -263,8 +264,59 @@ def tempco_bench():
     return 0
 
 
+def vint_level(temp=None):
+    """The generator's VINT at the corner, with the column's bias and no pixel load."""
+    parts = ["vint generator level", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             "Vpix vpix 0 {vdd}", bench_text("bias_fixture.spice"), "Ridle_buf ibuf vpix 1k", "Ridle_dac idac vpix 1k"]
+    if temp is not None:
+        parts.append(f".temp {temp:g}")
+    parts += [".control", "set num_threads=1", "op", "let vint_v = v(vint)", "print vint_v", ".endc", ".end"]
+    name = "vint_level" if temp is None else f"vint_level_{temp:g}"
+    text = run_ngspice(name, "\n".join(parts) + "\n")
+    found = re.search(r"(?m)^vint_v\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"{name}: VINT was not measured")
+    try:
+        vint = float(found[1])
+    except ValueError:
+        raise BenchError(f"{name}: VINT is not a number: {found[1]!r}") from None
+    if not 0 < vint < 1:
+        raise BenchError(f"{name}: VINT reads {vint:g} V, outside the generator's range")
+    return vint
+
+
+def vint_held(text, level):
+    """The deck with the generator's output replaced by a source at the given level. The bias
+    fixture, which holds the generator, is written into the deck first."""
+    included = re.search(r"(?m)^\.include \S*bias_fixture\.spice$", text)
+    if included:
+        text = text.replace(included[0], bench_text("bias_fixture.spice"))
+    pattern = r"(?m)^Xvint\s+vint\s.*\bvint_generator\s*$"
+    if len(re.findall(pattern, text)) != 1:
+        raise BenchError("the deck has no single VINT generator to hold")
+    return re.sub(pattern, f"Vheld vint 0 {level:.6g}", text)
+
+
+def tempco_curve_bench():
+    """Mid-gray against temperature at the code that the trim gives at 25 C, with the generator
+    and with VINT held at the generator's own 25 C level."""
+    vdd, vlogic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"])
+    _, codes = data_table()
+    trim, _ = trim_code(codes, REFERENCE_TEMPERATURE)
+    held = vint_level(REFERENCE_TEMPERATURE)
+    print(f"trim_code = {trim}")
+    print(f"vint_held_v = {held:.5f}")
+    for temp in CURVE_TEMPERATURES:
+        text, rows = deck([(0, codes[4])], trim, vdd, vlogic, temp=temp)
+        tracking, _ = read_currents(run_ngspice(f"curve_{temp}", text), rows, f"curve_{temp}")
+        fixed, _ = read_currents(run_ngspice(f"curve_held_{temp}", vint_held(text, held)), rows, f"curve_held_{temp}")
+        print(f"midgray_na_{temp}c = {tracking[0] * 1e9:.4f}")
+        print(f"held_na_{temp}c = {fixed[0] * 1e9:.4f}")
+    return 0
+
+
 def main(argv):
-    benches = {"codes": codes_bench, "black": black_bench, "tempco": tempco_bench}
+    benches = {"codes": codes_bench, "black": black_bench, "tempco": tempco_bench, "tempco_curve": tempco_curve_bench}
     if len(argv) != 1 or argv[0] not in benches:
         raise BenchError(f"usage: python3 -m benches.column_bench {{{','.join(benches)}}}")
     return benches[argv[0]]()

@@ -8,7 +8,7 @@ import sys
 
 from benches import line
 from benches.codes import data_table
-from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim
+from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim, vint_level
 from model import pixel
 from trim.procedure import Reading, offset
 
@@ -90,19 +90,6 @@ def folder():
 
 
 # BLOCK RUNS
-
-def vint_run(temp=None):
-    """The generator's VINT at the corner, with the column's bias and no pixel load."""
-    parts = ["vint generator level", *header(), *supplies(), "Vpix vpix 0 {vdd}", bench_text("bias_fixture.spice"),
-             "Ridle_buf ibuf vpix 1k", "Ridle_dac idac vpix 1k"]
-    if temp is not None:
-        parts.append(f".temp {temp:g}")
-    parts += [".control", "set num_threads=1", "op", "let vint_v = v(vint)", "print vint_v", ".endc", ".end"]
-    vint = numbers(run_ngspice("model_vint", "\n".join(parts) + "\n"), ["vint_v"], "model_vint")["vint_v"]
-    if not 0 < vint < 1:
-        raise BenchError(f"model_vint: VINT reads {vint:g} V, outside the generator's range")
-    return vint
-
 
 def without_oled():
     """The array fixture with row 0's OLED taken out, so that a source can hold its anode."""
@@ -222,7 +209,7 @@ def parameters(temp=None):
     so that a mismatch sample's column offsets are the ones that the gate saw."""
     temp_c = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
     _, codes = data_table()
-    vint = vint_run(temp)
+    vint = vint_level(temp)
     phases = phases_run([codes[0], codes[15]], vint, temp)
     vref = sum(phase["vref"] for phase in phases) / len(phases)
     offsets = [phase["data"] - level for phase, level in zip(phases, (codes[0], codes[15]))]

@@ -200,7 +200,44 @@ def buffer_step(folder, target):
     figure.savefig(target, dpi=80)
 
 
+def temperature_curves(folder):
+    """Mid-gray against temperature at each corner, with the generator and with VINT held, from
+    the tempco_curve runs that make temperature-curves leaves in folder/CORNER."""
+    curves = {}
+    for corner in CORNERS:
+        log = one(f"{corner}/spec/tempco_curve/*/command.log", folder)
+        temps = sorted(int(match) for match in re.findall(r"(?m)^midgray_na_(\d+)c\s*=", log.read_text()))
+        if len(temps) < 3:
+            raise PlotError(f"{log} holds {len(temps)} temperatures")
+        curves[corner] = {"temp": temps,
+                          "tracking": [printed(log, f"midgray_na_{temp}c") for temp in temps],
+                          "held": [printed(log, f"held_na_{temp}c") for temp in temps]}
+    return curves
+
+
+def temperature_plot(curves, target):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, curve in curves.items():
+        line, = axis.plot(curve["temp"], curve["tracking"], "o-", markersize=3, label=f"{corner}, generator")
+        axis.plot(curve["temp"], curve["held"], "--", color=line.get_color(), label=f"{corner}, VINT held")
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("mid-gray current (nA)")
+    axis.set_title("Mid-gray at the code trimmed at 25 C, extracted array", fontsize=9)
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
 def main(argv):
+    if argv[:1] == ["temperature"] and len(argv) == 3:
+        curves = temperature_curves(pathlib.Path(argv[1]))
+        temperature_plot(curves, argv[2])
+        for corner, curve in curves.items():
+            for name in ("tracking", "held"):
+                values = curve[name]
+                print(f"{corner}_{name}_span_pct = {100 * (max(values) - min(values)) / values[curve['temp'].index(25)]:.2f}")
+        return 0
     if argv[:1] == ["records"] and len(argv) == 3:
         records_table(records(argv[1]), argv[2], argv[1])
         return 0
@@ -216,7 +253,8 @@ def main(argv):
         for name, value in shares.items():
             print(f"budget_{name} = {value:.5f}" if name != "count" else f"budget_samples = {value}")
         return 0
-    raise PlotError("usage: python3 -m plots.datasheet records MODEL_RUNS TARGET | curves MODEL_RUNS RUNS DOC")
+    raise PlotError("usage: python3 -m plots.datasheet records MODEL_RUNS TARGET | curves MODEL_RUNS RUNS DOC"
+                    " | temperature RUNS TARGET")
 
 
 if __name__ == "__main__":

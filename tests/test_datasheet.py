@@ -55,3 +55,33 @@ def test_window_means_of_a_ramp_and_a_square_wave():
     assert [round(value, 9) for _, value in means] == [0.025, 0.075, 0.125, 0.175]
     square = [1.0 if index % 2 else -1.0 for index in range(201)]
     assert all(abs(value) < 1e-9 for _, value in datasheet.window_means(time, square, 50e-6))
+
+
+def write_curve(folder, corner, tracking, held):
+    log = folder / corner / "spec" / "tempco_curve" / corner / "command.log"
+    log.parent.mkdir(parents=True)
+    lines = [f"midgray_na_{temp}c = {value}\nheld_na_{temp}c = {held[index]}\n" for index, (temp, value) in enumerate(tracking)]
+    log.write_text("trim_code = 16\n" + "".join(lines))
+
+
+def test_temperature_curves_read_each_corner(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_curve(tmp_path, corner, [(0, 24.0), (25, 25.0), (70, 26.0)], [17.0, 25.0, 35.0])
+    curves = datasheet.temperature_curves(tmp_path)
+    assert curves["ff_hot"]["temp"] == [0, 25, 70]
+    assert curves["tt"]["tracking"] == [24.0, 25.0, 26.0]
+    assert curves["sf_hot"]["held"] == [17.0, 25.0, 35.0]
+
+
+def test_temperature_curves_need_every_corner(tmp_path):
+    for corner in datasheet.CORNERS[:-1]:
+        write_curve(tmp_path, corner, [(0, 24.0), (25, 25.0), (70, 26.0)], [17.0, 25.0, 35.0])
+    with pytest.raises(datasheet.PlotError, match="0 files"):
+        datasheet.temperature_curves(tmp_path)
+
+
+def test_temperature_curves_refuse_a_garbled_value(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_curve(tmp_path, corner, [(0, 24.0), (25, 25.0), (70, 26.0)], [17.0, "nan?", 35.0])
+    with pytest.raises(ValueError):
+        datasheet.temperature_curves(tmp_path)
