@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 from benches import line
-from benches.codes import data_table, law_error
+from benches.codes import LawError, data_table, law_error
 from trim.procedure import Reading, TrimError, offset, refined_code, target_offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -20,6 +20,8 @@ VREF_STEP = 0.0079  # V per trim code, from the dac bench at tt
 START = 1e-6
 SETTLE = 12e-6
 BLACK_SETTLE = 600e-6  # several time constants of the anode at tens of pA
+TRIM_TEMPERATURES = (0, 70)  # ends of the operating range
+SUPPLY_TOLERANCE = 1e-3  # V, VPIX read back against the level asked for
 TEMPCO_TEMPERATURES = (0, 25, 70)
 REFERENCE_TEMPERATURE = 25
 
@@ -58,23 +60,40 @@ def configuration_corners(path, seen=None):
     return corners
 
 
-def corner_temperature(name, configurations=CONFIGURATIONS):
-    """The corner's own temperature, where a row's `at` has moved the run to another."""
+def corner_entry(name, configurations):
     for path in configurations:
         corner = configuration_corners(path).get(name)
         if corner is not None:
-            return float(corner["temp"])
+            return corner
     names = ", ".join(pathlib.Path(path).name for path in configurations)
     raise BenchError(f"corner {name!r} is in none of {names}")
+
+
+def corner_temperature(name, configurations=CONFIGURATIONS):
+    """The corner's own temperature, where a row's `at` has moved the run to another."""
+    return float(corner_entry(name, configurations)["temp"])
+
+
+def corner_supply(name, configurations=CONFIGURATIONS):
+    """The corner's own VPIX and VDDL, where a row's `at` has moved the run to another."""
+    corner = corner_entry(name, configurations)
+    try:
+        return float(corner["vdd"]), float(corner["params"]["vlogic"])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"corner {name!r} has no VPIX (vdd) or no VDDL (params.vlogic)") from None
 
 
 def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
     """writes: (row, data level) in line order. Rows not written stay in emission."""
     starts = [START + index * line.LINE for index in range(len(writes))]
     stop = starts[-1] + line.LINE + settle
+    # The header's supplies are set again, so that a trim can run at the corner's own VPIX
+    # while the row has moved the run to another. The last .param of a name is the one used.
     parts = [
         "column bench with the trim",
         f".include {os.environ['SIGNOFF_HEADER']}",
+        f".param vdd={vdd:g}",
+        f".param vlogic={vlogic:g}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         fixture(),
         ".option gmin=1e-15 klu",
@@ -106,8 +125,8 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
             parts += [f"Rhold_em{row} em{row} vpix 2k"]
 
     rows = sorted(written)
-    parts += [".control", "set num_threads=1", "save " + " ".join(f"i(vlight{row})" for row in rows),
-              f"tran 50n {stop:.9g} 0 0.5u"]
+    parts += [".control", "set num_threads=1", "save v(vpix_source) " + " ".join(f"i(vlight{row})" for row in rows),
+              f"tran 50n {stop:.9g} 0 0.5u", f"meas tran vpix_v find v(vpix_source) at={START:.9g}"]
     window = min(settle / 6, 20e-6)
     parts += [f"meas tran light{row} avg i(vlight{row}) from={stop - window:.9g} to={stop:.9g}" for row in rows]
     parts += [f"meas tran early{row} avg i(vlight{row}) from={stop - 2 * window:.9g} to={stop - window:.9g}" for row in rows]
@@ -126,11 +145,28 @@ def row_sources(row, starts, vdd):
                     f"Rem{row} em{row}_source em{row} 2k"]
 
 
-def simulate(name, writes, trim, settle=SETTLE, temp=None):
-    """The current of each written row, averaged at the end of the run, and its drift before."""
-    vdd, vlogic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"])
+def simulate(name, writes, trim, settle=SETTLE, temp=None, supply=None):
+    """The current of each written row, averaged at the end of the run, and its drift before.
+    supply: (VPIX, VDDL) other than the run's."""
+    vdd, vlogic = supply or (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]))
     text, rows = deck(writes, trim, vdd, vlogic, settle, temp)
-    return read_currents(run_ngspice(name, text), rows, name)
+    printed = run_ngspice(name, text)
+    check_supply(printed, vdd, name)
+    return read_currents(printed, rows, name)
+
+
+def check_supply(text, vdd, name="run"):
+    """Fails unless the deck's VPIX, as ngspice read it back, is the level asked for."""
+    found = re.search(r"(?m)^vpix_v\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"{name}: VPIX was not measured")
+    try:
+        level = float(found[1])
+    except ValueError:
+        raise BenchError(f"{name}: VPIX is not a number: {found[1]!r}") from None
+    if not abs(level - vdd) <= SUPPLY_TOLERANCE:
+        raise BenchError(f"{name}: VPIX ran at {level:g} V, not {vdd:g} V")
+    return level
 
 
 def run_ngspice(name, text):
@@ -161,18 +197,25 @@ def read_currents(text, rows, name="run"):
     return currents, drift
 
 
-def trim_code(codes, temp=None):
+def trim_code(codes, temp=None, supply=None, label=""):
     """Codes 1 and 16 give the offset at the middle code, and again at each code picked; the trim
     moves the offset onto the table's."""
     target = target_offset(codes[0], codes[1] - codes[0])
 
     def read(code):
-        reading, _ = simulate(f"trim_{code}", [(0, codes[0]), (1, codes[15])], code, temp=temp)
+        reading, _ = simulate(f"trim{label}_{code}", [(0, codes[0]), (1, codes[15])], code, temp=temp, supply=supply)
         return Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
 
     code, needed = refined_code(read, MIDDLE_CODE, VREF_STEP, target, TRIM_PASSES)
-    print(f"trim_needed = {needed}")
+    print(f"trim_needed{label} = {needed}")
     return code, target
+
+
+def law_figures(codes, measured, target):
+    """The law's worst error against the trim's target offset, the same against an offset fitted
+    again through the first and last codes, and the distance between the two offsets."""
+    refitted = offset(Reading(codes[0], measured[0]), Reading(codes[-1], measured[-1]))
+    return law_error(codes, measured, target), law_error(codes, measured, refitted), abs(refitted - target)
 
 
 def codes_bench():
@@ -180,12 +223,12 @@ def codes_bench():
     trim, target = trim_code(codes)
     currents, _ = simulate("codes", [(row, codes[row]) for row in range(16)], trim)
     measured = [currents[row] for row in range(16)]
-    trimmed = offset(Reading(codes[0], measured[0]), Reading(codes[15], measured[15]))
-    error = law_error(codes, measured, trimmed)
+    error, refit_error, shift = law_figures(codes, measured, target)
 
     print(f"trim_code = {trim}")
-    print(f"offset_shift_mv = {abs(trimmed - target) * 1e3:.3f}")
+    print(f"offset_shift_mv = {shift * 1e3:.3f}")
     print(f"law_error_pct = {error * 100:.4f}")
+    print(f"law_error_refit_pct = {refit_error * 100:.4f}")
     print(f"first_na = {measured[0] * 1e9:.4f}")
     print(f"mid_na = {measured[4] * 1e9:.4f}")
     print(f"last_na = {measured[15] * 1e9:.4f}")
@@ -202,6 +245,41 @@ def black_bench():
     print(f"current_pa = {currents[0] * 1e12:.4f}")
     print(f"drift_pa = {drift[0] * 1e12:.4f}")
     return 0
+
+
+def black_trim_bench():
+    """Black in row 0 at the run's VPIX and temperature, at the codes that the trim gives at the
+    corner's own supply at each end of the temperature range."""
+    black, codes = data_table()
+    supply = corner_supply(os.environ["SIGNOFF_CORNER"])
+    trims = {temp: trim_code(codes, temp, supply, label=f"_{temp}c")[0] for temp in TRIM_TEMPERATURES}
+
+    # one black run for each code, since both trims often land on the same one
+    readings = {}
+    for code in sorted(set(trims.values())):
+        currents, drift = simulate(f"black_{code}", [(0, black)], code, settle=BLACK_SETTLE)
+        readings[code] = currents[0], drift[0]
+
+    print(f"trim_vpix_v = {supply[0]:g}")
+    for name, value in black_figures(trims, readings).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+def black_figures(trims, readings):
+    """trims: code by trim temperature; readings: (current, drift) in A by code. The worst is the highest."""
+    figures = {}
+    for temp, code in trims.items():
+        if code not in readings:
+            raise BenchError(f"black was not read at code {code}, the trim's at {temp} C")
+        figures[f"trim_code_{temp}c"] = code
+        figures[f"current_pa_trim_{temp}c"] = readings[code][0] * 1e12
+    used = [readings[code] for code in set(trims.values())]
+    if not used:
+        raise BenchError("no trim was taken")
+    figures["current_pa"] = max(current for current, _ in used) * 1e12
+    figures["drift_pa"] = max(drift for _, drift in used) * 1e12
+    return figures
 
 
 def slope(points):
@@ -250,7 +328,7 @@ def tempco_bench():
 
 
 def main(argv):
-    benches = {"codes": codes_bench, "black": black_bench, "tempco": tempco_bench}
+    benches = {"codes": codes_bench, "black": black_bench, "black_trim": black_trim_bench, "tempco": tempco_bench}
     if len(argv) != 1 or argv[0] not in benches:
         raise BenchError(f"usage: python3 -m benches.column_bench {{{','.join(benches)}}}")
     return benches[argv[0]]()
@@ -259,6 +337,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, TrimError, KeyError) as error:
+    except (BenchError, TrimError, LawError, KeyError) as error:
         print(f"column bench: {error}", file=sys.stderr)
         sys.exit(1)

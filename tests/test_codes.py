@@ -62,3 +62,9 @@ def test_table_without_step_fails(tmp_path):
     path.write_text(".param vblack=0.5\n.param vcode1=1.6\n")
     with pytest.raises(LawError, match="vstep"):
         data_table(path)
+
+
+def test_offset_other_than_the_readings_known_answer():
+    # readings on the law with offset 1 V held to an offset of 0 V: ratios 1/4 and 4/9 give 7/25
+    assert law_error([2.0, 3.0], [1.0, 4.0], 0.0) == pytest.approx(0.28, rel=1e-9)
+    assert law_error([3.0, 2.0], [4.0, 1.0], 0.0) == pytest.approx(0.28, rel=1e-9)

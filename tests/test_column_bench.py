@@ -3,6 +3,8 @@ import re
 import pytest
 
 from benches import column_bench, line
+from benches.codes import LawError
+from trim.procedure import target_offset
 
 LOG = """light0              =  -1.027651e-08 from=  2.640000e-05 to=  2.840000e-05
 light1              =  -1.016837e-07 from=  2.640000e-05 to=  2.840000e-05
@@ -74,6 +76,46 @@ def test_first_configuration_wins(tmp_path):
     assert column_bench.corner_temperature("tt", [tmp_path / "two.toml", tmp_path / "one.toml"]) == 70
 
 
+def test_corner_supply_from_limits():
+    assert column_bench.corner_supply("ss_cold") == (4.5, 1.62)
+    assert column_bench.corner_supply("sf_hot") == (5.5, 1.98)
+
+
+def test_corner_without_supply_fails(tmp_path):
+    (tmp_path / "one.toml").write_text('[[corner]]\nname = "tt"\ntemp = 25\nvdd = 5.0\n')
+    with pytest.raises(column_bench.BenchError, match="no VPIX"):
+        column_bench.corner_supply("tt", [tmp_path / "one.toml"])
+
+
+def test_deck_sets_its_own_supplies(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, _ = column_bench.deck([(0, 1.6)], 9, 4.5, 1.62)
+    lines = text.splitlines()
+    # after the header, so that these are the values used
+    assert lines[1:4] == [".include header.spice", ".param vdd=4.5", ".param vlogic=1.62"]
+    assert " 4.5 " in re.search(r"(?m)^Vsel0 .*$", text)[0] and " 5 " not in re.search(r"(?m)^Vsel0 .*$", text)[0]
+    assert "meas tran vpix_v find v(vpix_source)" in text
+
+
+@pytest.mark.parametrize("printed, vdd", [("vpix_v = 4.500000e+00\n", 4.5), ("vpix_v              =  5.5e+00\n", 5.5)])
+def test_supply_read_back(printed, vdd):
+    assert column_bench.check_supply(printed, vdd) == pytest.approx(vdd)
+
+
+@pytest.mark.parametrize("printed, vdd, message", [
+    ("vpix_v = 5.500000e+00\n", 4.5, "ran at 5.5 V, not 4.5 V"),
+    ("vpix_v = 4.500000e+00\n", 5.5, "ran at 4.5 V, not 5.5 V"),
+    ("vpix_v = 4.5020e+00\n", 4.5, "not 4.5 V"),
+    ("light0 = 1e-11\n", 4.5, "not measured"),
+    ("vpix_v = failed\n", 4.5, "not a number"),
+    ("vpix_v = nan\n", 4.5, "not 4.5 V"),
+])
+def test_supply_other_than_asked_fails(printed, vdd, message):
+    with pytest.raises(column_bench.BenchError, match=message):
+        column_bench.check_supply(printed, vdd)
+
+
 def test_unknown_corner_fails():
     with pytest.raises(column_bench.BenchError, match="nokit_hot"):
         column_bench.corner_temperature("nokit_hot")
@@ -110,3 +152,63 @@ def test_tempco_in_either_order():
 def test_tempco_garbled_fails(points):
     with pytest.raises(column_bench.BenchError):
         column_bench.tempco(points)
+
+
+# LAW AGAINST THE TRIM'S TARGET
+
+CODES = [1.628 + 0.0439 * code for code in range(16)]
+TARGET = target_offset(CODES[0], CODES[1] - CODES[0])
+
+
+def on_law(offset, scale=2.5e-7):
+    return [scale * (level - offset) ** 2 for level in CODES]
+
+
+def test_law_on_the_target_offset_has_no_error():
+    error, refit_error, shift = column_bench.law_figures(CODES, on_law(TARGET), TARGET)
+    assert error == pytest.approx(0, abs=1e-12)
+    assert refit_error == pytest.approx(0, abs=1e-12)
+    assert shift == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("missed, expected", [(0.02, 0.04691), (-0.02, 0.04302)])
+def test_offset_left_by_the_trim_is_judged(missed, expected):
+    # Readings on the law 20 mV off the target. The refit finds their own offset and reads no
+    # error. Against the target, codes 1 and 16 hold the extreme ratios of (V - offset)^2 / (V - target)^2.
+    error, refit_error, shift = column_bench.law_figures(CODES, on_law(TARGET + missed), TARGET)
+    assert error == pytest.approx(expected, rel=1e-3)
+    assert refit_error == pytest.approx(0, abs=1e-9)
+    assert shift == pytest.approx(0.02, rel=1e-6)
+
+
+def test_target_error_grows_with_the_miss():
+    small = column_bench.law_figures(CODES, on_law(TARGET + 0.01), TARGET)[0]
+    large = column_bench.law_figures(CODES, on_law(TARGET + 0.02), TARGET)[0]
+    assert large == pytest.approx(2 * small, rel=0.1)
+
+
+def test_first_code_below_the_target_fails():
+    with pytest.raises(LawError, match="below the offset"):
+        column_bench.law_figures(CODES, on_law(TARGET), CODES[0] + 0.01)
+
+
+# BLACK WITH THE TRIM AT EACH END OF THE RANGE
+
+@pytest.mark.parametrize("trims, worst", [({0: 9, 70: 31}, 57.5), ({0: 31, 70: 9}, 57.5), ({0: 31, 70: 31}, 18.4)])
+def test_black_worst_of_both_trims(trims, worst):
+    readings = {9: (57.5e-12, 0.01e-12), 31: (18.4e-12, 0.02e-12)}
+    figures = column_bench.black_figures(trims, readings)
+    assert figures["current_pa"] == pytest.approx(worst)
+    assert figures["current_pa_trim_0c"] == pytest.approx(readings[trims[0]][0] * 1e12)
+    assert figures["current_pa_trim_70c"] == pytest.approx(readings[trims[70]][0] * 1e12)
+    assert figures["trim_code_0c"] == trims[0]
+
+
+def test_black_drift_is_of_the_codes_used():
+    readings = {9: (57.5e-12, 0.01e-12), 31: (18.4e-12, 0.02e-12), 20: (30e-12, 5e-12)}
+    assert column_bench.black_figures({0: 9, 70: 31}, readings)["drift_pa"] == pytest.approx(0.02)
+
+
+def test_black_unread_code_fails():
+    with pytest.raises(column_bench.BenchError, match="code 31"):
+        column_bench.black_figures({0: 9, 70: 31}, {9: (57.5e-12, 0.0)})

@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from sweeps import crossed
@@ -36,6 +38,16 @@ def test_crossings_are_not_locked_corners():
     names = crossed.crossings()
     assert "ss_hot" in names and "ff_cold" in names
     assert "tt" not in names and "ss_cold" not in names
+
+
+def test_slow_hot_crossings_at_high_supply():
+    corners = {name: corner for name, corner in crossed_corners().items() if name in ("ss_hot_high", "fs_hot_high")}
+    assert {name: (corner["process"], corner["vdd"], corner["temp"]) for name, corner in corners.items()} == {
+        "ss_hot_high": ("ss", 5.5, 70), "fs_hot_high": ("fs", 5.5, 70)}
+
+
+def crossed_corners():
+    return {corner["name"]: corner for corner in tomllib.loads((crossed.ROOT / crossed.CONFIGURATION).read_text())["corner"]}
 
 
 def test_typical_rows_are_known():

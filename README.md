@@ -20,7 +20,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
 | midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0132 | fs_cold | extracted |
-| code_law, worst error against the square law after trim | at most 6% | 5.17% | sf_hot | extracted |
+| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.31% | ff_hot | extracted |
 | code_first, code 1 after trim | 9 to 11 nA | 10.16 nA | tt | extracted |
 | code_last, code 16 after trim | 90 to 110 nA | 103.6 nA | tt | extracted |
 | black_current, black at 70 C with the corner's trim code | at most 50 pA | 45.5 pA | ss_cold at 70 C | extracted |
@@ -52,6 +52,18 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0068 fF | ff_hot | extracted |
 
+code_law is taken against the offset that the trim aimed at (the table's), and the codes bench prints beside it the error against an offset fitted again through codes 1 and 16 (law_error_refit_pct) and the distance between the two offsets (offset_shift_mv). Its row above comes from `signoff sim signoff/numpixcolumn.toml codes --corner CORNER -j 1` at each corner, not from the sign-off run:
+
+| corner | law_error_pct | law_error_refit_pct | offset_shift_mv |
+|---|---|---|---|
+| tt | 3.92 | 3.48 | 4.14 |
+| ss_cold | 3.03 | 2.76 | 2.55 |
+| ff_hot | 5.31 | 5.06 | 2.06 |
+| fs_cold | 2.69 | 2.65 | 0.39 |
+| sf_hot | 5.23 | 5.17 | 0.53 |
+
+The project row black_trim_range holds black at 70 C with the trim taken at 0 C and at 70 C at the corner's own VPIX, run at VPIX 4.5 and 5.5 V. It fails at 5.5 V with the 0 C trim, 57.49 pA at ss_cold and 55.52 pA at fs_cold (`signoff sim signoff/numpixcolumn.toml black_trim --corner CORNER -j 1 --at temp=70 --at vdd=5.5`, extracted), and stands in signoff/pending until VINT falls with temperature, so the models configuration can end no better than SIGNOFF OPEN. The design note on black with the trim taken at 0 C gives every corner.
+
 The four planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.96 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.25 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (203 failures), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml.
 
 The trim picks codes 10 at tt, 9 at ss_cold, 22 at ff_hot, 1 at fs_cold and 30 at sf_hot, of 0 to 31, and every bench that does not trim runs at code 10. The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened. At a fixed code the mid-gray current rises 1.03 %/K at tt (the tempco bench), because the settle ends further above threshold as mobility falls and the OLED's -2 mV/K lowers the body term in emission. The trim is therefore taken at the part's own temperature, and the window covers the five locked corners with one code to spare at each end. It does not cover the crossed corners (below).
@@ -60,7 +72,7 @@ The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) comp
 
 ### Crossed corners
 
-`make crossed` runs the short benches at seven crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0147 at worst (ff_cold), black at 44.6 pA (ss_cold_rclow), settle at 0.855 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -10 (ff_cold) to 44 (ss_hot), so six crossings are held at an end code, and code_law at ff_cold reads 6.55% against 6%. Both stand in signoff/pending. The drift is the settle's residual growing as mobility falls (64%) and the body term under the OLED's -2 mV/K (36%). Of three attempts to cut it, the one that works needs VINT, a host level, to fall 2.8 mV/K (design notes on the offset against temperature and on the trim window).
+`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array. The design note on crossed corners holds every figure. The two crossings at VPIX 5.5 V and 70 C with the slow processes (ss_hot_high, fs_hot_high) and the black_trim bench have not been run in the sweep, so the figures in this paragraph are of the other seven. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0147 at worst (ff_cold), black at 44.6 pA (ss_cold_rclow), settle at 0.855 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -10 (ff_cold) to 44 (ss_hot), so six crossings are held at an end code, and code_law at ff_cold read 6.55% against 6% with the offset fitted again. Taken against the trim's target offset, code_law reads 6.72 to 22.07% at seven crossings held at an end code, ss_hot_high and fs_hot_high included (`signoff sim sweeps/crossed.toml codes --corner CROSSING -j 1`). Both stand in signoff/pending. The drift is the settle's residual growing as mobility falls (64%) and the body term under the OLED's -2 mV/K (36%). Of three attempts to cut it, the one that works needs VINT, a host level, to fall 2.8 mV/K (design notes on the offset against temperature and on the trim window).
 
 ### What sets the mismatch figures
 

@@ -49,10 +49,11 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | mid-gray current, whole column | code 5, trim code 10, sequencer and level shifters | 22.12 (fs_cold) | 24.38 | 29.96 (sf_hot) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
 | code 1 current | after trim | | 10.16 | | 9 to 11 | nA | codes | extracted |
 | code 16 current | after trim | | 103.6 | | 90 to 110 | nA | codes | extracted |
-| error against the square law | sixteen codes after trim | 2.65 (fs_cold) | 3.48 | 5.17 (sf_hot) | at most 6 | % | codes | extracted |
+| error against the square law | sixteen codes after trim, at the trim's target offset | 2.69 (fs_cold) | 3.92 | 5.31 (ff_hot) | at most 6 | % | codes | extracted |
 | mid-gray relative sigma | 30 mismatch samples, before trim | 0.0085 (sf_hot) | 0.0119 | 0.0132 (fs_cold) | at most 0.04 | | mismatch | extracted |
 | mid-gray relative sigma without the compensation phase | 30 samples | 0.0833 (sf_hot) | 0.1014 | 0.1123 (fs_cold) | none | | mismatch | extracted |
 | black current | 70 C, the corner's own trim code | 8.71 (ff_hot) | 24.99 | 45.46 (ss_cold) | at most 50 | pA | black | extracted |
+| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 25.24 (ff_hot) | 44.33 | 57.49 (ss_cold) | at most 50 | pA | black_trim | extracted |
 | droop | mid-gray over 8.3 ms, 70 C | 0.532 (ss_cold) | 0.666 | 0.856 (sf_hot) | at most 3 | % | droop | extracted |
 | current noise, estimate | mid-gray, 1 Hz to 1 kHz, from .noise | 0.044 (sf_hot) | 0.060 | 0.065 (fs_cold) | at most 0.5 | % | noise | extracted |
 | mid-gray against temperature | fixed code, 0, 25 and 70 C | | 1.03 | | none | %/K | tempco | extracted |
@@ -76,6 +77,8 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | sequencer hold slack | as above | 0.197 (fast) | | 0.643 (slow) | at least 0 | ns | flow | routed |
 | routing violations | stock OpenROAD flow, sky130hd | | 0 | | at most 0 | | flow | routed |
 | area | pixel 15 um by 17.3 um, 18 places | | 4671 | | none | um2 | pixel_array | layout |
+
+Two rows come from `signoff sim signoff/numpixcolumn.toml BENCH --corner CORNER -j 1` at each corner rather than from the sign-off run: the error against the square law (codes), and black with the trim at either end of the range (black_trim, with `--at temp=70 --at vdd=4.5` and `--at vdd=5.5`). With an offset fitted again through codes 1 and 16, the error against the square law reads 2.65 (fs_cold), 3.48 and 5.17% (sf_hot).
 
 The trim picks codes 10 (tt), 9 (ss_cold), 22 (ff_hot), 1 (fs_cold) and 30 (sf_hot), and every bench that does not trim runs at code 10.
 
@@ -164,8 +167,10 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification is met at the five locked corners. signoff/pending holds two items of the project's own, from seven crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI):
+Every row of the specification is met at the five locked corners. signoff/pending holds two items of the project's own, from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI):
 - crossed_trim: the trim needs codes outside 0 to 31 at six crossings (ss_hot 44, fs_hot 37, ff_hot_rchigh 34, ss_cold_rclow -2, sf_cold -6, ff_cold -10). The trim holds them at the end code, with the offset left 18 to 99 mV off.
-- crossed_code_law: code_law at ff_cold (ff, 0 C, 5.5 V) reads 6.55% against 6%, because the trim is held at code 0. Every other row holds at every crossing.
+- crossed_code_law: code_law, now taken against the trim's target offset, reads 6.72% (ff_hot_rchigh) to 22.07% (ss_hot_high) at seven crossings where the trim is held at an end code (`signoff sim sweeps/crossed.toml codes --corner CROSSING -j 1`). Against an offset fitted again it reads 1.84 to 6.55%. Every other row holds at every crossing that `make crossed` ran.
+
+The project row black_trim_range also fails. With the trim taken at 0 C at the corner's own VPIX and the part run at 70 C and VPIX 5.5 V, black reads 57.49 pA at ss_cold and 55.52 pA at fs_cold against 50 pA (design note on black with the trim taken at 0 C).
 
 The design note on the offset against temperature records three attempts to cut the offset's slope. The one that works needs VINT, a host level, to fall 2.8 mV/K.

@@ -19,11 +19,13 @@ The final figures below are from the extracted array (capacitance only), with th
 | ff_hot_low | ff | 70 C | 4.5 V | 1.62 V | low |
 | ss_cold_rclow | ss | 0 C | 4.5 V | 1.62 V | low |
 | ff_hot_rchigh | ff | 70 C | 5.5 V | 1.98 V | high |
+| ss_hot_high | ss | 70 C | 5.5 V | 1.98 V | high |
+| fs_hot_high | fs | 70 C | 5.5 V | 1.98 V | high |
 
-The first four keep the supply and res/cap of their process's locked corner. No block is worse with the other choice in a way that the remaining three crossings miss: the level shifter's row sweeps both supplies at every corner anyway, ff_hot_low gives the amplifiers fast devices at the low supply, and the last two swap the passives against the transistors.
+The first four keep the supply and res/cap of their process's locked corner. No block is worse with the other choice in a way that the remaining three crossings miss: the level shifter's row sweeps both supplies at every corner anyway, ff_hot_low gives the amplifiers fast devices at the low supply, and ss_cold_rclow and ff_hot_rchigh swap the passives against the transistors. ss_hot_high and fs_hot_high were added later for black, which is highest at the slow and leaky processes with VPIX at 5.5 V, and have not been run yet. The figures below are of the first seven.
 
 ## Benches
-Each crossing runs codes (trimmed at its own temperature), levelshift, settle, buffer_loop, follower_loop, black (trimmed at its own temperature, run at 70 C) and mismatch (30 samples, at code 10 with the open-line levels that `make open-line OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS=...` found for each crossing). Droop stays out because droop and black already run at 70 C at every locked corner. The black bench finds a crossing's own temperature in the crossings' configuration once the project's has none.
+Each crossing runs codes (trimmed at its own temperature), levelshift, settle, buffer_loop, follower_loop, black (trimmed at its own temperature, run at 70 C), black_trim (trimmed at 0 C and at 70 C at the crossing's own VPIX, run at 70 C and VPIX 4.5 and 5.5 V, not run yet) and mismatch (30 samples, at code 10 with the open-line levels that `make open-line OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS=...` found for each crossing). Droop stays out because droop and black already run at 70 C at every locked corner. The black bench finds a crossing's own temperature in the crossings' configuration once the project's has none.
 
 ## Results
 
