@@ -35,12 +35,14 @@ Rem0 em0_source em0 2k
 
 .control
 set num_threads=1
-save i(vlight0)
+save i(vlight0) v(vint)
 tran 50n 48u
+* VINT at CMP fall, held against the VINT that the open-line levels were found at
+meas tran vint_v find v(vint) at=6.8u
 meas tran compensated avg i(vlight0) from=22u to=24u
 meas tran open avg i(vlight0) from=46u to=48u
 let midgray_na = abs(compensated) * 1e9
 let uncompensated_na = abs(open) * 1e9
-print midgray_na uncompensated_na
+print midgray_na uncompensated_na vint_v
 .endc
 .end

@@ -23,21 +23,28 @@ def deck(levels):
     ])
 
 
+def printed(text, figure, name):
+    found = re.search(rf"(?m)^{figure}\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"{name}: {figure} was not printed")
+    try:
+        value = float(found[1])
+    except ValueError:
+        raise BenchError(f"{name}: {figure} is not a number: {found[1]!r}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name}: {figure} is not a number: {found[1]!r}")
+    return value
+
+
 def read_figures(text, name="run"):
-    """The compensated and open currents in nA, as ngspice printed them."""
-    values = []
+    """The compensated and open currents in nA, and VINT in V at CMP fall, as ngspice printed them."""
+    currents = []
     for figure in FIGURES:
-        found = re.search(rf"(?m)^{figure}\s*=\s*(\S+)", text)
-        if not found:
-            raise BenchError(f"{name}: {figure} was not printed")
-        try:
-            value = float(found[1])
-        except ValueError:
-            raise BenchError(f"{name}: {figure} is not a number: {found[1]!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{name}: {figure} is not a positive current: {found[1]!r}")
-        values.append(value)
-    return tuple(values)
+        value = printed(text, figure, name)
+        if value <= 0:
+            raise BenchError(f"{name}: {figure} is not a positive current: {value!r}")
+        currents.append(value)
+    return (*currents, printed(text, "vint_v", name))
 
 
 def simulate(name, levels):
@@ -53,11 +60,14 @@ def conditions():
 
 
 def measure():
-    levels = open_line.levels_for(*conditions())
-    compensated, uncompensated = simulate("mismatch", levels)
+    corner, *held = conditions()
+    levels = open_line.levels_for(corner, *held)
+    compensated, uncompensated, vint = simulate("mismatch", levels)
+    open_line.check_vint(levels, vint, corner)
     print(f"midgray_na = {compensated:.5g}")
     print(f"uncompensated_na = {uncompensated:.5g}")
     print(f"open_pre_v = {levels.vpre_open:.4f}")
+    print(f"vint_v = {vint:.5f}")
     return 0
 
 
@@ -73,16 +83,17 @@ def search():
 
     level, readings = open_line.FIRST_PRE, []
     for run in range(open_line.RUNS):
-        trial = Levels(process, vdd, temp, level, open_line.DIN)
-        compensated, uncompensated = simulate(f"search{run}", trial)
+        trial = Levels(process, vdd, temp, math.nan, level, open_line.DIN)
+        compensated, uncompensated, vint = simulate(f"search{run}", trial)
         target = compensated * 1e-9
         readings.append((level, uncompensated * 1e-9))
         print(f"search run {run}: PRE {level:.4f} V, open {uncompensated:.4g} nA, compensated {compensated:.4g} nA")
         if open_line.landed(readings[-1], target):
-            found = Levels(process, vdd, temp, level, open_line.DIN, compensated, uncompensated)
+            found = Levels(process, vdd, temp, vint, level, open_line.DIN, compensated, uncompensated)
             folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
             (folder / "open_line_found.toml").write_text(open_line.table_text({corner: found}))
             print(f"open_pre_v = {level:.4f}")
+            print(f"vint_v = {vint:.5f}")
             print(f"search_runs = {run + 1}")
             return 0
         level = round(open_line.next_level(readings, target, open_line.PRE_LOWEST, vdd), 4)

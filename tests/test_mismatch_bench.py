@@ -6,18 +6,22 @@ from benches.open_line import Levels, OpenLineError
 
 LOG = """midgray_na = 2.432700e+01
 uncompensated_na = 2.604400e+01
+vint_v = 1.999800e-01
 """
 
 
 def test_figures_in_order():
-    assert read_figures(LOG) == (pytest.approx(24.327), pytest.approx(26.044))
+    assert read_figures(LOG) == (pytest.approx(24.327), pytest.approx(26.044), pytest.approx(0.19998))
 
 
 @pytest.mark.parametrize("text, message", [
     (LOG.replace("uncompensated_na", "open"), "uncompensated_na was not printed"),
-    (LOG.replace("2.432700e+01", "nan"), "not a positive"),
+    (LOG.replace("2.432700e+01", "nan"), "midgray_na is not a number"),
     (LOG.replace("2.604400e+01", "-2.6e+01"), "not a positive"),
     (LOG.replace("2.604400e+01", "2.6.0"), "not a number"),
+    (LOG.replace("vint_v", "vint"), "vint_v was not printed"),
+    (LOG.replace("1.999800e-01", "nan"), "vint_v is not a number"),
+    (LOG.replace("1.999800e-01", "failed"), "vint_v is not a number"),
 ])
 def test_garbled_figures_fail(text, message):
     with pytest.raises(BenchError, match=message):
@@ -27,13 +31,14 @@ def test_garbled_figures_fail(text, message):
 def test_deck_sets_the_levels(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    text = mismatch_bench.deck(Levels("fs", 4.5, 0.0, 3.5432, 0.82))
+    text = mismatch_bench.deck(Levels("fs", 4.5, 0.0, 0.2, 3.5432, 0.82))
     lines = text.splitlines()
     assert lines[0].startswith("mid-gray spread")
     assert lines[1:5] == [".include header.spice", ".include cells.spice",
                           ".param vpre_open=3.5432", ".param vdata_open=0.82"]
     assert "{vdata_open}" in text and "{vpre_open}" in text
     assert ".include fixture.spice" not in text
+    assert "meas tran vint_v find v(vint) at=6.8u" in text
 
 
 def test_nominal_header():

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from benches import open_line
-from benches.open_line import Levels, OpenLineError, landed, levels_for, next_level, read_table, table_text
+from benches.open_line import Levels, OpenLineError, check_vint, landed, levels_for, next_level, read_table, table_text
 
 TARGET = 25e-9
 SOLUTION = 3.25  # V
@@ -98,8 +98,8 @@ def test_landing_is_two_sided():
 # TABLE
 
 ENTRIES = {
-    "tt": Levels("tt", 5.0, 25.0, 2.9871, 0.82, 24.327, 24.321),
-    "fs_cold": Levels("fs", 4.5, 0.0, 3.5432, 0.82, 22.166, 22.2),
+    "tt": Levels("tt", 5.0, 25.0, 0.19998, 2.9871, 0.82, 24.327, 24.321),
+    "fs_cold": Levels("fs", 4.5, 0.0, 0.25341, 3.5432, 0.82, 22.166, 22.2),
 }
 
 
@@ -138,6 +138,10 @@ def test_missing_table_fails(tmp_path):
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("[tt]", "[tt"), "not TOML"),
     (lambda text: text.replace("vpre_open = 2.9871\n", ""), "no vpre_open"),
+    (lambda text: text.replace("vint = 0.19998\n", ""), "'tt' of the open-line table has no vint"),
+    (lambda text: text.replace("vint = 0.19998", 'vint = "0.2"'), "vint of 'tt' is not a number"),
+    (lambda text: text.replace("vint = 0.19998", "vint = 0.2 V"), "not TOML"),
+    (lambda text: text.replace("vint = 0.19998", "vint = inf"), "vint of 'tt' is not a number"),
     (lambda text: text.replace("vpre_open = 2.9871", 'vpre_open = "3.0"'), "not a number"),
     (lambda text: text.replace("vpre_open = 2.9871", "vpre_open = nan"), "not a number"),
     (lambda text: text.replace("vpre_open = 2.9871", "vpre_open = 5.1"), "vpre_open .* outside"),
@@ -158,3 +162,35 @@ def test_committed_table_holds_the_locked_corners():
     assert {"tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"} <= set(table)
     for levels in table.values():
         assert levels.open_na == pytest.approx(levels.compensated_na, rel=0.02)
+
+
+# VINT GUARD
+
+@pytest.mark.parametrize("vint", [0.25341, 0.25341 + 0.0074, 0.25341 - 0.0074])
+def test_vint_within_tolerance_passes(table, vint):
+    found = levels_for("fs_cold", "fs", 4.5, 0, path=table)
+    assert check_vint(found, vint, "fs_cold") is found
+
+
+@pytest.mark.parametrize("vint, reading", [
+    (0.25341 + 0.0077, "261.1 mV"),
+    (0.25341 - 0.0077, "245.7 mV"),
+    (0.2, "200.0 mV"),
+    (0.3334, "333.4 mV"),
+])
+def test_vint_outside_tolerance_fails(table, vint, reading):
+    found = levels_for("fs_cold", "fs", 4.5, 0, path=table)
+    with pytest.raises(OpenLineError, match=f"found at VINT 253.4 mV, and this run is at {reading}.*OPEN_CORNERS=fs_cold"):
+        check_vint(found, vint, "fs_cold")
+
+
+@pytest.mark.parametrize("vint", [float("nan"), None, "0.25"])
+def test_garbled_vint_of_the_run_fails(table, vint):
+    found = levels_for("fs_cold", "fs", 4.5, 0, path=table)
+    with pytest.raises(OpenLineError, match="not a number"):
+        check_vint(found, vint, "fs_cold")
+
+
+def test_tolerance_is_above_a_sample_offset_and_below_a_stale_table():
+    # 5 sigma of a 1.5 mV sample offset, against at least 50 mV between today's VINT and the generator's
+    assert 5 * 1.5e-3 <= open_line.VINT_TOLERANCE < 50e-3 / 4
