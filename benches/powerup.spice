@@ -61,7 +61,7 @@ Rtrim4 trim4 0 1k
 Rtrim3 trim3 vddl 1k
 Rtrim2 trim2 0 1k
 Rtrim1 trim1 vddl 1k
-Rtrim0 trim0 0 1k
+Rtrim0 trim0 vddl 1k
 
 * ARRAY
 Xarray data vref vint vpix 0 anode0 anode1 anode2 anode3 anode4 anode5 anode6 anode7 anode8 anode9 anode10 anode11 anode12 anode13 anode14 anode15

@@ -7,8 +7,6 @@ offset against temperature, split into compensation residual and body term
 .include rows_held.spice
 .include data_table.spice
 .param vpre_level={vdd}
-.param vint_shift=0
-.param vint_tc=0
 .option gmin=1e-15 klu
 
 * TRIM AT THE MIDDLE CODE
@@ -18,11 +16,6 @@ Rtrim3 trim3 0 1k
 Rtrim2 trim2 0 1k
 Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
-
-* VINT SHIFT AND SLOPE
-* Draws a current through VINT's 100 ohm, so that VINT moves by vint_shift and by vint_tc per
-* kelvin from 25 C, with no second source on the net.
-Bint_tc vint 0 i=-({vint_shift} + {vint_tc}*(temper-25))/100
 
 * BUFFER AND HOST DATA
 Vdin din_source 0 {vmid}
