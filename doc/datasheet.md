@@ -10,12 +10,12 @@ The pixel array is drawn (gdstk) and every figure that involves it comes from it
 |---|---|---|
 | DIN | 0.5 to 2.3 V | data from the host, changed at each line start |
 | DATA | 0.5 to 2.3 V | buffered data line to the pixels |
-| REFIN | 1.8 V through 1 kohm | host reference for the VREF string |
+| REFIN | 1.8 V through 1 kohm | host reference for the VREF string and the VINT generator |
 | TRIM[4:0] | VDDL | VREF trim code from the trim procedure (trim/procedure.py) |
-| IBIAS | 1 uA into the macro | host bias current |
+| IBIAS | 1 uA into the macro, flat with temperature | host bias current |
 | VPIX | 4.5 to 5.5 V | pixel, buffer, follower and row line supply |
 | VDDL | 1.62 to 1.98 V | logic, level shifter inputs and DAC switches |
-| VINT | 0.2 V through 100 ohm | anode reset level |
+| VINT | output, 0.30 V at 25 C falling 3.7 mV/K | anode reset level from the column's own generator, brought out for observation only |
 | VCAT | -2.1 V | OLED cathode (off chip) |
 | clk, rst_n, line_start | VDDL | sequencer clock (10 MHz), asynchronous reset and line start pulse |
 | ANODE[15:0] | | one OLED anode a row |
