@@ -13,9 +13,10 @@ XT1 TAILA IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 
 XT2 TAIL IBIAS TAILA VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT PAIR
-* The inputs sit at VBE, about 0.6 V, so the pair is PMOS with its well on TAIL.
-XINN MIRROR INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 17 at 0.25 uA (table), 1600 um2 for offset
-XINP FIRST INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* The inputs sit at VBE, about 0.6 V, so the pair is PMOS with its well on TAIL. INN drives
+* FIRST directly, because the follower below does not invert.
+XINN FIRST INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 17 at 0.25 uA (table), 1600 um2 for offset
+XINP MIRROR INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * MIRROR LOAD
 * Four w=4 l=20 devices in series a side put the mirror at gm/ID about 6, so its threshold
@@ -29,24 +30,34 @@ XLO2 LO1 MIRROR LO2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd
 XLO3 LO2 MIRROR LO3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLO4 LO3 MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* OUTPUT STAGE
-* The sink runs near weak inversion so that it saturates at about 0.1 V and keeps its gain
-* with VINT at 60 mV. FIRST then rests below MIRROR, a systematic offset of about 1 mV at the
-* input that the divider's ratios absorb.
-XS OUT FIRST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ gm/ID about 15 at 1.3 uA, L 2 (table)
-XPA1 PULLA IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPA2 OUT IBIAS PULLA VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB1 PULLB IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB2 OUT IBIAS PULLB VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* DOMINANT POLE
+* RD's zero near 1 MHz returns the phase that the mirror and the output's local loop take
+* at the outer loop's crossing.
+XRD FIRST DOMINANT VSS sky130_fd_pr__res_high_po_0p35 l=107  $ 100 kohm
+XCD DOMINANT VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4      $ 1.5 pF, outer loop near 0.14 MHz, under the mirror's pole
 
-* COMPENSATION
-* RZ puts the zero near 0.5 MHz, where it cancels the lag of the mirror's pole and of the
-* gate capacitance on FB. At 100 kohm the margin is 40 deg at tt, and at 600 kohm
-* gm1 RZ nears one, so the loop gain flattens above 1 MHz and ss_cold rings.
-XRZ FIRST ZERO VSS sky130_fd_pr__res_high_po_0p35 l=321  $ 300 kohm
-XCC ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4     $ 1 pF
+* OUTPUT, FLIPPED VOLTAGE FOLLOWER
+* XF follows FIRST at the pull-up's fixed current, and XS sinks whatever else reaches OUT:
+* R2's 0.3 to 0.4 uA, the settle's current and the pixels' kicks. The local loop through X
+* holds OUT at FIRST less one VGS, so a kick is taken up locally and the outer loop never
+* integrates it, which a plain follower's 1/gm of 50 kohm would leave to the outer loop.
+* A positive kick turns XS on harder; a negative one is pulled back by the pull-up's 1 uA.
+XPA1 PULLA IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA2 X IBIAS PULLA VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB1 PULLB IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB2 X IBIAS PULLB VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XF X FIRST OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 19 at 1 uA, L 2 (table)
+XS OUT X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID about 18 at 1.3 uA, L 2 (table), saturated with OUT at 0.1 V
+
+* LOCAL LOOP COMPENSATION
+* The Miller capacitor splits X from OUT, and RZ puts the zero near the OUT pole (gm of XS
+* over 3 pF, about 1 MHz). Without RZ the local loop rang at 2 MHz after the write's kick.
+XRZ X XZERO VSS sky130_fd_pr__res_high_po_0p35 l=214  $ 200 kohm
+XCX XZERO OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
+XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6    $ 2 pF, so that the write's kick stays within the linear range of XS
 
 CTAIL TAIL VSS 10f  $ estimated wire load
 CFIRST FIRST VSS 5f  $ estimated wire load
 CMIRROR MIRROR VSS 5f  $ estimated wire load
+CX X VSS 5f  $ estimated wire load
 .ends vint_amplifier
