@@ -4,7 +4,7 @@
 The vint_settle bench writes rows 0, 1 and 2 at codes 0, 5 and 16 in successive lines and reads VINT where CMP and WR start to fall. With the common-source output of the first cut, VINT moved 2.42 mV at code 0, 2.57 mV at code 5 and 2.31 mV at code 16 against 0.2 mV (`signoff sim signoff/numpixcolumn.toml vint_settle --corner tt`, extracted array, generator on its schematic).
 
 ## Cause
-The precharge pushes about 0.3 pC into VINT, the settle's current stops at CMP fall and the write adds up to 55 fC, while a 1 uA common-source stage has only its slow loop to answer with. A plain NMOS follower inside the loop was tried next. It takes a kick up through its 1/gm, but the outer loop still integrates the error for as long as the kick lasts, and it hands that back as a tail of about Q f_u / gm_f that decays only at the outer loop's rate. At 1 to 2 uA in the follower this read 0.19 to 0.76 mV at tt, and where the tail was short enough the phase margin fell to 48 to 52 deg, because the mirror's pole near 160 kHz lies close to the crossing.
+The precharge pushes about 0.3 pC into VINT, the settle's current stops at CMP fall and the write adds up to 55 fC, while a 1 uA common-source stage has only its slow loop to answer with. A plain NMOS follower inside the loop was tried next. It takes a kick up through its 1/gm, but the outer loop still integrates the error for as long as the kick lasts, and it hands that back as a tail of about Q f_u / gm_f that decays only at the outer loop's rate. At 1 to 2 uA in the follower this read 0.19 to 0.76 mV at tt, and where the tail was short enough the phase margin fell to 48 to 52 deg, because the mirror's pole near 180 kHz lies close to the crossing.
 
 ## Fix
 The output is a flipped voltage follower. XF follows FIRST at the pull-up's fixed 1 uA, and XS sinks the rest of what reaches VINT. The local loop through X keeps the output impedance under 1 ohm at DC (ff_hot, an operating point with 45 nA added into VINT in a copy of the vint_level deck), so a kick never reaches the outer loop as a lasting error. The steps that it took:
