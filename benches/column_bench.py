@@ -22,6 +22,8 @@ SETTLE = 12e-6
 BLACK_SETTLE = 600e-6  # several time constants of the anode at tens of pA
 TRIM_TEMPERATURES = (0, 70)  # ends of the operating range
 SUPPLY_TOLERANCE = 1e-3  # V, VPIX read back against the level asked for
+VINT_RANGE = (0.03, 0.6)  # V, the generator's output from 70 C at the fast corners to 0 C at the slow ones
+VINT_DRIFT = 0.5e-3  # V, VINT's move over the half of START before the first line
 TEMPCO_TEMPERATURES = (0, 25, 70)
 CURVE_TEMPERATURES = (0, 10, 25, 40, 55, 70)
 REFERENCE_TEMPERATURE = 25
@@ -110,7 +112,10 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
         f".param vlogic={vlogic:g}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         fixture(),
-        ".option gmin=1e-15 klu",
+        # rshunt conditions the operating point, which fails at ss and 25 C and would fall back
+        # to a transient one with the VINT generator still starting when the first line begins.
+        # 1e15 ohm adds about 1 fA on a held node, against tens of fA of junction leakage at 70 C.
+        ".option gmin=1e-15 klu rshunt=1e15",
     ]
     if temp is not None:
         parts.append(f".temp {temp:g}")
@@ -139,8 +144,9 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
             parts += [f"Rhold_em{row} em{row} vpix 2k"]
 
     rows = sorted(written)
-    parts += [".control", "set num_threads=1", "save v(vpix_source) " + " ".join(f"i(vlight{row})" for row in rows),
-              f"tran 50n {stop:.9g} 0 0.5u", f"meas tran vpix_v find v(vpix_source) at={START:.9g}"]
+    parts += [".control", "set num_threads=1", "save v(vpix_source) v(vint) " + " ".join(f"i(vlight{row})" for row in rows),
+              f"tran 50n {stop:.9g} 0 0.5u", f"meas tran vpix_v find v(vpix_source) at={START:.9g}",
+              f"meas tran vint_early find v(vint) at={START / 2:.9g}", f"meas tran vint_start find v(vint) at={START:.9g}"]
     window = min(settle / 6, 20e-6)
     parts += [f"meas tran light{row} avg i(vlight{row}) from={stop - window:.9g} to={stop:.9g}" for row in rows]
     parts += [f"meas tran early{row} avg i(vlight{row}) from={stop - 2 * window:.9g} to={stop - window:.9g}" for row in rows]
@@ -166,7 +172,27 @@ def simulate(name, writes, trim, settle=SETTLE, temp=None, supply=None):
     text, rows = deck(writes, trim, vdd, vlogic, settle, temp)
     printed = run_ngspice(name, text)
     check_supply(printed, vdd, name)
+    check_vint(printed, name)
     return read_currents(printed, rows, name)
+
+
+def check_vint(text, name="run"):
+    """Fails unless VINT stood still, within the generator's range, before the first line."""
+    levels = []
+    for mark in ("vint_early", "vint_start"):
+        found = re.search(rf"(?m)^{mark}\s*=\s*(\S+)", text)
+        if not found:
+            raise BenchError(f"{name}: VINT before the first line was not measured")
+        try:
+            levels.append(float(found[1]))
+        except ValueError:
+            raise BenchError(f"{name}: VINT before the first line is not a number: {found[1]!r}") from None
+    early, start = levels
+    if not VINT_RANGE[0] <= start <= VINT_RANGE[1]:
+        raise BenchError(f"{name}: VINT is {start:g} V when the first line starts, outside the generator's range")
+    if abs(start - early) > VINT_DRIFT:
+        raise BenchError(f"{name}: VINT moved {abs(start - early) * 1e3:.3g} mV before the first line; the generator was still starting")
+    return start
 
 
 def check_supply(text, vdd, name="run"):
@@ -390,6 +416,7 @@ def tempco_curve_bench():
         for name, variant in ((f"curve_{temp}", text), (f"curve_held_{temp}", vint_held(text, held))):
             printed = run_ngspice(name, variant)
             check_supply(printed, vdd, name)
+            check_vint(printed, name)
             readings.append(read_currents(printed, rows, name)[0])
         tracking, fixed = readings
         print(f"midgray_na_{temp}c = {tracking[0] * 1e9:.4f}")
