@@ -76,28 +76,45 @@ def nominal(header_text):
     return re.search(r"(?mi)^\.param\s+mc_mm_switch\s*=\s*0\s*$", header_text) is not None
 
 
+def find_levels(run, process, vdd, temp):
+    """PRE, and DIN where PRE alone can't reach, at which the open line carries the compensated
+    line's current. run(name, levels) gives the compensated and open currents (nA) and VINT."""
+    count = 0
+    for din in open_line.DIN_STEPS:
+        level, readings = open_line.FIRST_PRE, []
+        for _ in range(open_line.RUNS):
+            compensated, uncompensated, vint = run(f"search{count}", Levels(process, vdd, temp, math.nan, level, din))
+            count += 1
+            target = compensated * 1e-9
+            readings.append((level, uncompensated * 1e-9))
+            print(f"search run {count - 1}: DIN {din:.4f} V, PRE {level:.4f} V, open {uncompensated:.4g} nA, "
+                  f"compensated {compensated:.4g} nA")
+            if open_line.landed(readings[-1], target):
+                return Levels(process, vdd, temp, vint, level, din, compensated, uncompensated), count
+            try:
+                level = round(open_line.next_level(readings, target, open_line.PRE_LOWEST, vdd), 4)
+            except OpenLineError:
+                if open_line.out_of_reach_low(readings, target):
+                    break
+                raise
+        else:
+            raise BenchError(f"the open line did not land within {open_line.RUNS} runs at DIN {din:g} V")
+    raise BenchError(f"the open line stays above the compensated line at PRE {open_line.PRE_LOWEST:g} V "
+                     f"with every DIN of {open_line.DIN_STEPS}")
+
+
 def search():
     corner, process, vdd, temp = conditions()
     if not nominal(pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()):
         raise BenchError("the open line's levels are searched on nominal runs only (--samples 0)")
-
-    level, readings = open_line.FIRST_PRE, []
-    for run in range(open_line.RUNS):
-        trial = Levels(process, vdd, temp, math.nan, level, open_line.DIN)
-        compensated, uncompensated, vint = simulate(f"search{run}", trial)
-        target = compensated * 1e-9
-        readings.append((level, uncompensated * 1e-9))
-        print(f"search run {run}: PRE {level:.4f} V, open {uncompensated:.4g} nA, compensated {compensated:.4g} nA")
-        if open_line.landed(readings[-1], target):
-            found = Levels(process, vdd, temp, vint, level, open_line.DIN, compensated, uncompensated)
-            folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-            (folder / "open_line_found.toml").write_text(open_line.table_text({corner: found}))
-            print(f"open_pre_v = {level:.4f}")
-            print(f"vint_v = {vint:.5f}")
-            print(f"search_runs = {run + 1}")
-            return 0
-        level = round(open_line.next_level(readings, target, open_line.PRE_LOWEST, vdd), 4)
-    raise BenchError(f"the open line did not land within {open_line.RUNS} runs")
+    found, count = find_levels(simulate, process, vdd, temp)
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    (folder / "open_line_found.toml").write_text(open_line.table_text({corner: found}))
+    print(f"open_pre_v = {found.vpre_open:.4f}")
+    print(f"open_din_v = {found.vdata_open:.4f}")
+    print(f"vint_v = {found.vint:.5f}")
+    print(f"search_runs = {count}")
+    return 0
 
 
 def main(argv):

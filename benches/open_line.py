@@ -12,10 +12,12 @@ GENERATOR = "make open-line (python3 -m benches.open_line)"
 
 # SEARCH
 # PRE stays at 2.5 V or more, so that MRG charges G above where the compensated line left it
-# and the follower, not the previous line, sets the gate. DIN stays low for the same reason.
+# and the follower, not the previous line, sets the gate. DIN stays low for the same reason,
+# and steps lower where PRE at its lowest still leaves the open line above the target.
 FIRST_PRE = 3.0  # V
 PRE_LOWEST = 2.5  # V
 DIN = 0.82  # V
+DIN_STEPS = (DIN, 0.6)  # V, tried in turn
 DIN_RANGE = (0.5, 2.3)  # V, the buffer's input range
 FIRST_SLOPE = 5.0  # d ln(I) / d PRE, per V, for the first step only
 LARGEST_STEP = 0.2  # V
@@ -165,6 +167,12 @@ def next_level(readings, target, low, high):
     if following == level:
         raise OpenLineError(f"the open line can't reach the target with PRE from {low:g} to {high:g} V")
     return following
+
+
+def out_of_reach_low(readings, target):
+    """True where the search ended at the lowest PRE with the open line still above the target."""
+    level, current = readings[-1]
+    return level <= PRE_LOWEST and _error((level, current), target) > 0
 
 
 # GENERATOR

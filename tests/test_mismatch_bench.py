@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from benches import mismatch_bench
@@ -59,3 +61,45 @@ def test_unset_corner_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     with pytest.raises(BenchError, match="SIGNOFF_CORNER"):
         mismatch_bench.conditions()
+
+
+def fake_run(compensated_na, solution_at):
+    """A column whose open line follows exp(6 (PRE - solution)) times the compensated current,
+    with the solution set by DIN."""
+    calls = []
+
+    def run(name, levels):
+        calls.append((levels.vdata_open, levels.vpre_open))
+        solution = solution_at[levels.vdata_open]
+        return compensated_na, compensated_na * math.exp(6.0 * (levels.vpre_open - solution)), 0.3
+
+    return run, calls
+
+
+def test_search_lands_at_the_first_din():
+    run, calls = fake_run(20.0, {0.82: 3.2, 0.6: 3.6})
+    found, count = mismatch_bench.find_levels(run, "tt", 5.0, 25.0)
+    assert found.vdata_open == 0.82
+    assert found.vpre_open == pytest.approx(3.2, abs=0.01)
+    assert found.vint == 0.3 and count == len(calls)
+
+
+def test_search_steps_din_down_when_pre_runs_out():
+    run, calls = fake_run(20.0, {0.82: 2.3, 0.6: 2.8})
+    found, _ = mismatch_bench.find_levels(run, "sf", 5.5, 70.0)
+    assert found.vdata_open == 0.6
+    assert found.vpre_open == pytest.approx(2.8, abs=0.01)
+    assert any(din == 0.82 and pre == 2.5 for din, pre in calls)
+
+
+def test_search_fails_when_every_din_runs_out():
+    run, _ = fake_run(20.0, {0.82: 2.0, 0.6: 2.2})
+    with pytest.raises(mismatch_bench.BenchError, match="every DIN"):
+        mismatch_bench.find_levels(run, "sf", 5.5, 70.0)
+
+
+def test_search_does_not_step_din_when_pre_runs_out_high():
+    run, calls = fake_run(20.0, {0.82: 6.5, 0.6: 7.0})
+    with pytest.raises((OpenLineError, BenchError)):
+        mismatch_bench.find_levels(run, "ss", 4.5, 0.0)
+    assert all(din == 0.82 for din, _ in calls)
