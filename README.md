@@ -1,17 +1,18 @@
 # numpixcolumn
 
-numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. Sixteen pixels share one data line. Each pixel holds an NMOS driver whose threshold is sampled onto a gate-to-source storage capacitor by a diode-connected settle, and the data step is coupled onto the gate through a second capacitor, so the driver's threshold mismatch cancels. A two-stage Miller buffer drives the data line, a trimmed resistor string sets the coupling reference VREF, 1.8 V to 5 V level shifters drive the row lines, and a SystemVerilog sequencer steps each row through reset, compensation, write and emission in a 7.7 us line.
+numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. Sixteen pixels share one data line. Each pixel holds an NMOS driver whose threshold is sampled onto a gate-to-source storage capacitor by a diode-connected settle, and the data step is coupled onto the gate through a second capacitor, so the driver's threshold mismatch cancels. A two-stage Miller buffer drives the data line, a trimmed resistor string sets the coupling reference VREF, an on-chip generator sets the anode reset level VINT, which falls 3.72 mV/K so that a part trimmed once keeps its mid-gray current from 0 to 70 C, 1.8 V to 5 V level shifters drive the row lines, and a SystemVerilog sequencer steps each row through reset, compensation, write and emission in a 7.7 us line.
 
 ```
  DIN ──► column_buffer ──► DATA (3 pF, 5 kohm line) ──┬──────────┬── ... ──┐
                                                ┌──────┴─────┐ ┌──┴────┐
  REFIN ─► vref_dac (res_high_po string, ──► VREF ─►│  pixel 0   │ │pixel 1│ ... pixel 15
  TRIM[4:0]   TG tree, 5 V follower)            └──────┬─────┘ └───────┘  (pixel_array,
- IBIAS ─► bias ─► IBUF, IDAC                          ANODE[n] ─► OLED ─► VCAT   end dummies)
+ IBIAS ─► bias ─► IBUF, IDAC, IVINT                   ANODE[n] ─► OLED ─► VCAT   end dummies)
+ REFIN, IVINT ─► vint_generator (PNP VBE x 1.886 less a REFIN share) ─► VINT ─► every pixel's MRS
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
 ```
 
-The design is a first cut at transistor level, built from kit devices. The pixel array is drawn in layout, passes DRC and LVS, and is simulated from its extraction wherever a bench holds it. The buffer, the VREF DAC, the bias cell and the level shifters are simulated on their schematics, with junction areas and estimated wire loads.
+The design is a first cut at transistor level, built from kit devices. The pixel array is drawn in layout, passes DRC and LVS, and is simulated from its extraction wherever a bench holds it. A three-column tile of the drawn array is checked for DRC, LVS and the coupling of each column's DATA into its neighbours. The buffer, the VREF DAC, the VINT generator, the bias cell and the level shifters are simulated on their schematics, with junction areas and estimated wire loads.
 
 ## Results
 
