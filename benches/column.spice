@@ -7,7 +7,9 @@ whole column writing mid-gray after a white and after a black line
 .include rows_held.spice
 .include row_driver.spice
 .include data_table.spice
-.option gmin=1e-15 klu
+* KLU loses its time step at the first clock edges once the VINT generator is in the deck, so
+* the column runs on the default sparse solver.
+.option gmin=1e-15
 
 .include trim_typical.spice
 

@@ -369,9 +369,13 @@ def tempco_bench():
 
 
 def vint_level(temp=None):
-    """The generator's VINT at the corner, with the column's bias and no pixel load."""
+    """The generator's VINT at the corner, with the column's bias and no pixel load. The VREF DAC
+    is in place at the typical trim code, because its string's current through REFIN's source
+    resistance lowers REFIN by about 10 mV, and VINT rises by half of that."""
     parts = ["vint generator level", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-             "Vpix vpix 0 {vdd}", bench_text("bias_fixture.spice"), "Ridle_buf ibuf vpix 1k", "Ridle_dac idac vpix 1k"]
+             "Vpix vpix 0 {vdd}", bench_text("bias_fixture.spice"), "Ridle_buf ibuf vpix 1k",
+             f".include {ROOT / 'cells' / 'vref_dac.spice'}", bench_text("trim_typical.spice"),
+             "Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac", "Cwire_vref vref 0 1p"]
     if temp is not None:
         parts.append(f".temp {temp:g}")
     parts += [".control", "set num_threads=1", "op", "let vint_v = v(vint)", "print vint_v", ".endc", ".end"]
