@@ -14,9 +14,10 @@ XT2 TAIL IBIAS TAILA VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 
 
 * INPUT PAIR
 * The inputs sit at VBE, about 0.6 V, so the pair is PMOS with its well on TAIL. INN drives
-* FIRST directly, because the follower below does not invert.
-XINN FIRST INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ gm/ID 17 at 0.25 uA (table), 1600 um2 for offset
-XINP MIRROR INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* FIRST directly, because the follower below does not invert. Each gate is about 4 pF, and
+* through TAIL it couples a kick on FB into VBE, which vint_reference holds with XCVBE.
+XINN FIRST INN TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ gm/ID 19 at 0.25 uA (table), 3200 um2 for offset
+XINP MIRROR INP TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=160 l=20 ad=46.4 as=46.4 pd=320.58 ps=320.58
 
 * MIRROR LOAD
 * Four w=4 l=20 devices in series a side put the mirror at gm/ID about 6, so its threshold
@@ -34,7 +35,7 @@ XLO4 LO3 MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd
 * RD's zero near 1 MHz returns the phase that the mirror and the output's local loop take
 * at the outer loop's crossing.
 XRD FIRST DOMINANT VSS sky130_fd_pr__res_high_po_0p35 l=107  $ 100 kohm
-XCD DOMINANT VSS sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4      $ 1.5 pF, outer loop near 0.14 MHz, under the mirror's pole
+XCD DOMINANT VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6      $ 2 pF, outer loop near 0.12 MHz, under the mirror's pole
 
 * OUTPUT, FLIPPED VOLTAGE FOLLOWER
 * XF follows FIRST at the pull-up's fixed current, and XS sinks whatever else reaches OUT:

@@ -8,6 +8,11 @@ XFA1 FEEDA IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16
 XFA2 VBE IBIAS FEEDA VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQ VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
 
+* VBE HOLD
+* The input pair's gates couple VINT's kicks from FB through TAIL into VBE, which has only the
+* PNP's 50 kohm to answer. Without XCVBE the precharge's kick on VINT was several times larger.
+XCVBE VBE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
+
 * DIVIDER
 * VINT = VBE (1 + R2/RA + R2/RB) - REFIN R2/RA, so the total gain sets the slope and R2/RA
 * then sets V0. To move the slope, change all three lengths; to move V0 alone, change RA's
@@ -24,7 +29,7 @@ XR2 FB VINT VSS sky130_fd_pr__res_high_po_0p35 l={r2_length}
 * FEEDBACK ZERO
 * The input pair's gate on FB and the megohm divider form a pole near 100 kHz. CFB across
 * R2 cancels it.
-XCFB VINT FB sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+XCFB VINT FB sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 4 pF, for the pair's 4 pF gate
 
 CVBE VBE VSS 5f  $ estimated wire load
 CFB FB VSS 10f  $ estimated wire load

@@ -22,6 +22,8 @@ The output is a flipped voltage follower. XF follows FIRST at the pull-up's fixe
 
 The figures come from `signoff sim signoff/numpixcolumn.toml vint_settle --corner CORNER` and `... vint_loop --corner CORNER`, on the extracted array with the generator, buffer and bias on their schematics.
 
+With the larger input pair, XCVBE and the 2 pF dominant-pole capacitor (design note on the VINT generator offset), vint_settle reads 0.085 to 0.101 mV and the move between edge midpoints 0.38 to 0.44 mV at the five corners, from the same commands.
+
 VINT is read where each falling edge starts, at 90% of the row line's swing. Within the 10 ns edge the switches' own charge reaches VINT through the row (CMP and REF together pull VINT down about 1.3 mV on 4 pF, WR about 0.6 mV), faster than any generator can act. Read at the edges' midpoints the move is 0.49 to 0.65 mV, which the bench prints as vint_settle_mid_edge_mv. Only capacitance on VINT reduces that part.
 
 ## Bench notes
