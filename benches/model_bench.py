@@ -8,7 +8,7 @@ import sys
 
 from benches import line
 from benches.codes import data_table
-from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim, vint_level
+from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim
 from model import pixel
 from trim.procedure import Reading, offset
 
@@ -99,23 +99,25 @@ def without_oled():
     return text.replace("Xoled0 anode0 cathode0 oled\n", "")
 
 
-def phases_run(levels, vint, temp=None):
+def phases_run(levels, temp=None):
     """Row 0 written once at each buffer input, through the column's own buffer and DAC at the
     trim code, with its anode held by a source: V(G,S) after the compensation, after the write
-    and in emission at each anode step."""
+    and in emission at each anode step, and VINT at CMP fall. Until emission the source follows
+    the generator's own VINT in the same run, so that a mismatch sample's VINT offset is the one
+    that the gate saw."""
     span = line.LINE + len(ANODE_STEPS) * STEP_HOLD + STEP_HOLD
     starts = [START + index * span for index in range(len(levels))]
     gate = node("g")
-    anode = [(0.0, vint)]
+    steps, mask = [(0.0, ANODE_STEPS[0])], [(0.0, 0.0)]
     inputs = [(0.0, levels[0])]
     for start, level in zip(starts, levels):
         inputs += [(start, inputs[-1][1]), (start + 20e-9, level)]
         emission = start + line.EMISSION_START * line.CYCLE + STEP_HOLD
         for index, step in enumerate(ANODE_STEPS):
             at = emission + index * STEP_HOLD
-            anode += [(at, anode[-1][1]), (at + 0.1e-6, step)]
-        anode += [(emission + len(ANODE_STEPS) * STEP_HOLD, anode[-1][1]),
-                  (emission + len(ANODE_STEPS) * STEP_HOLD + 0.1e-6, vint)]
+            steps += [(at, steps[-1][1]), (at + 0.1e-6, step)]
+        end = emission + len(ANODE_STEPS) * STEP_HOLD
+        mask += [(emission, 0.0), (emission + 0.1e-6, 1.0), (end, 1.0), (end + 0.1e-6, 0.0)]
     fixture = bench_text("fixture.spice")
     included = re.search(r"(?m)^\.include \S*array_fixture\.spice$", fixture)
     if not included:
@@ -126,13 +128,15 @@ def phases_run(levels, vint, temp=None):
              f".include {ROOT / 'cells' / 'column_buffer.spice'}",
              "Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in inputs) + ")",
              "Rdin din_source din 1k", "Xbuffer din data_near ibuf vpix 0 column_buffer",
-             "Vanode anode_force 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in anode) + ")",
+             "Vsteps anode_steps 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in steps) + ")",
+             "Vwindow anode_window 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in mask) + ")",
+             "Banode anode_force 0 v = v(vint) * (1 - v(anode_window)) + v(anode_steps) * v(anode_window)",
              "Rsense anode_force anode0 1",
              *row_sources(0, starts, float(os.environ["SIGNOFF_VDD"])), ".option gmin=1e-15 klu"]
     if temp is not None:
         parts.append(f".temp {temp:g}")
     stop = starts[-1] + span
-    parts += [".control", "set num_threads=1", f"save v({gate}) v(anode0) v(vref) v(data)",
+    parts += [".control", "set num_threads=1", f"save v({gate}) v(anode0) v(vref) v(data) v(vint)",
               f"tran 50n {stop:.9g} 0 0.5u", f"let vgs = v({gate}) - v(anode0)"]
     names = []
     for index, start in enumerate(starts):
@@ -144,12 +148,13 @@ def phases_run(levels, vint, temp=None):
             parts.append(f"meas tran vgs_{mark}_{index} find vgs at={at:.9g}")
             names.append(f"vgs_{mark}_{index}")
         parts += [f"meas tran vref_{index} find v(vref) at={start + 47.5 * line.CYCLE:.9g}",
-                  f"meas tran data_{index} find v(data) at={start + 69.5 * line.CYCLE:.9g}"]
-        names += [f"vref_{index}", f"data_{index}"]
+                  f"meas tran data_{index} find v(data) at={start + 69.5 * line.CYCLE:.9g}",
+                  f"meas tran vint_{index} find v(vint) at={start + 47.5 * line.CYCLE:.9g}"]
+        names += [f"vref_{index}", f"data_{index}", f"vint_{index}"]
     parts += [".endc", ".end"]
     found = numbers(run_ngspice("model_phases", "\n".join(parts) + "\n"), names, "model_phases")
     return [{"comp": found[f"vgs_comp_{index}"], "write": found[f"vgs_write_{index}"],
-             "vref": found[f"vref_{index}"], "data": found[f"data_{index}"],
+             "vref": found[f"vref_{index}"], "data": found[f"data_{index}"], "vint": found[f"vint_{index}"],
              "emit": [(step, found[f"vgs_emit{step_index}_{index}"]) for step_index, step in enumerate(ANODE_STEPS)]}
             for index in range(len(levels))]
 
@@ -209,8 +214,8 @@ def parameters(temp=None):
     so that a mismatch sample's column offsets are the ones that the gate saw."""
     temp_c = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
     _, codes = data_table()
-    vint = vint_level(temp)
-    phases = phases_run([codes[0], codes[15]], vint, temp)
+    phases = phases_run([codes[0], codes[15]], temp)
+    vint = sum(phase["vint"] for phase in phases) / len(phases)
     vref = sum(phase["vref"] for phase in phases) / len(phases)
     offsets = [phase["data"] - level for phase, level in zip(phases, (codes[0], codes[15]))]
     data = [level + offsets[0] + (offsets[1] - offsets[0]) * (level - codes[0]) / (codes[15] - codes[0])

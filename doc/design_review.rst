@@ -168,3 +168,63 @@ The pixel model, the sequencer's bench and flow, and the column's power-up were 
      - With VPIX up before VDDL, both pull-downs of each cross-coupled level shifter are off, so the pair can come up either way. With the sequencer in reset, row 0's six lines sat at 1.7 to 3.1 V at tt and at 5.06 V at ff_hot until VDDL arrived, and the OLED current peaked at 254.6 pA at ff_hot when they fell. Once the lines stayed low, the idle pixel itself still read 55.7 pA at sf_hot, from leakage into its floating anode as VPIX rose.
      - A 10.6 fF MIM capacitor from X to VPIX and one from Y to VSS set the pair with its row line low while VDDL is absent, and MRS is 1 um long (schematic and layout) to cut its leakage into the idle anode. The worst shifter edge grows from 3.89 to 4.82 ns (ss_cold). The design note on the level shifter at power-up gives the runs and the changes that were tried and dropped.
      - powerup bench, rows powerup_row_line (at most 0.2 V) and powerup_dark (at most 50 pA), at the five corners; levelshift bench, row level_shifter_flip
+
+Review of the signed-off column, and of the generator that follows it
+---------------------------------------------------------------------
+
+With both configurations signed off, the column's tt waveforms were read, a fresh clone ran CI, short benches were run on the netlists, a three-column tile of the drawn array was extracted, and the plan's step to an on-chip VINT generator was worked through by hand. Every figure below comes from `signoff run signoff/numpixcolumn.toml` on the design as committed (extracted pixel array, schematic buffer, DAC, bias, generator and level shifters), unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R20
+     - high
+     - Black at ss with VPIX 5.5 V, trimmed at 0 C and run at 70 C, read 57.49 pA at ss_cold and 55.52 pA at fs_cold against 50 pA with the host's fixed VINT (design note on black with the trim taken at 0 C). The black row trimmed at the corner's own temperature, so the cold corners judged only the 0 C trim and no corner paired ss or fs with 5.5 V.
+     - The VINT generator takes most of the trim's drift away, so the code that a 0 C trim leaves at 70 C is 16 codes from the 70 C code at ss rather than 35. A project row holds black at 70 C with the trim taken at 0 C and at 70 C at the corner's own VPIX, run at VPIX 4.5 and 5.5 V. The crossings add ss and fs at 70 C with VPIX 5.5 V. The datasheet states where the trim may be taken.
+     - black_trim bench, row black_trim_range: 15.2 to 32.6 pA, worst at ss_cold with VPIX 5.5 V; black_current 10.9 to 25.0 pA; `make crossed` (crossed corners note)
+   * - R21
+     - medium
+     - code_law fitted its offset again from the final codes 1 and 16, so the offset that the trim set was never judged (5.170% against 5.225% at sf_hot).
+     - code_law is taken against the trim's target offset, and the refitted figure (law_error_refit_pct) is printed beside it. The law's tests hold cases where the two differ.
+     - codes bench, row code_law: 2.73 to 5.48% (sf_hot), refitted 2.73 to 5.20%; tests/test_codes.py and tests/test_column_bench.py
+   * - R22
+     - medium
+     - In a three-column tile at the 15 um pitch, the right-hand column's DATA put 0.0271 fF on every row's G, because the driver's gate poly ended 0.14 um from the cell edge.
+     - The driver, its switches and the VPIX line moved 2 um left, so the gate poly ends 2.14 um from the edge. layout/pixel_tile.py draws three arrays at the pitch with row lines and VSS joined across the seams, and signoff/pixel_tile.toml runs DRC, LVS and extraction with one row. No planted fault guards the row, because the old drawing, at 0.027 fF, would not fail it (design note on a neighbour's DATA).
+     - `signoff run signoff/pixel_tile.toml`, row neighbour_coupling: 0.0074 to 0.0078 fF against 0.03 fF; `signoff run signoff/pixel_array.toml`, row data_coupling: 0.0067 to 0.0071 fF
+   * - R23
+     - high
+     - A VINT built as VBE less a multiple of delta-VBE needs a gain of about 9, which puts 14 mV of the amplifier's offset on VINT and 4.4% on mid-gray at fs_cold.
+     - VINT = a VBE - b REFIN with a = 1.886 and the REFIN share from one res_high_po divider (cells/vint_reference.spice). The input pair is 3200 um2 a side, and the host diode and its copies in bias are w=4 l=16. VINT's noise, sampled at CMP fall and at WR fall, is added to the current noise estimate.
+     - vint_level bench, row vint_offset: 1.014 to 1.046 mV sigma at 70 C over 30 samples (at most 1.5 mV); mismatch bench with the generator in every sample, row midgray_sigma 0.0089 to 0.0105; noise bench, current_noise 0.075 to 0.146%, of which VINT's share is the larger
+   * - R24
+     - high
+     - A VINT of 0.2 V at 25 C falling 3.7 mV/K sits at 34 mV at 70 C, below 0 V at 3 sigma of a realistic offset, where the sink rails.
+     - PNP sensing (pnp_05v5_W3p40L3p40 at 0.5 uA), V0 of 0.301 V at tt (0.306 V in the column, where the VREF string's current lowers REFIN), the data table laid out again 71 mV lower. The output is a flipped voltage follower whose sink keeps working at 60 mV.
+     - vint_level bench, row vint_headroom: VINT at 70 C 120.2 (sf_hot) to 141.5 mV (fs_cold) against 64.5 mV, which is 60 mV plus three times the 1.5 mV offset budget
+   * - R25
+     - medium
+     - The written row pushes 0.26 to 0.39 pC into VINT at the precharge, still carries 27 to 45 nA into it when CMP falls, and kicks S by +55 to -52 fC in the write while G floats. A generator with 2 pF and a 1.3 us time constant would still be 5.8 mV off at WR fall.
+     - The flipped follower takes each kick up locally, so the 0.13 MHz outer loop never integrates it, and 2 pF on VINT and 5 pF on VBE hold the kicks in the follower's linear range. The row reads VINT where each falling edge starts. Read at the edges' midpoints the move is 0.38 to 0.44 mV, because the switches' own charge kicks VINT within their 10 ns edges, a step that is the same on every line (design note on the generator's write window).
+     - vint_settle bench, row vint_settle: 0.085 to 0.101 mV against 0.2 mV at codes 0, 5 and 16; vint_loop bench, row vint_stability: 64.9 to 71.7 deg; tests/faults/vint_compensation.patch (the dominant-pole capacitor left out) reads -73 deg at tt and fails vint_stability
+   * - R26
+     - medium
+     - The open-line levels were found at a fixed 0.2 V VINT. With the generator, VINT runs from 0.40 V at 0 C to 0.13 V at 70 C, so a stale table would put the open line far from the compensated one. The gamma reference's offset is never sampled while the bench keeps DIN.
+     - The table stores the VINT that each entry was found at, and the mismatch bench refuses an entry more than 7.5 mV (5 sigma of a sample's own offset) from the VINT of its run. `make open-line` found the levels again with the generator at the five corners and the nine crossings. Where PRE at its 2.5 V floor still leaves the open line above the compensated one (sf_hot), the search steps DIN down to 0.6 V. The mismatch run through CODE 5 belongs to the on-chip data levels, which are not built yet.
+     - mismatch bench, rows midgray_sigma and uncompensated_sigma; tests/test_open_line.py and tests/test_mismatch_bench.py
+   * - R27
+     - medium
+     - The shared blocks were sized for one column, and a 12 uA gamma string holds 1 mV within 1 us for only five to eight columns.
+     - Open. The gamma string and its reference are the next step and will be sized and benched for eight columns. The VINT generator, VREF DAC and bias serve one column each in this macro.
+     - not built yet
+   * - R28
+     - medium
+     - `make demo`, the README's first command, failed on a fresh clone, because the column bench simulates the extracted array and demo built only the RTL and the packages.
+     - demo depends on the layout, and .ci/run runs `make demo` on its fresh clone before `make test`.
+     - `bash .ci/run` on a fresh clone

@@ -16,59 +16,52 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml` and `signoff run signoff/pixel_array.toml`, as `make test` runs them, on the design as committed, at the five locked corners (black and droop at 70 C), the worst corner shown. Both ended SIGNOFF PASS. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure. The last two rows come from `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml` on the present layout, which also ended SIGNOFF PASS. The rows of signoff/numpixcolumn.toml have not been run again since the driver moved 2 um away from the pixel's right edge, which added 0.46 fF of wiring to G's 436 fF.
+The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml`, as `make test` runs them, on the design as committed, at the five locked corners (black and droop at 70 C), the worst corner shown. All three ended SIGNOFF PASS. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples | at most 0.04 | 0.0132 | fs_cold | extracted |
-| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.31% | ff_hot | extracted |
-| code_first, code 1 after trim | 9 to 11 nA | 10.16 nA | tt | extracted |
-| code_last, code 16 after trim | 90 to 110 nA | 103.6 nA | tt | extracted |
-| black_current, black at 70 C with the corner's trim code | at most 50 pA | 45.5 pA | ss_cold at 70 C | extracted |
-| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 0.856% | sf_hot at 70 C | extracted |
-| buffer_settle, full-scale step to 1 mV | at most 2 us | 0.894 us | fs_cold | extracted |
-| static_power, OLED current excluded | at most 0.5 mW | 0.228 mW | tt | extracted |
-| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 0.31% | ff_hot | model against extracted |
-| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.38 nA | tt | extracted |
-| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 22.12 to 29.96 nA | fs_cold, sf_hot | extracted |
-| buffer_stability, phase margin | at least 60 deg | 71.0 deg | sf_hot | extracted |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.0105 | fs_cold | extracted |
+| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.48% (5.20% refitted) | sf_hot | extracted |
+| code_first, code 1 after trim | 9 to 11 nA | 10.20 nA | tt | extracted |
+| code_last, code 16 after trim | 90 to 110 nA | 103.4 nA | tt | extracted |
+| black_current, black at 70 C with the corner's trim code | at most 50 pA | 24.97 pA | ss_cold at 70 C | extracted |
+| black_trim_range, black at 70 C, trim at 0 C and at 70 C, run at VPIX 4.5 and 5.5 V | at most 50 pA | 32.60 pA | ss_cold, 0 C trim, 5.5 V | extracted |
+| midgray_tempco, mid-gray at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.179 %/K | ss_cold | extracted |
+| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 1.000% | sf_hot at 70 C | extracted |
+| buffer_settle, full-scale step to 1 mV | at most 2 us | 0.895 us | fs_cold | extracted |
+| static_power, OLED current excluded | at most 0.5 mW | 0.240 mW | tt | extracted |
+| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.89% | fs_cold | model against extracted |
+| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.15 nA | tt | extracted |
+| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.67 to 30.93 nA | ff_hot, ss_cold | extracted |
+| column_history, mid-gray after white against after black | at most 1% | 0.254% | fs_cold | extracted |
+| buffer_stability, phase margin | at least 60 deg | 70.8 deg | sf_hot | extracted |
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
+| vint_stability, generator phase margin with the array | at least 60 deg | 64.9 deg | sf_hot | extracted |
+| vint_settle, VINT at WR fall less VINT at CMP fall, codes 0, 5 and 16 | at most 0.2 mV | 0.101 mV | sf_hot | extracted |
+| vint_headroom, VINT at 70 C | at least 64.5 mV | 120.2 mV | sf_hot | schematic |
+| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.046 mV | sf_hot | schematic |
 | logic_bench, sequencer against its step-table model on every cycle | at most 0 | 0 failures | RTL in Icarus | RTL |
 | logic_reset, unknown outputs from the first clock edge after reset | at most 0 | 0 | RTL in Icarus | RTL |
 | flow_route, routing violations of the stock OpenROAD flow (sky130hd) | at most 0 | 0 | routed | routed layout |
 | flow_period, flow_derate | at most 100 ns, at least 5% | 100 ns, 5.000% | slow and fast | routed layout |
 | flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.92 ns, 79.13 ns | | routed layout, OpenRCX parasitics |
 | flow hold slack, slow and fast | at least 0 | 0.643 ns, 0.197 ns | | routed layout, OpenRCX parasitics |
-| uncompensated_sigma (stretch) | no limit | 0.1014 at tt, 0.0833 to 0.1123 | sf_hot, fs_cold | extracted |
-| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 7.69 | tt over fs_cold | extracted |
-| current_noise (stretch), estimate from .noise | at most 0.5% | 0.065% | fs_cold | extracted |
-| midgray_tempco (stretch), mid-gray at a fixed code, 0 to 70 C | no limit | 1.03 %/K | tt | extracted |
-| column_history, mid-gray after white against after black | at most 1% | 0.0067% | ff_hot | extracted |
+| uncompensated_sigma (stretch) | no limit | 0.0836 at tt, 0.0769 to 0.0873 | ss_cold, ff_hot | extracted |
+| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 7.95 | tt over fs_cold | extracted |
+| current_noise (stretch), estimate from .noise, driver and VINT's two samples | at most 0.5% | 0.146% | fs_cold | extracted |
 | level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.11 ns | fs_cold, 5.5 V, 1.62 V | schematic |
 | powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 3.4 mV | ss_cold | extracted |
-| powerup_dark, highest OLED current of row 0 during and after the ramps | at most 50 pA | 36.5 pA | sf_hot | extracted |
+| powerup_dark, highest OLED current of row 0 during and after the ramps | at most 50 pA | 35.9 pA | sf_hot | extracted |
 | sequencer_write_start, WR rise after line start | 49.9 to 50.2 cycles | 50.07 | fs_cold | schematic |
 | sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | every corner | schematic |
 | vref_step, largest trim step | at most 8 mV | 7.91 mV | fs_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
-| neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C of a held pixel, three columns tiled | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
+| neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 
-code_law is taken against the offset that the trim aimed at (the table's), and the codes bench prints beside it the error against an offset fitted again through codes 1 and 16 (law_error_refit_pct) and the distance between the two offsets (offset_shift_mv). Its row above comes from `signoff sim signoff/numpixcolumn.toml codes --corner CORNER -j 1` at each corner, not from the sign-off run:
+The five planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.86 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.23 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (203 failures), tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability (-52.4 to -81.7 deg at every corner), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. The three-column tile has no planted fault (design note on a neighbour's DATA).
 
-| corner | law_error_pct | law_error_refit_pct | offset_shift_mv |
-|---|---|---|---|
-| tt | 3.92 | 3.48 | 4.14 |
-| ss_cold | 3.03 | 2.76 | 2.55 |
-| ff_hot | 5.31 | 5.06 | 2.06 |
-| fs_cold | 2.69 | 2.65 | 0.39 |
-| sf_hot | 5.23 | 5.17 | 0.53 |
-
-The project row black_trim_range holds black at 70 C with the trim taken at 0 C and at 70 C at the corner's own VPIX, run at VPIX 4.5 and 5.5 V. It fails at 5.5 V with the 0 C trim, 57.49 pA at ss_cold and 55.52 pA at fs_cold (`signoff sim signoff/numpixcolumn.toml black_trim --corner CORNER -j 1 --at temp=70 --at vdd=5.5`, extracted), and stands in signoff/pending until VINT falls with temperature, so the models configuration can end no better than SIGNOFF OPEN. The design note on black with the trim taken at 0 C gives every corner.
-
-The four planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.96 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.25 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (203 failures), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml.
-
-The trim picks codes 10 at tt, 9 at ss_cold, 22 at ff_hot, 1 at fs_cold and 30 at sf_hot, of 0 to 31, and every bench that does not trim runs at code 10. The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened. At a fixed code the mid-gray current rises 1.03 %/K at tt (the tempco bench), because the settle ends further above threshold as mobility falls and the OLED's -2 mV/K lowers the body term in emission. The trim is therefore taken at the part's own temperature, and the window covers the five locked corners with one code to spare at each end. It does not cover the crossed corners (below).
+VINT is made on chip, as VINT = 1.886 VBE - 0.5275 REFIN from one PNP and a res_high_po divider, 0.301 V at 25 C at tt and falling 3.71 mV/K, so a part trimmed once keeps its mid-gray current within 0.18 %/K from 0 to 70 C at every corner, where the host's fixed VINT gave 1.03 %/K at tt. The trim picks codes 11 at tt, 16 at ss_cold, 8 at ff_hot, 9 at fs_cold and 16 at sf_hot, each at the corner's own temperature, and every bench that does not trim runs at code 11. The data table sits 71 mV below the one laid out for the host's VINT (design notes on the VINT level and slope and on the trim window). The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened and before the generator.
 
 The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) compiles the sequencer in Icarus with two testbenches. One compares every output on every cycle with a model built from the line's step table, over random line intervals, starts while busy, back-to-back lines and resets mid-line. The other counts unknown outputs from power-on with rst_n low. The flow bench (`make flow`, about 1.5 minutes) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate in the SDC, then times the routed design one corner at a time and reads the derate back from the timer.
 

@@ -1,8 +1,8 @@
 # numpixcolumn datasheet
 
-numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. It holds sixteen pixels on one data line, a two-stage Miller column buffer, a 5-bit trimmed VREF string with its follower, the bias mirrors, one 1.8 V to 5 V level shifter for each row line of the row being written, and a SystemVerilog sequencer that steps a row through reset, compensation, write and emission in a 7.7 us line. Each pixel samples its own driver's threshold onto a storage capacitor and couples the data step onto the gate through a second capacitor, so the driver's threshold mismatch cancels.
+numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. It holds sixteen pixels on one data line, a two-stage Miller column buffer, a 5-bit trimmed VREF string with its follower, a VINT generator whose level falls with temperature, the bias mirrors, one 1.8 V to 5 V level shifter for each row line of the row being written, and a SystemVerilog sequencer that steps a row through reset, compensation, write and emission in a 7.7 us line. Each pixel samples its own driver's threshold onto a storage capacitor and couples the data step onto the gate through a second capacitor, so the driver's threshold mismatch cancels.
 
-The pixel array is drawn (gdstk) and every figure that involves it comes from its extraction (capacitance only) unless the table says otherwise. The buffer, the VREF string, the bias and the level shifters are schematics with junction areas and estimated wire loads. The sequencer is RTL, and it has been taken through the kit's stock OpenROAD flow.
+The pixel array is drawn (gdstk) and every figure that involves it comes from its extraction (capacitance only) unless the table says otherwise. The buffer, the VREF string, the VINT generator, the bias and the level shifters are schematics with junction areas and estimated wire loads. The sequencer is RTL, and it has been taken through the kit's stock OpenROAD flow.
 
 ## Ports
 
@@ -38,40 +38,46 @@ The corners are tt (5.0 V, 1.8 V, 25 C, typical resistors and capacitors), ss_co
 
 A line starts on line_start. The sequencer raises SEL, PRE and REF at cycle 2, so the anode goes to VINT, the coupling node C to VREF and the gate G is precharged. CMP then connects the driver as a diode from cycle 8 to 48, and G settles towards the threshold with the supply path off. WR connects C to DATA from cycle 50 to 70, which moves G by k (VDATA - VREF), and EM starts emission at cycle 73. The sequencer takes a new line start in the last cycle of a line, so lines can follow every 77 cycles. Every row-line edge is a registered output, and no two switches that share a node are on together.
 
-The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.628 V in steps of 43.9 mV. The host trims VREF for each part at its operating temperature, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns.
+The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.557 V in steps of 43.9 mV. The host trims VREF once for each part, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns (Temperature and the trim, below).
+
+The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_W3p40L3p40 at 0.5 uA, fed from the bias's IVINT mirror of IBIAS) and a res_high_po divider. VINT is 0.301 V at 25 C at tt with REFIN unloaded and 0.306 V in the column, where the VREF string's 10 uA through REFIN's 1 kohm lowers REFIN by 10 mV, and it falls 3.71 mV/K. The slope assumes that IBIAS is flat with temperature; an IBIAS that rises 1000 ppm/K makes it 0.049 mV/K shallower. A flipped voltage follower drives VINT, so it sinks the precharge's charge and the settle's current of the written row without leaving the loop to integrate them.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, and the run column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on the design as committed, and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
-| mid-gray current, whole column | code 5, trim code 10, sequencer and level shifters | 22.12 (fs_cold) | 24.38 | 29.96 (sf_hot) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
-| code 1 current | after trim | | 10.16 | | 9 to 11 | nA | codes | extracted |
-| code 16 current | after trim | | 103.6 | | 90 to 110 | nA | codes | extracted |
-| error against the square law | sixteen codes after trim, at the trim's target offset | 2.69 (fs_cold) | 3.92 | 5.31 (ff_hot) | at most 6 | % | codes | extracted |
-| mid-gray relative sigma | 30 mismatch samples, before trim | 0.0085 (sf_hot) | 0.0119 | 0.0132 (fs_cold) | at most 0.04 | | mismatch | extracted |
-| mid-gray relative sigma without the compensation phase | 30 samples | 0.0833 (sf_hot) | 0.1014 | 0.1123 (fs_cold) | none | | mismatch | extracted |
-| black current | 70 C, the corner's own trim code | 8.71 (ff_hot) | 24.99 | 45.46 (ss_cold) | at most 50 | pA | black | extracted |
-| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 25.24 (ff_hot) | 44.33 | 57.49 (ss_cold) | at most 50 | pA | black_trim | extracted |
-| droop | mid-gray over 8.3 ms, 70 C | 0.532 (ss_cold) | 0.666 | 0.856 (sf_hot) | at most 3 | % | droop | extracted |
-| current noise, estimate | mid-gray, 1 Hz to 1 kHz, from .noise | 0.044 (sf_hot) | 0.060 | 0.065 (fs_cold) | at most 0.5 | % | noise | extracted |
-| mid-gray against temperature | fixed code, 0, 25 and 70 C | | 1.03 | | none | %/K | tempco | extracted |
-| mid-gray after white against after black | whole column | 0.0025 (fs_cold) | 0.0055 | 0.0067 (ff_hot) | at most 1 | % | column | extracted |
-| buffer settling | full-scale step to 1 mV | 0.708 (tt) | 0.708 | 0.894 (fs_cold) | at most 2 | us | settle | extracted |
-| buffer phase margin | unity gain, with its load | 71.0 (sf_hot) | 80.4 | 88.4 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
-| VREF follower phase margin | unity gain, with its load | 74.7 (ff_hot) | 75.7 | 76.5 (ss_cold) | at least 60 | deg | follower_loop | schematic |
-| static power | OLED current excluded | | 0.228 | | at most 0.5 | mW | power | extracted |
+| mid-gray current, whole column | code 5, trim code 11, sequencer and level shifters | 16.67 (ff_hot) | 24.15 | 30.93 (ss_cold) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
+| code 1 current | after trim | | 10.20 | | 9 to 11 | nA | codes | extracted |
+| code 16 current | after trim | | 103.37 | | 90 to 110 | nA | codes | extracted |
+| error against the square law | sixteen codes after trim, at the trim's target offset | 2.73 (ss_cold) | 3.81 | 5.48 (sf_hot) | at most 6 | % | codes | extracted |
+| mid-gray relative sigma | 30 mismatch samples, before trim, generator in every sample | 0.0089 (sf_hot) | 0.0098 | 0.0105 (fs_cold) | at most 0.04 | | mismatch | extracted |
+| mid-gray relative sigma without the compensation phase | 30 samples | 0.0769 (ss_cold) | 0.0836 | 0.0873 (ff_hot) | none | | mismatch | extracted |
+| black current | 70 C, the corner's own trim code | 10.90 (sf_hot) | 16.98 | 24.97 (ss_cold) | at most 50 | pA | black | extracted |
+| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 15.25 (ff_hot) | 25.29 | 32.60 (ss_cold) | at most 50 | pA | black_trim | extracted |
+| mid-gray against temperature | code trimmed at 25 C, 0, 25 and 70 C, magnitude | 0.015 (tt) | 0.015 | 0.179 (ss_cold) | at most 0.2 | %/K | tempco | extracted |
+| droop | mid-gray over 8.3 ms, 70 C | 0.599 (ss_cold) | 0.767 | 1.000 (sf_hot) | at most 3 | % | droop | extracted |
+| current noise, estimate | mid-gray, driver 1 Hz to 1 kHz and VINT's two samples, from .noise | 0.075 (sf_hot) | 0.116 | 0.146 (fs_cold) | at most 0.5 | % | noise | extracted |
+| mid-gray after white against after black | whole column | 0.065 (sf_hot) | 0.187 | 0.254 (fs_cold) | at most 1 | % | column | extracted |
+| buffer settling | full-scale step to 1 mV | 0.716 (tt) | 0.716 | 0.895 (fs_cold) | at most 2 | us | settle | extracted |
+| buffer phase margin | unity gain, with its load | 70.8 (sf_hot) | 80.2 | 88.3 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
+| VREF follower phase margin | unity gain, with its load | 74.7 (ff_hot) | 75.7 | 76.4 (ss_cold) | at least 60 | deg | follower_loop | schematic |
+| VINT at 70 C | no pixel load | 120.2 (sf_hot) | 132.5 | 141.5 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
+| VINT offset | sigma of 30 samples at 70 C | 1.014 (fs_cold) | 1.022 | 1.046 (sf_hot) | at most 1.5 | mV | vint_level | schematic |
+| VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.9 (sf_hot) | 68.2 | 71.7 (fs_cold) | at least 60 | deg | vint_loop | extracted |
+| VINT from CMP fall to WR fall | written row at codes 0, 5 and 16, at the start of each edge | 0.085 (ss_cold) | 0.098 | 0.101 (sf_hot) | at most 0.2 | mV | vint_settle | extracted |
+| static power | OLED current excluded | | 0.240 | | at most 0.5 | mW | power | extracted |
 | VREF trim step | largest of 31 | 7.894 (ff_hot) | 7.901 | 7.907 (fs_cold) | at most 8 | mV | dac | schematic |
 | VREF trim window | 32 codes | 252.6 (ff_hot) | 252.8 | 253.0 (ss_cold) | at least 250 | mV | dac | schematic |
 | level shifter, worse edge | 1 pF of row wire, VPIX 4.5 and 5.5 V, VDDL 1.62 and 1.98 V | 3.53 (tt) | 4.19 | 5.11 (fs_cold) | at most 50 | ns | levelshift | schematic |
 | WR rise after line start | at the 5 V row line | 50.05 (sf_hot) | 50.06 | 50.07 (fs_cold) | 49.9 to 50.2 | cycles | rowdrive | schematic |
 | overlap of switches that share a node | at the 5 V row lines | 0 | 0 | 0 | at most 0 | ns | rowdrive | schematic |
 | row lines at power-up | VPIX and VDDL in either order, rst_n low | 1.9 (sf_hot) | 2.8 | 3.4 (ss_cold) | at most 200 | mV | powerup | extracted |
-| OLED current at power-up | row 0, during and after the ramps | 0.04 (fs_cold) | 0.76 | 36.5 (sf_hot) | at most 50 | pA | powerup | extracted |
+| OLED current at power-up | row 0, during and after the ramps | 0.04 (fs_cold) | 0.79 | 35.9 (sf_hot) | at most 50 | pA | powerup | extracted |
 | DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 (ss_cold) | 0.0068 | 0.0071 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
 | neighbour's DATA coupling to G and C | three columns tiled at the 15 um pitch | 0.0074 (sf_hot) | 0.0075 | 0.0078 (ss_cold) | at most 0.03 | fF | tile_coupling (pixel_tile) | extracted |
-| pixel model against transistors | mid-gray | 0.20 (ss_cold) | 0.23 | 0.31 (ff_hot) | at most 3 | % | model | model against extracted |
+| pixel model against transistors | mid-gray | 0.35 (ff_hot) | 1.03 | 1.89 (fs_cold) | at most 3 | % | model | model against extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
 | sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.92 (slow) | | 79.13 (fast) | at least 0 | ns | flow | routed |
@@ -79,9 +85,9 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | routing violations | stock OpenROAD flow, sky130hd | | 0 | | at most 0 | | flow | routed |
 | area | pixel 15 um by 17.3 um, 18 places | | 4671 | | none | um2 | pixel_array | layout |
 
-Two rows come from `signoff sim signoff/numpixcolumn.toml BENCH --corner CORNER -j 1` at each corner rather than from the sign-off run: the error against the square law (codes), and black with the trim at either end of the range (black_trim, with `--at temp=70 --at vdd=4.5` and `--at vdd=5.5`). With an offset fitted again through codes 1 and 16, the error against the square law reads 2.65 (fs_cold), 3.48 and 5.17% (sf_hot).
+With an offset fitted again through codes 1 and 16, the error against the square law reads 2.73 (ss_cold), 3.50 and 5.20% (sf_hot). The generator takes 14.66 uW at tt and 25 C, REFIN's share included (`signoff sim signoff/numpixcolumn.toml vint_level --corner tt --samples 0 --at temp=25`), and 16.2 to 16.4 uW at 70 C over the corners in the sign-off run.
 
-The trim picks codes 10 (tt), 9 (ss_cold), 22 (ff_hot), 1 (fs_cold) and 30 (sf_hot), and every bench that does not trim runs at code 10.
+The trim picks codes 11 (tt), 16 (ss_cold), 8 (ff_hot), 9 (fs_cold) and 16 (sf_hot), each at the corner's own temperature, and every bench that does not trim runs at code 11.
 
 ## Curves
 
@@ -121,15 +127,15 @@ The term s Veff is the channel charge that the gate takes back when the supply s
 
 Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 10) with the OLED in place.
 
-| corner | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5924 | 0.656 | 1.143 | 0.158 | 2.35 | 0.597 | 23.58 | 23.64 | 0.23 |
-| ss_cold | 1.5934 | 0.666 | 1.234 | 0.148 | 2.70 | 0.651 | 24.98 | 25.03 | 0.20 |
-| ff_hot | 1.5911 | 0.639 | 1.052 | 0.169 | 3.28 | 0.513 | 26.56 | 26.48 | 0.31 |
-| fs_cold | 1.5936 | 0.666 | 1.244 | 0.147 | 2.97 | 0.643 | 21.63 | 21.68 | 0.23 |
-| sf_hot | 1.5909 | 0.638 | 1.040 | 0.170 | 3.24 | 0.519 | 29.26 | 29.18 | 0.28 |
+| corner | VINT (V) | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.3062 | 1.5999 | 0.656 | 1.178 | 0.159 | 2.35 | 0.597 | 23.42 | 23.66 | 1.03 |
+| ss_cold | 0.4036 | 1.6009 | 0.666 | 1.295 | 0.149 | 2.70 | 0.661 | 30.38 | 30.82 | 1.45 |
+| ff_hot | 0.1289 | 1.5984 | 0.638 | 1.027 | 0.169 | 3.28 | 0.483 | 16.27 | 16.33 | 0.35 |
+| fs_cold | 0.4042 | 1.6011 | 0.666 | 1.306 | 0.148 | 2.97 | 0.655 | 27.21 | 27.73 | 1.89 |
+| sf_hot | 0.1262 | 1.5982 | 0.637 | 1.014 | 0.169 | 3.23 | 0.490 | 18.45 | 18.60 | 0.81 |
 
-These are the model bench's figures in the sign-off run (row model_agreement, at most 3%). The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%.
+These are the model bench's figures in the sign-off run (row model_agreement, at most 3%). The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%. VINT comes from a run of the generator at the corner with the VREF string loading REFIN, and the gate's steps are taken with the anode held at that level. In the column the anode follows VINT through the line instead, which dips by 26 mV at the precharge and sits 0.6 mV higher at CMP fall than at WR fall, and the model reads 0.35 to 1.89% low against it. With the host's fixed 0.2 V VINT the same bench read 0.20 to 0.31%. We take VINT's movement through the line to be the cause, but the difference was not split further.
 
 `make model-records` runs the model per code at each corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`, parameters from the extracted array) and writes every figure to doc/model_records.md. The transistor points there are the extracted array with all sixteen rows written through the buffer and DAC at trim code 10. Square-law error is each code's current against a (VDATA - V0)^2 through codes 1 and 16, which is what the trim leaves. Droop is taken with the parameters found again at 70 C and the gate's drift from a 1.1 ms hold of row 0 at codes 1, 5 and 16 with its anode held at its emission level, interpolated between them.
 
@@ -158,9 +164,23 @@ The two parts are uncorrelated (correlation -0.03). At mid-gray the current move
 
 ## Temperature and the trim
 
-At a fixed trim code the mid-gray current rises 1.03 %/K at tt over 0 to 70 C (tempco bench, extracted, row midgray_tempco). The settle ends further above threshold as mobility falls with temperature, and the OLED's -2 mV/K lowers the anode and with it the body term in emission. The two-point offset that the trim reads moves by about 3 mV/K of data, which is about 17 trim codes from 25 C to 70 C.
+With VINT held at a fixed level, the mid-gray current at a fixed trim code rose 1.03 %/K at tt from 0 to 70 C. The settle ends further above threshold as mobility falls with temperature, and the OLED's -2 mV/K lowers the anode and with it the body term in emission. The generator's VINT falls 3.71 mV/K and cancels most of this. Trimmed at 25 C at the corner's own process and supply and then run at 0, 25 and 70 C, mid-gray moves by the following (tempco bench, extracted, row midgray_tempco, at most 0.2 %/K):
 
-The trim is therefore a production step taken at the part's own operating temperature. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The 32-code window covers the five corners with one code to spare at each end (codes 1 to 30). A part that runs over a wide temperature range should be trimmed again as its temperature moves, or the host should move its data table with temperature. A code outside the window is held at the end code, and the procedure reports the code that it needed.
+| corner | 0 C (nA) | 25 C (nA) | 70 C (nA) | slope (%/K) | trim code at 25 C |
+|---|---|---|---|---|---|
+| tt | 24.02 | 23.82 | 23.74 | -0.015 | 11 |
+| ss_cold | 20.81 | 21.72 | 23.51 | +0.179 | 23 |
+| ff_hot | 26.34 | 25.09 | 23.30 | -0.172 | 0 |
+| fs_cold | 24.26 | 24.58 | 25.37 | +0.066 | 15 |
+| sf_hot | 23.05 | 22.55 | 21.81 | -0.078 | 6 |
+
+The slow corners still rise and the fast ones fall by about the same amount, which is why the slope was set at -3.72 mV/K (design note on the VINT level and slope). ff_hot's trim at 25 C asks for a code below 0 and is held at 0.
+
+![mid-gray against temperature](midgray_temperature.png)
+
+Mid-gray against temperature at the code trimmed at 25 C, with the generator (solid) and with VINT held at the generator's own 25 C level (dashed), at each corner (`make temperature-curves`, extracted array). The held curves are a comparison only, with a bench source in place of the generator.
+
+The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns depends on the temperature at which it is taken. At the corners' own temperatures the trim picks codes 8 to 16. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
 
 ## Power-up
 

@@ -34,4 +34,14 @@ We took the black run of ss_cold (code 9, 70 C, VPIX 5.5 V) from the bench's run
 The edges take V(G,S) down by 13 mV in all. The rise of about 92 mV comes during emission, as the anode falls from 0.287 V toward the OLED's voltage at black, which at tens of pA takes hundreds of microseconds. G follows the anode by only 0.37 of its fall (-53 mV against -145 mV). We take this to be the bootstrap at black. With the driver in subthreshold, its channel adds little to CST between G and S, while G keeps its coupling through CCP and its gate-to-bulk capacitance. At VPIX 4.5 V the same split holds (0.514 V at the end of write, 0.600 V at 600 us).
 
 ## Fix
-None in this note. The row stands in signoff/pending. The VINT generator, whose level falls with temperature, removes most of the trim's drift, and the margin at 5.5 V is to be restored in the circuit afterwards.
+The VINT generator, whose level falls 3.71 mV/K, takes most of the trim's drift away. With it, and the data table laid out again for its level, the trim at ss_cold picks code 16 at 0 C and needs 35 at 70 C, where it is held at 31, and black reads at most 32.60 pA (`signoff run signoff/numpixcolumn.toml`, row black_trim_range, extracted array):
+
+| corner | VPIX 4.5 V | VPIX 5.5 V |
+|---|---|---|
+| tt | 21.51 pA | 25.29 pA |
+| ss_cold | 24.97 pA | 32.60 pA |
+| ff_hot | 15.25 pA | 16.54 pA |
+| fs_cold | 23.77 pA | 29.83 pA |
+| sf_hot | 18.46 pA | 20.40 pA |
+
+The 0 C trim still sets the worst case, and VPIX 5.5 V still adds about 30% to it. No circuit change beyond the generator was needed, so the 90 mV that emission adds to V(G,S) at black was left as it is.

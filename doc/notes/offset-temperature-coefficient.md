@@ -48,6 +48,6 @@ Each is the same bench with one level changed, on the schematic at tt.
 A VREF string that rises with temperature was considered and not run. With REFIN fixed, the string's slope is REFIN r (1 - r) times the difference of the two resistor coefficients, where r (0.89) is the tap's fraction. The kit's largest difference to res_high_po (0.51e-3/K) among the resistors usable at 150 kohm is diffusion's 1.4e-3/K, which gives 0.16 mV/K against the 1.76 mV/K needed.
 
 ## Fix
-None committed. The trim window is centred on the drift that remains (see the trim window note), and the crossings that still need a code outside the window stay open.
+Attempt 3 is now built. VINT comes from an on-chip generator that falls 3.71 mV/K (cells/vint_reference.spice, cells/vint_amplifier.spice, design note on the VINT level and slope), and the host's VINT is gone. The tempco bench reads 0.015 %/K at tt and 0.179 %/K at worst (ss_cold), and the two-point offset still falls 1.0 to 1.6 mV/K (`signoff run signoff/numpixcolumn.toml`, row midgray_tempco, extracted array). The bench source that attempts 2 and 3 used was removed from the tempco_parts bench with the host VINT.
 
 With the array drawn and extracted, the tempco bench (`signoff sim signoff/numpixcolumn.toml tempco --corner tt`) reads 17.98, 23.79 and 35.00 nA at 0, 25 and 70 C at code 10, 1.03 %/K, and a two-point offset slope of -3.12 mV/K.

@@ -25,4 +25,16 @@ With V0 at 0.25 V the codes bench picked 14, 20, 12, 13 and 19 at the corners' o
 - The two-point offset still falls 1.0 to 1.6 mV/K. The current at a fixed code stays flat because the driver's scale falls with temperature while the offset falls, so the trim code that a part needs still moves by 0.2 to 0.3 codes per kelvin. The generator halves the span of codes that the corners and crossings need, from 55 codes to 41 (trim window note), and does not remove it.
 
 ## Fix
-The generator (cells/vint_reference.spice and cells/vint_amplifier.spice) makes VINT = a VBE - b REFIN with a = 1.86 and V0 = 0.300 V at tt, 25 C. The data table was moved 55 mV down so that the trim window lies in the middle of the codes that the generator leaves (note on the trim window against temperature).
+The generator (cells/vint_reference.spice and cells/vint_amplifier.spice) makes VINT = a VBE - b REFIN with a = 1.886 and b = 0.5275. VINT reads 392.1, 301.0 and 132.5 mV at 0, 25 and 70 C at tt with REFIN unloaded (`signoff sim signoff/numpixcolumn.toml vint_level --corner tt --samples 0 --at temp=T`, schematic), -3.71 mV/K. The first cut had a = 1.86 (-3.67 mV/K), and the tempco bench then read +0.191 %/K at ss_cold against -0.162 %/K at ff_hot, so the gain was raised until the two ends sat alike.
+
+In the column VINT sits 5 mV higher than in the generator's own bench, because the VREF string's 10 uA through REFIN's 1 kohm lowers REFIN by 10 mV, and b carries that to VINT. The model bench reads VINT with the string in place for that reason.
+
+The data table was moved 71 mV down (vcode1 1.628 V to 1.557 V), so that the trim window lies in the middle of the codes that the corners and crossings need (note on the trim window against temperature). The final tempco figures, from `signoff run signoff/numpixcolumn.toml` (row midgray_tempco, extracted array):
+
+| corner | mid-gray 0 / 25 / 70 C (nA) | slope (%/K) | two-point offset slope (mV/K) |
+|---|---|---|---|
+| tt | 24.02 / 23.82 / 23.74 | -0.015 | -1.29 |
+| ss_cold | 20.81 / 21.72 / 23.51 | +0.179 | -1.63 |
+| ff_hot | 26.34 / 25.09 / 23.30 | -0.172 | -1.00 |
+| fs_cold | 24.26 / 24.58 / 25.37 | +0.066 | -1.45 |
+| sf_hot | 23.05 / 22.55 / 21.81 | -0.078 | -1.15 |
