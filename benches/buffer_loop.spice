@@ -28,6 +28,8 @@ Iinject 0 feedback dc 0 ac 0
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 let worst = 1000
 let unity_worst = 0
 let points = 0

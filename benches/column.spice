@@ -32,6 +32,8 @@ Xbuffer din data_near ibuf vpix 0 column_buffer
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save i(vlight0) v(din) v(data) v(vref) v(sel0) v(cmp0) v(wr0) v(em0) v(xarray.xrow0.g) v(anode0)
 tran 20n 48u
 meas tran after_white avg i(vlight0) from=22u to=24u

@@ -21,6 +21,9 @@ START = 1e-6
 SETTLE = 12e-6
 BLACK_SETTLE = 600e-6  # several time constants of the anode at tens of pA
 TRIM_TEMPERATURES = (0, 70)  # ends of the operating range
+# Where the operating point fails, ngspice falls back to a transient one. Its default 10 us leaves
+# the VINT generator still starting, so the fallback runs for 200 us.
+OPTRAN = "optran 1 1 1 100n 200u 0"
 SUPPLY_TOLERANCE = 1e-3  # V, VPIX read back against the level asked for
 VINT_RANGE = (0.03, 0.6)  # V, the generator's output from 70 C at the fast corners to 0 C at the slow ones
 VINT_DRIFT = 0.5e-3  # V, VINT's move over the half of START before the first line
@@ -144,7 +147,7 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
             parts += [f"Rhold_em{row} em{row} vpix 2k"]
 
     rows = sorted(written)
-    parts += [".control", "set num_threads=1", "save v(vpix_source) v(vint) " + " ".join(f"i(vlight{row})" for row in rows),
+    parts += [".control", "set num_threads=1", OPTRAN, "save v(vpix_source) v(vint) " + " ".join(f"i(vlight{row})" for row in rows),
               f"tran 50n {stop:.9g} 0 0.5u", f"meas tran vpix_v find v(vpix_source) at={START:.9g}",
               f"meas tran vint_early find v(vint) at={START / 2:.9g}", f"meas tran vint_start find v(vint) at={START:.9g}"]
     window = min(settle / 6, 20e-6)

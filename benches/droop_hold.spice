@@ -29,6 +29,8 @@ Rem0 em0_source em0 2k
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save i(vlight0)
 tran 20n 8.32m 0 1u
 meas tran start avg i(vlight0) from=20u to=40u

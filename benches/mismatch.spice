@@ -35,6 +35,8 @@ Rem0 em0_source em0 2k
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save i(vlight0) v(vint)
 tran 50n 48u
 * VINT at CMP fall, held against the VINT that the open-line levels were found at

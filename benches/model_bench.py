@@ -8,7 +8,7 @@ import sys
 
 from benches import line
 from benches.codes import data_table
-from benches.column_bench import BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim
+from benches.column_bench import OPTRAN, BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim
 from model import pixel
 from trim.procedure import Reading, offset
 
@@ -136,7 +136,7 @@ def phases_run(levels, temp=None):
     if temp is not None:
         parts.append(f".temp {temp:g}")
     stop = starts[-1] + span
-    parts += [".control", "set num_threads=1", f"save v({gate}) v(anode0) v(vref) v(data) v(vint)",
+    parts += [".control", "set num_threads=1", OPTRAN, f"save v({gate}) v(anode0) v(vref) v(data) v(vint)",
               f"tran 50n {stop:.9g} 0 0.5u", f"let vgs = v({gate}) - v(anode0)"]
     names = []
     for index, start in enumerate(starts):

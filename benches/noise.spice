@@ -27,6 +27,8 @@ Rem0 em0 vpix 2k
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 
 * MID-GRAY BY BISECTION
 set low = 2.0

@@ -26,6 +26,8 @@ Xbuffer din data_near ibuf vpix 0 column_buffer
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save v(vpix_source) v(vddl_source) i(vpix) i(vddl) i(vrefin) i(vlight0) i(vlight1) i(vlight2) i(vlight3) i(vlight4) i(vlight5) i(vlight6) i(vlight7) i(vlight8) i(vlight9) i(vlight10) i(vlight11) i(vlight12) i(vlight13) i(vlight14) i(vlight15)
 tran 10n 20u
 let oled = abs(i(vlight0) + i(vlight1) + i(vlight2) + i(vlight3) + i(vlight4) + i(vlight5) + i(vlight6) + i(vlight7) + i(vlight8) + i(vlight9) + i(vlight10) + i(vlight11) + i(vlight12) + i(vlight13) + i(vlight14) + i(vlight15))

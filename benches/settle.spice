@@ -22,6 +22,8 @@ Xbuffer inp data_near ibuf vpix 0 column_buffer
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save v(inp) v(data)
 tran 1n 10u 0 2n
 

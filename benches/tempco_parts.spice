@@ -57,6 +57,8 @@ XSTACK100D stack100_3 stack100_gate stack_source 0 sky130_fd_pr__nfet_g5v0d10v5 
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save i(vlight0) v(anode0) v(xarray.xrow0.g) v(stack10_gate) v(stack25_gate) v(stack100_gate)
 tran 50n 24u
 meas tran gate_comp find v(xarray.xrow0.g) at=6.75u

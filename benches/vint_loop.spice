@@ -43,6 +43,8 @@ iinject 0 AMPN dc 0 ac 0
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 set cases = 0
 
 * Two loads: row 0 selected at the end of its settle (1), then every row held (0)

@@ -135,6 +135,8 @@ Rhold_em15 em15 vpix 2k
 
 .control
 set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
 save v(vint) v(vpix) v(cmp0) v(cmp1) v(cmp2) v(wr0) v(wr1) v(wr2)
 tran 5n 23.6u 0 20n
 

@@ -121,10 +121,10 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the gm/ID tables and the RTL, runs the whole column at tt (sequencer in d_cosim, level shifters, buffer, VREF DAC, array and OLEDs) and writes doc/column_tt.png |
+| `make demo` | builds the RTL and the layout, runs the whole column at tt (sequencer in d_cosim, level shifters, buffer, VREF DAC, VINT generator, extracted array and OLEDs) and writes doc/column_tt.png |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
-Both install the Python packages in requirements.txt first (one Makefile step, build/python.stamp). `bash .ci/run` checks the tools and calls `make test`. Other targets:
+Both install the Python packages in requirements.txt first (one Makefile step, build/python.stamp). `bash .ci/run` checks the tools, then runs `make demo` and `make test` on its fresh clone. Other targets:
 
 | command | what it does |
 |---|---|
@@ -135,6 +135,7 @@ Both install the Python packages in requirements.txt first (one Makefile step, b
 | `make droop-gmin` | repeats the droop bench at gmin 1e-17 S |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 1.5 minutes) and prints the seven flow figures |
 | `make model-records` | runs the pixel model's per-code records at the five corners into build/model/ (about 6 minutes with `RECORD_JOBS=3`) and writes doc/model_records.md |
+| `make temperature-curves` | runs mid-gray against temperature at the code trimmed at 25 C at the five corners, with the generator and with VINT held at its 25 C level, into build/temperature/, and draws doc/midgray_temperature.png |
 | `make datasheet-plots` | runs the settle, droop, mismatch and 30-sample model benches at tt into build/datasheet/ and draws the datasheet's curves into doc/ from them and from the model records |
 
 The project needs these tools, which this kind of machine carries:
@@ -152,10 +153,10 @@ The ports, operating conditions and electrical characteristics are in the datash
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), level_shifter, bias, and pixel_tile (three pixel_array columns) |
+| cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), vint_reference and vint_amplifier (and their wrapper vint_generator), level_shifter, bias, and pixel_tile (three pixel_array columns) |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, post-CTS repair, one-corner timing script and its runner |
-| benches/ | ngspice testbenches, the OLED model and the shared fixture, and the command benches in Python (codes, black, tempco, mismatch with its open-line search) with the code law they measure |
+| benches/ | ngspice testbenches, the OLED model and the shared fixtures (the array, and the bias with the VINT generator), and the command benches in Python (codes, black, black_trim, tempco, tempco_curve, mismatch with its open-line search, model) with the code law they measure |
 | model/ | the behavioural pixel model |
 | trim/ | the VREF trim procedure that picks a code from two measured gray levels |
 | signoff/ | the configuration, the locked limits and the pending list |
