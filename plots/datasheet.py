@@ -10,6 +10,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from benches.column_bench import typical_trim  # noqa: E402
 from model import pixel  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
@@ -101,7 +102,7 @@ def records_table(table, target, source):
              "", "# Pixel model records", "",
              "The pixel model at each corner, with its parameters from block runs on the extracted array at that",
              "corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`). The transistor column is the",
-             "extracted array with the buffer and DAC, all sixteen rows written at trim code 10. Droop is over 8.3 ms at",
+             f"extracted array with the buffer and DAC, all sixteen rows written at trim code {typical_trim()}. Droop is over 8.3 ms at",
              "70 C. Noise is an estimate: the band figure is the driver's current noise from 1 Hz to 1 kHz from .noise",
              "with the gate held, and the sampled figure is the kT/C left on the gate at its two samplings.", "",
              "| corner | code | VDATA (V) | model (nA) | transistors (nA) | model error (%) | square-law error (%) | droop at 70 C (%) | noise 1 Hz to 1 kHz (%) | sampled kT/C (%) |",
@@ -126,7 +127,7 @@ def current_against_code(table, target):
     axis.set_yscale("log")
     axis.set_xlabel("code")
     axis.set_ylabel("OLED current (nA)")
-    axis.set_title("Current against code at trim code 10: model (lines), extracted array (points)", fontsize=9)
+    axis.set_title(f"Current against code at trim code {typical_trim()}: model (lines), extracted array (points)", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     figure.tight_layout()

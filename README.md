@@ -30,7 +30,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff ru
 | droop, mid-gray over 8.3 ms at 70 C | at most 3% | 1.000% | sf_hot at 70 C | extracted |
 | buffer_settle, full-scale step to 1 mV | at most 2 us | 0.895 us | fs_cold | extracted |
 | static_power, OLED current excluded | at most 0.5 mW | 0.240 mW | tt | extracted |
-| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.89% | fs_cold | model against extracted |
+| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.67% | fs_cold | model against extracted |
 | column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.15 nA | tt | extracted |
 | column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.67 to 30.93 nA | ff_hot, ss_cold | extracted |
 | column_history, mid-gray after white against after black | at most 1% | 0.254% | fs_cold | extracted |

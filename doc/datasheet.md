@@ -77,7 +77,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | OLED current at power-up | row 0, during and after the ramps | 0.04 (fs_cold) | 0.79 | 35.9 (sf_hot) | at most 50 | pA | powerup | extracted |
 | DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 (ss_cold) | 0.0068 | 0.0071 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
 | neighbour's DATA coupling to G and C | three columns tiled at the 15 um pitch | 0.0074 (sf_hot) | 0.0075 | 0.0078 (ss_cold) | at most 0.03 | fF | tile_coupling (pixel_tile) | extracted |
-| pixel model against transistors | mid-gray | 0.35 (ff_hot) | 1.03 | 1.89 (fs_cold) | at most 3 | % | model | model against extracted |
+| pixel model against transistors | mid-gray | 0.35 (ff_hot) | 1.03 | 1.67 (fs_cold) | at most 3 | % | model | model against extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
 | sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.92 (slow) | | 79.13 (fast) | at least 0 | ns | flow | routed |
@@ -91,7 +91,7 @@ The trim picks codes 11 (tt), 16 (ss_cold), 8 (ff_hot), 9 (fs_cold) and 16 (sf_h
 
 ## Curves
 
-Current against code at the five corners, at trim code 10. The lines are the pixel model, with its parameters from block runs at each corner, and the points are the extracted array written through the buffer and DAC (`make model-records`, model against the extracted array).
+Current against code at the five corners, at trim code 11. The lines are the pixel model, with its parameters from block runs at each corner, and the points are the extracted array written through the buffer and DAC (`make model-records`, model against the extracted array).
 
 ![current against code](current_vs_code.png)
 
@@ -129,25 +129,25 @@ Every parameter comes from block runs that the model bench (`python3 -m benches.
 
 | corner | VINT (V) | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3062 | 1.5999 | 0.656 | 1.178 | 0.159 | 2.35 | 0.597 | 23.42 | 23.66 | 1.03 |
-| ss_cold | 0.4036 | 1.6009 | 0.666 | 1.295 | 0.149 | 2.70 | 0.661 | 30.38 | 30.82 | 1.45 |
+| tt | 0.3063 | 1.5999 | 0.656 | 1.178 | 0.159 | 2.35 | 0.597 | 23.42 | 23.66 | 1.03 |
+| ss_cold | 0.4037 | 1.6009 | 0.666 | 1.295 | 0.149 | 2.70 | 0.661 | 30.39 | 30.82 | 1.42 |
 | ff_hot | 0.1289 | 1.5984 | 0.638 | 1.027 | 0.169 | 3.28 | 0.483 | 16.27 | 16.33 | 0.35 |
-| fs_cold | 0.4042 | 1.6011 | 0.666 | 1.306 | 0.148 | 2.97 | 0.655 | 27.21 | 27.73 | 1.89 |
+| fs_cold | 0.4041 | 1.6011 | 0.666 | 1.307 | 0.148 | 2.97 | 0.655 | 27.27 | 27.73 | 1.67 |
 | sf_hot | 0.1262 | 1.5982 | 0.637 | 1.014 | 0.169 | 3.23 | 0.490 | 18.45 | 18.60 | 0.81 |
 
-These are the model bench's figures in the sign-off run (row model_agreement, at most 3%). The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%. VINT comes from a run of the generator at the corner with the VREF string loading REFIN, and the gate's steps are taken with the anode held at that level. In the column the anode follows VINT through the line instead, which dips by 26 mV at the precharge and sits 0.6 mV higher at CMP fall than at WR fall, and the model reads 0.35 to 1.89% low against it. With the host's fixed 0.2 V VINT the same bench read 0.20 to 0.31%. We take VINT's movement through the line to be the cause, but the difference was not split further.
+These are the model bench's figures (row model_agreement, at most 3%), from `signoff sim signoff/numpixcolumn.toml model --corner CORNER` on the design as committed. The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%. VINT is read at CMP fall in the same run as the gate's steps, where the anode follows the generator's output until emission through a bench source, so the generator does not carry the written row's own load there. In the column the written row loads it, and VINT swings between 0.25 and 0.38 V during the precharge at tt before it settles again in the compensation. The model reads 0.35 to 1.67% low against the column. With the host's fixed 0.2 V VINT the same bench read 0.20 to 0.31%. We take VINT's movement through the line to be the cause, but the difference was not split further.
 
 `make model-records` runs the model per code at each corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`, parameters from the extracted array) and writes every figure to doc/model_records.md. The transistor points there are the extracted array with all sixteen rows written through the buffer and DAC at trim code 10. Square-law error is each code's current against a (VDATA - V0)^2 through codes 1 and 16, which is what the trim leaves. Droop is taken with the parameters found again at 70 C and the gate's drift from a 1.1 ms hold of row 0 at codes 1, 5 and 16 with its anode held at its emission level, interpolated between them.
 
 | corner | model against transistors, worst code (%) | square-law error, worst code (%) | droop at 70 C, code 5 (%) | droop at 70 C, worst code (%) | noise 1 Hz to 1 kHz, code 5 (%) | sampled kT/C, code 5 (%) |
 |---|---|---|---|---|---|---|
-| tt | 1.98 | 3.64 | 0.757 | 0.948 | 0.0077 | 0.157 |
-| ss_cold | 1.75 | 3.02 | 0.602 | 0.745 | 0.0077 | 0.144 |
-| ff_hot | 2.06 | 3.01 | 0.965 | 1.209 | 0.0072 | 0.155 |
-| fs_cold | 2.17 | 4.55 | 0.657 | 0.822 | 0.0081 | 0.160 |
-| sf_hot | 1.68 | 2.21 | 0.959 | 1.189 | 0.0069 | 0.144 |
+| tt | 2.88 | 3.70 | 0.874 | 1.100 | 0.0078 | 0.156 |
+| ss_cold | 2.47 | 2.22 | 0.684 | 0.858 | 0.0071 | 0.132 |
+| ff_hot | 2.82 | 5.88 | 1.133 | 1.380 | 0.0091 | 0.182 |
+| fs_cold | 3.30 | 3.21 | 0.753 | 0.951 | 0.0073 | 0.145 |
+| sf_hot | 3.25 | 4.34 | 1.124 | 1.383 | 0.0086 | 0.169 |
 
-The model's worst code is code 1, where it reads 1.7 to 2.2% low. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.666% at tt, 0.856% at sf_hot), Its drift is taken from the first 1.1 ms of a hold with the anode held by a source and carried over the whole frame. Where the difference arises was not traced further. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. The gate's capacitance from a 1 fC step in the hold is 140 fF at tt (130 to 151 fF over the corners).
+The model's worst code is code 1, where it reads 2.5 to 3.3% low. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.767% at tt, 1.000% at sf_hot). Its drift is taken from the first 1.1 ms of a hold with the anode held by a source and carried over the whole frame. Where the difference arises was not traced further. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% for the driver at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. It leaves out VINT's own sampled noise, which the noise bench adds (0.099% at tt). The gate's capacitance from a 1 fC step in the hold is 141 fF at tt (131 to 152 fF over the corners).
 
 ## Mismatch budget
 
@@ -178,7 +178,7 @@ The slow corners still rise and the fast ones fall by about the same amount, whi
 
 ![mid-gray against temperature](midgray_temperature.png)
 
-Mid-gray against temperature at the code trimmed at 25 C, with the generator (solid) and with VINT held at the generator's own 25 C level (dashed), at each corner (`make temperature-curves`, extracted array). The held curves are a comparison only, with a bench source in place of the generator.
+Mid-gray against temperature at the code trimmed at 25 C, with the generator (solid) and with VINT held at the generator's own 25 C level (dashed), at each corner (`make temperature-curves`, extracted array). From 0 to 70 C mid-gray spans 1.1% of its 25 C value at tt and 12.4% at worst (ss_cold) with the generator, and 67 to 78% with VINT held. The held curves are a comparison only, with a bench source in place of the generator.
 
 The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns depends on the temperature at which it is taken. At the corners' own temperatures the trim picks codes 8 to 16. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
 

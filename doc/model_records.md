@@ -4,7 +4,7 @@
 
 The pixel model at each corner, with its parameters from block runs on the extracted array at that
 corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`). The transistor column is the
-extracted array with the buffer and DAC, all sixteen rows written at trim code 10. Droop is over 8.3 ms at
+extracted array with the buffer and DAC, all sixteen rows written at trim code 11. Droop is over 8.3 ms at
 70 C. Noise is an estimate: the band figure is the driver's current noise from 1 Hz to 1 kHz from .noise
 with the gate held, and the sampled figure is the kT/C left on the gate at its two samplings.
 
