@@ -179,18 +179,20 @@ def simulate(name, writes, trim, settle=SETTLE, temp=None, supply=None):
     return read_currents(printed, rows, name)
 
 
+def printed_value(text, key, what, name="run"):
+    """The number that a run printed as 'key = number'; what names it in an error."""
+    found = re.search(rf"(?m)^{re.escape(key)}\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"{name}: {what} was not measured")
+    try:
+        return float(found[1])
+    except ValueError:
+        raise BenchError(f"{name}: {what} is not a number: {found[1]!r}") from None
+
+
 def check_vint(text, name="run"):
     """Fails unless VINT stood still, within the generator's range, before the first line."""
-    levels = []
-    for mark in ("vint_early", "vint_start"):
-        found = re.search(rf"(?m)^{mark}\s*=\s*(\S+)", text)
-        if not found:
-            raise BenchError(f"{name}: VINT before the first line was not measured")
-        try:
-            levels.append(float(found[1]))
-        except ValueError:
-            raise BenchError(f"{name}: VINT before the first line is not a number: {found[1]!r}") from None
-    early, start = levels
+    early, start = (printed_value(text, mark, "VINT before the first line", name) for mark in ("vint_early", "vint_start"))
     if not VINT_RANGE[0] <= start <= VINT_RANGE[1]:
         raise BenchError(f"{name}: VINT is {start:g} V when the first line starts, outside the generator's range")
     if abs(start - early) > VINT_DRIFT:
@@ -200,13 +202,7 @@ def check_vint(text, name="run"):
 
 def check_supply(text, vdd, name="run"):
     """Fails unless the deck's VPIX, as ngspice read it back, is the level asked for."""
-    found = re.search(r"(?m)^vpix_v\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"{name}: VPIX was not measured")
-    try:
-        level = float(found[1])
-    except ValueError:
-        raise BenchError(f"{name}: VPIX is not a number: {found[1]!r}") from None
+    level = printed_value(text, "vpix_v", "VPIX", name)
     if not abs(level - vdd) <= SUPPLY_TOLERANCE:
         raise BenchError(f"{name}: VPIX ran at {level:g} V, not {vdd:g} V")
     return level
@@ -383,14 +379,7 @@ def vint_level(temp=None):
         parts.append(f".temp {temp:g}")
     parts += [".control", "set num_threads=1", "op", "let vint_v = v(vint)", "print vint_v", ".endc", ".end"]
     name = "vint_level" if temp is None else f"vint_level_{temp:g}"
-    text = run_ngspice(name, "\n".join(parts) + "\n")
-    found = re.search(r"(?m)^vint_v\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"{name}: VINT was not measured")
-    try:
-        vint = float(found[1])
-    except ValueError:
-        raise BenchError(f"{name}: VINT is not a number: {found[1]!r}") from None
+    vint = printed_value(run_ngspice(name, "\n".join(parts) + "\n"), "vint_v", "VINT", name)
     if not 0 < vint < 1:
         raise BenchError(f"{name}: VINT reads {vint:g} V, outside the generator's range")
     return vint

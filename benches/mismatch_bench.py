@@ -5,7 +5,7 @@ import re
 import sys
 
 from benches import open_line
-from benches.column_bench import BenchError, bench_text, run_ngspice
+from benches.column_bench import BenchError, bench_text, printed_value, run_ngspice
 from benches.open_line import Levels, OpenLineError
 
 FIGURES = ("midgray_na", "uncompensated_na")
@@ -24,15 +24,9 @@ def deck(levels):
 
 
 def printed(text, figure, name):
-    found = re.search(rf"(?m)^{figure}\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"{name}: {figure} was not printed")
-    try:
-        value = float(found[1])
-    except ValueError:
-        raise BenchError(f"{name}: {figure} is not a number: {found[1]!r}") from None
+    value = printed_value(text, figure, figure, name)
     if not math.isfinite(value):
-        raise BenchError(f"{name}: {figure} is not a number: {found[1]!r}")
+        raise BenchError(f"{name}: {figure} is not a number: {value!r}")
     return value
 
 

@@ -309,13 +309,16 @@ def pixel_array(probed_row=0):
     return top
 
 
-def main(path):
+def write(top, path):
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    top = pixel_array()
     library.add(top, *top.dependencies(True))
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(path)
+
+
+def main(path):
+    write(pixel_array(), path)
 
 
 if __name__ == "__main__":

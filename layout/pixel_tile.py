@@ -1,10 +1,9 @@
-import pathlib
 import sys
 
 import gdstk
 
 from pixel_array import (ANODE_STACK_Y, C_STACK, COLUMN_LINES, G_PAD, HEIGHT, HVI, MET1, MET2,
-                         PITCH, ROW_LINES, ROW_WIDTH, ROWS, label, pixel_array, rect)
+                         PITCH, ROW_LINES, ROW_WIDTH, ROWS, label, pixel_array, rect, write)
 
 COLUMNS = ("LEFT", "MIDDLE", "RIGHT")
 
@@ -43,12 +42,7 @@ def pixel_tile(probed_row=0):
 
 
 def main(path):
-    library = gdstk.Library(unit=1e-6, precision=5e-9)
-    top = pixel_tile()
-    library.add(top, *top.dependencies(True))
-    path = pathlib.Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(path)
+    write(pixel_tile(), path)
 
 
 if __name__ == "__main__":

@@ -17,11 +17,11 @@ def test_figures_in_order():
 
 
 @pytest.mark.parametrize("text, message", [
-    (LOG.replace("uncompensated_na", "open"), "uncompensated_na was not printed"),
+    (LOG.replace("uncompensated_na", "open"), "uncompensated_na was not measured"),
     (LOG.replace("2.432700e+01", "nan"), "midgray_na is not a number"),
     (LOG.replace("2.604400e+01", "-2.6e+01"), "not a positive"),
     (LOG.replace("2.604400e+01", "2.6.0"), "not a number"),
-    (LOG.replace("vint_v", "vint"), "vint_v was not printed"),
+    (LOG.replace("vint_v", "vint"), "vint_v was not measured"),
     (LOG.replace("1.999800e-01", "nan"), "vint_v is not a number"),
     (LOG.replace("1.999800e-01", "failed"), "vint_v is not a number"),
 ])
