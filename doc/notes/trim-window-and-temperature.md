@@ -53,7 +53,7 @@ Six crossings still need a code outside the window, and they stay open (`make cr
 The needed codes span 55, against a window of 32 that the 8 mV step and the 250 mV window fix. At ff_cold the clamped offset leaves code 1 at 6.7 nA and the law's error over its limit. A VINT that falls 2.8 mV/K would cut the slope by 78% (attempt 3 of the offset note), which would bring the crossings inside the window, but VINT is a host level.
 
 ## With the VINT generator
-The generator (note on the VINT level and slope) holds mid-gray flat with temperature at a fixed code, but the two-point offset still falls 1.0 to 1.6 mV/K, so the code that the trim needs still rises with temperature by 0.2 to 0.3 codes per kelvin. With the first cut of the generator and the data table as it stood, the generator's higher VINT (0.30 V at 25 C against 0.2 V) raised the codes: the codes bench picked 17 at tt, and the corners and crossings needed 2 to 42 (`signoff sim signoff/numpixcolumn.toml codes --corner CORNER` and the same on sweeps/crossed.toml, one at a time). We moved the data table down by seven codes, and by two more once the generator's bias and output stage were final, 71 mV in all, keeping its 43.9 mV step, so that code 1 is at 1.557 V, white at 2.216 V and the table's offset at 1.252 V. The corners then pick codes 11 (tt), 16 (ss_cold), 8 (ff_hot), 9 (fs_cold) and 16 (sf_hot) at their own temperatures (`signoff run signoff/numpixcolumn.toml`, codes bench, extracted array), and every bench that does not trim runs at code 11. The crossings need -3 to 38 (note on crossed corners), 42 codes against the window's 32, and the window sits one code above their middle, so three crossings are still held at an end code.
+The generator (note on the VINT level and slope) holds mid-gray flat with temperature at a fixed code, but the two-point offset still falls 1.0 to 1.6 mV/K, so the code that the trim needs still rises with temperature by 0.2 to 0.3 codes per kelvin. With the first cut of the generator and the data table as it stood, the generator's higher VINT (0.30 V at 25 C against 0.2 V) raised the codes: the codes bench picked 17 at tt, and the corners and crossings needed 2 to 42 (`signoff sim signoff/numpixcolumn.toml codes --corner CORNER` and the same on sweeps/crossed.toml, one at a time). We moved the data table down by seven codes, and by two more once the generator's bias and output stage were final, 71 mV in all, keeping its 43.9 mV step, so that code 1 is at 1.557 V, white at 2.216 V and the table's offset at 1.252 V. The corners then pick codes 11 (tt), 16 (ss_cold), 8 (ff_hot), 9 (fs_cold) and 16 (sf_hot) at their own temperatures (`signoff run signoff/numpixcolumn.toml`, codes bench, extracted array), and every bench that does not trim runs at code 11. The crossings need -3 to 38 (note on crossed corners), 42 codes against the window's 32, and the window's middle sits two codes below theirs, so three crossings are still held at an end code.
 
 Black with the trim taken at 0 C and run at 70 C is no longer set by the window. At ss_cold the 0 C trim picks code 16 where 70 C needs 35, and black reads 32.6 pA at VPIX 5.5 V (note on black with the trim taken at 0 C).
 
