@@ -67,7 +67,7 @@ The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) comp
 
 ### Crossed corners
 
-`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array. The design note on crossed corners holds every figure. The two crossings at VPIX 5.5 V and 70 C with the slow processes (ss_hot_high, fs_hot_high) and the black_trim bench have not been run in the sweep, so the figures in this paragraph are of the other seven. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0147 at worst (ff_cold), black at 44.6 pA (ss_cold_rclow), settle at 0.855 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -10 (ff_cold) to 44 (ss_hot), so six crossings are held at an end code, and code_law at ff_cold read 6.55% against 6% with the offset fitted again. Taken against the trim's target offset, code_law reads 6.72 to 22.07% at seven crossings held at an end code, ss_hot_high and fs_hot_high included (`signoff sim sweeps/crossed.toml codes --corner CROSSING -j 1`). Both stand in signoff/pending. The drift is the settle's residual growing as mobility falls (64%) and the body term under the OLED's -2 mV/K (36%). Of three attempts to cut it, the one that works needs VINT, a host level, to fall 2.8 mV/K (design notes on the offset against temperature and on the trim window).
+`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), where the host's fixed VINT needed -10 to 44, so three crossings are held at an end code, and code_law there reads 7.34 to 11.30% against the trim's target offset (3.12 to 4.31% refitted). Both stand in signoff/pending. The generator holds mid-gray flat, but the two-point offset still moves 1.0 to 1.6 mV/K because the driver's scale falls with temperature (design notes on the VINT level and slope, the offset against temperature and the trim window).
 
 ### What sets the mismatch figures
 

@@ -188,10 +188,8 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification is met at the five locked corners. signoff/pending holds two items of the project's own, from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI):
-- crossed_trim: the trim needs codes outside 0 to 31 at six crossings (ss_hot 44, fs_hot 37, ff_hot_rchigh 34, ss_cold_rclow -2, sf_cold -6, ff_cold -10). The trim holds them at the end code, with the offset left 18 to 99 mV off.
-- crossed_code_law: code_law, now taken against the trim's target offset, reads 6.72% (ff_hot_rchigh) to 22.07% (ss_hot_high) at seven crossings where the trim is held at an end code (`signoff sim sweeps/crossed.toml codes --corner CROSSING -j 1`). Against an offset fitted again it reads 1.84 to 6.55%. Every other row holds at every crossing that `make crossed` ran.
+Every row of the specification and every project row is met at the five locked corners. signoff/pending holds two items of the project's own, from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI):
+- crossed_trim: the trim needs codes outside 0 to 31 at three crossings (ss_hot_high 38, ss_hot 35, ff_cold -3). The trim holds them at the end code, with the offset left 27 to 56 mV off.
+- crossed_code_law: code_law, taken against the trim's target offset, reads 7.34% (ss_hot), 7.95% (ff_cold) and 11.30% (ss_hot_high) at those crossings. Against an offset fitted again it reads 3.12 to 4.31%. Every other row holds at every crossing.
 
-The project row black_trim_range also fails. With the trim taken at 0 C at the corner's own VPIX and the part run at 70 C and VPIX 5.5 V, black reads 57.49 pA at ss_cold and 55.52 pA at fs_cold against 50 pA (design note on black with the trim taken at 0 C).
-
-The design note on the offset against temperature records three attempts to cut the offset's slope. The one that works needs VINT, a host level, to fall 2.8 mV/K.
+The design note on the offset against temperature records three attempts to cut the offset's slope, of which the third is now the VINT generator, and the design note on crossed corners gives every figure.
