@@ -212,7 +212,7 @@ With both configurations signed off, the column's tt waveforms were read, a fres
      - medium
      - The written row pushes 0.26 to 0.39 pC into VINT at the precharge, still carries 27 to 45 nA into it when CMP falls, and kicks S by +55 to -52 fC in the write while G floats. A generator with 2 pF and a 1.3 us time constant would still be 5.8 mV off at WR fall.
      - The flipped follower takes each kick up locally, so the 0.13 MHz outer loop never integrates it, and 2 pF on VINT and 5 pF on VBE hold the kicks in the follower's linear range. The row reads VINT where each falling edge starts. Read at the edges' midpoints the move is 0.38 to 0.44 mV, because the switches' own charge kicks VINT within their 10 ns edges, a step that is the same on every line (design note on the generator's write window).
-     - vint_settle bench, row vint_settle: 0.085 to 0.101 mV against 0.2 mV at codes 0, 5 and 16; vint_loop bench, row vint_stability: 64.9 to 71.7 deg; tests/faults/vint_compensation.patch (the dominant-pole capacitor left out) reads -73 deg at tt and fails vint_stability
+     - vint_settle bench, row vint_settle: 0.085 to 0.101 mV against 0.2 mV at codes 0, 5 and 16; vint_loop bench, row vint_stability: 64.9 to 71.7 deg; tests/faults/vint_compensation.patch (the dominant-pole capacitor left out) reads -52.4 to -81.7 deg and fails vint_stability at every corner
    * - R26
      - medium
      - The open-line levels were found at a fixed 0.2 V VINT. With the generator, VINT runs from 0.40 V at 0 C to 0.13 V at 70 C, so a stale table would put the open line far from the compensated one. The gamma reference's offset is never sampled while the bench keeps DIN.
