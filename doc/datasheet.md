@@ -151,16 +151,16 @@ The model's worst code is code 1, where it reads 2.5 to 3.3% low. Its droop at m
 
 ## Mismatch budget
 
-The compensated mid-gray sigma is set by the column, not by the pixel. We ran the model bench on the 30 mismatch samples at tt (`signoff sim signoff/numpixcolumn.toml model --corner tt --samples 30`, from `make datasheet-plots`), so that each sample gives the model's parameters together with VREF during the compensation and DATA during the write, all from one draw. The model then carries each sample's column levels alone, with the samples' mean pixel, and each sample's pixel alone, with the mean column levels.
+The compensated mid-gray sigma is set by the column, not by the pixel. We ran the model bench on the 30 mismatch samples at tt (`signoff sim signoff/numpixcolumn.toml model --corner tt --samples 30`, from `make datasheet-plots`), so that each sample gives the model's parameters together with VREF during the compensation, DATA during the write and VINT at CMP fall, all from one draw. The model then carries each sample's column levels (VREF and DATA) alone, with the samples' mean pixel, and each sample's pixel alone, with the mean column levels. VINT is set by the column's own generator, but it acts through the compensation, so its offset falls in the pixel's part here.
 
-| part | spread at G | mid-gray relative sigma |
+| part | spread | mid-gray relative sigma |
 |---|---|---|
-| column: VREF (1.89 mV) and DATA (1.33 mV), DATA - VREF 2.50 mV, times k = 0.656 | 1.64 mV | 0.0106 |
-| pixel after compensation: driver, switches and capacitors | | 0.0017 |
-| both, model | | 0.0107 |
-| both, transistor runs of the same samples | | 0.0107 |
+| column: VREF (1.59 mV) and DATA (1.40 mV), DATA - VREF 2.25 mV, times k = 0.656 | 1.47 mV at G | 0.0095 |
+| pixel after compensation: driver, switches, capacitors, and VINT (0.93 mV) | | 0.0028 |
+| both, model | | 0.0099 |
+| both, transistor runs of the same samples | | 0.0104 |
 
-The two parts are uncorrelated (correlation -0.03). At mid-gray the current moves by d ln(I)/dV(G) = 6.46 /V. VGS_comp spreads by 2.05 mV from one sample to the next, but it follows the driver's own threshold, and the pixel's whole part of the current's spread is 0.17%. The mismatch bench's own figure at tt is 0.0119 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0132 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.1014 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
+The two parts are uncorrelated (correlation -0.01). At mid-gray the current moves by d ln(I)/dV(G) = 6.48 /V. VGS_comp spreads by 1.95 mV from one sample to the next, but it follows the driver's own threshold, and the pixel's whole part of the current's spread is 0.28%, up from 0.17% with the host's fixed VINT. The mismatch bench's own figure at tt is 0.0098 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0105 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.0836 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
 
 ## Temperature and the trim
 
