@@ -125,7 +125,7 @@ The gate-source voltage in emission is what the compensation left, moved by the 
 
 The term s Veff is the channel charge that the gate takes back when the supply switch pinches the drain end off. With it the gate's step at that edge is 50 mV at code 1 and 104 mV at code 16 at tt (the model bench's block run, extrapolated to VINT), so a constant step would miss by several percent. Droop is the gate's drift over the hold carried through the same operating point. Noise is an estimate, as ngspice has no periodic noise analysis: the driver's current noise from 1 Hz to 1 kHz from .noise with the gate held and the OLED in place, and the kT/C that each of the gate's two samplings leaves on it.
 
-Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 10) with the OLED in place.
+Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF and VINT during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 11) with the OLED in place.
 
 | corner | VINT (V) | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -137,7 +137,7 @@ Every parameter comes from block runs that the model bench (`python3 -m benches.
 
 These are the model bench's figures (row model_agreement, at most 3%), from `signoff sim signoff/numpixcolumn.toml model --corner CORNER` on the design as committed. The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%. VINT is read at CMP fall in the same run as the gate's steps, where the anode follows the generator's output until emission through a bench source, so the generator does not carry the written row's own load there. In the column the written row loads it, and VINT swings between 0.25 and 0.38 V during the precharge at tt before it settles again in the compensation. The model reads 0.35 to 1.67% low against the column. With the host's fixed 0.2 V VINT the same bench read 0.20 to 0.31%. We take VINT's movement through the line to be the cause, but the difference was not split further.
 
-`make model-records` runs the model per code at each corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`, parameters from the extracted array) and writes every figure to doc/model_records.md. The transistor points there are the extracted array with all sixteen rows written through the buffer and DAC at trim code 10. Square-law error is each code's current against a (VDATA - V0)^2 through codes 1 and 16, which is what the trim leaves. Droop is taken with the parameters found again at 70 C and the gate's drift from a 1.1 ms hold of row 0 at codes 1, 5 and 16 with its anode held at its emission level, interpolated between them.
+`make model-records` runs the model per code at each corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`, parameters from the extracted array) and writes every figure to doc/model_records.md. The transistor points there are the extracted array with all sixteen rows written through the buffer and DAC at trim code 11. Square-law error is each code's current against a (VDATA - V0)^2 through codes 1 and 16, which is what the trim leaves. Droop is taken with the parameters found again at 70 C and the gate's drift from a 1.1 ms hold of row 0 at codes 1, 5 and 16 with its anode held at its emission level, interpolated between them.
 
 | corner | model against transistors, worst code (%) | square-law error, worst code (%) | droop at 70 C, code 5 (%) | droop at 70 C, worst code (%) | noise 1 Hz to 1 kHz, code 5 (%) | sampled kT/C, code 5 (%) |
 |---|---|---|---|---|---|---|
