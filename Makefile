@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots temperature-curves clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots temperature-curves coded-curves clean
 
 all: tables rtl layout
 
@@ -90,6 +90,11 @@ TEMPERATURE_JOBS ?= 3
 temperature-curves: all
 	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) tempco_curve --corner {} -j 1 --out build/temperature/{}
 	$(PYTHON) -m plots.datasheet temperature build/temperature doc/midgray_temperature.png
+
+# Current against CODE through the gamma string at the five corners, each trimmed there, outside CI
+coded-curves: all
+	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) codes_coded --corner {} -j 1 --out build/coded/{}
+	$(PYTHON) -m plots.datasheet coded build/coded doc/current_vs_code_coded.png
 
 clean:
 	rm -rf build

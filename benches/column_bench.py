@@ -102,8 +102,9 @@ def corner_supply(name, configurations=CONFIGURATIONS):
         raise BenchError(f"corner {name!r} has no VPIX (vdd) or no VDDL (params.vlogic)") from None
 
 
-def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
-    """writes: (row, data level) in line order. Rows not written stay in emission."""
+def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None, coded=False):
+    """writes: (row, data level) in line order, or (row, code) where the column is coded. Rows
+    not written stay in emission."""
     starts = [START + index * line.LINE for index in range(len(writes))]
     stop = starts[-1] + line.LINE + settle
     # The header's supplies are set again, so that a trim can run at the corner's own VPIX
@@ -129,13 +130,16 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
         parts += [f"Vtrim{bit} trim{bit}_source 0 {level:g}", f"Rtrim{bit} trim{bit}_source trim{bit} 1k"]
 
     # HOST DATA, CHANGED AT EACH LINE START
-    points = [(0.0, writes[0][1])]
-    for start, (_, level) in zip(starts, writes):
-        points += [(start, points[-1][1]), (start + 20e-9, level)]
-    parts += [f".include {ROOT / 'cells' / 'column_buffer.spice'}",
-              "Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
-              "Rdin din_source din 1k",
-              "Xbuffer din data_near ibuf vpix 0 column_buffer"]
+    parts.append(f".include {ROOT / 'cells' / 'column_buffer.spice'}")
+    if coded:
+        parts += code_sources(starts, [code for _, code in writes], vdd)
+    else:
+        points = [(0.0, writes[0][1])]
+        for start, (_, level) in zip(starts, writes):
+            points += [(start, points[-1][1]), (start + 20e-9, level)]
+        parts += ["Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
+                  "Rdin din_source din 1k",
+                  "Xbuffer din data_near ibuf vpix 0 column_buffer"]
 
     # ROW LINES
     written = {row: start for start, (row, _) in zip(starts, writes)}
@@ -157,6 +161,32 @@ def deck(writes, trim, vdd, vlogic, settle=SETTLE, temp=None):
     return "\n".join(parts) + "\n", rows
 
 
+def code_bits(code):
+    """The five select lines of a code, low bit first. The sequencer latches 17 to 31 as 16."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= 31:
+        raise BenchError(f"code {code!r} is not a whole number from 0 to 31")
+    return [min(code, 16) >> bit & 1 for bit in range(5)]
+
+
+def code_sources(starts, codes, vdd):
+    """The column through its decoder: SRC high and the five select lines, at VPIX through 2 kohm
+    as the level shifters drive them, changing at each line start. DIN is left to its idle host."""
+    if len(starts) != len(codes) or not codes:
+        raise BenchError(f"{len(codes)} codes for {len(starts)} lines")
+    levels = [code_bits(code) for code in codes]
+    parts = [f".include {ROOT / 'cells' / 'code_decoder.spice'}",
+             f"Vsrc src_source 0 {vdd:g}", "Rsrc src_source src 2k", "Rdin din 0 1k"]
+    for bit in range(5):
+        points = [(0.0, levels[0][bit] * vdd)]
+        for start, bits in zip(starts, levels):
+            points += [(start, points[-1][1]), (start + line.EDGE, bits[bit] * vdd)]
+        parts += [f"Vcode{bit} code{bit}_source 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")",
+                  f"Rcode{bit} code{bit}_source code{bit} 2k"]
+    taps = " ".join(f"tap{index}" for index in range(17))
+    return parts + [f"Xdecoder {taps} din code4 code3 code2 code1 code0 src buffer_in vpix 0 code_decoder",
+                    "Xbuffer buffer_in data_near ibuf vpix 0 column_buffer"]
+
+
 def row_sources(row, starts, vdd):
     """Bench sources that drive one row's lines through 2 kohm for lines starting at the given times."""
     intervals = line.pulses(starts)
@@ -168,11 +198,11 @@ def row_sources(row, starts, vdd):
                     f"Rem{row} em{row}_source em{row} 2k"]
 
 
-def simulate(name, writes, trim, settle=SETTLE, temp=None, supply=None):
+def simulate(name, writes, trim, settle=SETTLE, temp=None, supply=None, coded=False):
     """The current of each written row, averaged at the end of the run, and its drift before.
     supply: (VPIX, VDDL) other than the run's."""
     vdd, vlogic = supply or (float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"]))
-    text, rows = deck(writes, trim, vdd, vlogic, settle, temp)
+    text, rows = deck(writes, trim, vdd, vlogic, settle, temp, coded)
     printed = run_ngspice(name, text)
     check_supply(printed, vdd, name)
     check_vint(printed, name)
@@ -236,13 +266,15 @@ def read_currents(text, rows, name="run"):
     return currents, drift
 
 
-def trim_code(codes, temp=None, supply=None, label=""):
+def trim_code(codes, temp=None, supply=None, label="", coded=False):
     """Codes 1 and 16 give the offset at the middle code, and again at each code picked; the trim
-    moves the offset onto the table's."""
+    moves the offset onto the table's. A coded column is read through CODE 1 and 16, and its
+    readings are taken at the table's levels, which the gamma taps hold to 1 mV."""
     target = target_offset(codes[0], codes[1] - codes[0])
+    writes = [(0, 1), (1, 16)] if coded else [(0, codes[0]), (1, codes[15])]
 
     def read(code):
-        reading, _ = simulate(f"trim{label}_{code}", [(0, codes[0]), (1, codes[15])], code, temp=temp, supply=supply)
+        reading, _ = simulate(f"trim{label}_{code}", writes, code, temp=temp, supply=supply, coded=coded)
         return Reading(codes[0], reading[0]), Reading(codes[15], reading[1])
 
     code, needed = refined_code(read, MIDDLE_CODE, VREF_STEP, target, TRIM_PASSES)
@@ -257,10 +289,12 @@ def law_figures(codes, measured, target):
     return law_error(codes, measured, target), law_error(codes, measured, refitted), abs(refitted - target)
 
 
-def codes_bench():
+def codes_bench(coded=False):
+    """The sixteen codes at the trimmed code, from DIN at the table's levels or through CODE."""
     _, codes = data_table()
-    trim, target = trim_code(codes)
-    currents, _ = simulate("codes", [(row, codes[row]) for row in range(16)], trim)
+    trim, target = trim_code(codes, coded=coded)
+    writes = [(row, row + 1 if coded else codes[row]) for row in range(16)]
+    currents, _ = simulate("codes", writes, trim, coded=coded)
     measured = [currents[row] for row in range(16)]
     error, refit_error, shift = law_figures(codes, measured, target)
 
@@ -268,6 +302,8 @@ def codes_bench():
     print(f"offset_shift_mv = {shift * 1e3:.3f}")
     print(f"law_error_pct = {error * 100:.4f}")
     print(f"law_error_refit_pct = {refit_error * 100:.4f}")
+    for code, current in enumerate(measured, start=1):
+        print(f"code{code}_na = {current * 1e9:.4f}")
     print(f"first_na = {measured[0] * 1e9:.4f}")
     print(f"mid_na = {measured[4] * 1e9:.4f}")
     print(f"last_na = {measured[15] * 1e9:.4f}")
@@ -421,7 +457,7 @@ def tempco_curve_bench():
 
 
 def main(argv):
-    benches = {"codes": codes_bench, "black": black_bench, "black_trim": black_trim_bench, "tempco": tempco_bench,
+    benches = {"codes": codes_bench, "codes_coded": lambda: codes_bench(coded=True), "black": black_bench, "black_trim": black_trim_bench, "tempco": tempco_bench,
                "tempco_curve": tempco_curve_bench}
     if len(argv) != 1 or argv[0] not in benches:
         raise BenchError(f"usage: python3 -m benches.column_bench {{{','.join(benches)}}}")

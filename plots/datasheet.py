@@ -230,7 +230,37 @@ def temperature_plot(curves, target):
     figure.savefig(target, dpi=80)
 
 
+def coded_curves(folder):
+    """The sixteen currents through CODE at each corner, in nA, from the codes_coded runs that
+    make coded-curves leaves in folder/CORNER, with the trim code that each run picked."""
+    curves = {}
+    for corner in CORNERS:
+        log = one(f"{corner}/spec/codes_coded/*/command.log", folder)
+        curves[corner] = {"trim": int(printed(log, "trim_code")),
+                          "current": [printed(log, f"code{code}_na") for code in range(1, 17)]}
+        if not all(value > 0 for value in curves[corner]["current"]):
+            raise PlotError(f"{log} holds a current that is not positive")
+    return curves
+
+
+def coded_plot(curves, target):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner, curve in curves.items():
+        axis.plot(range(1, 17), curve["current"], "o-", markersize=3, label=f"{corner}, trim code {curve['trim']}")
+    axis.set_yscale("log")
+    axis.set_xlabel("CODE")
+    axis.set_ylabel("OLED current (nA)")
+    axis.set_title("Current against CODE through the gamma string, trimmed at each corner, extracted array", fontsize=9)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
 def main(argv):
+    if argv[:1] == ["coded"] and len(argv) == 3:
+        coded_plot(coded_curves(pathlib.Path(argv[1])), argv[2])
+        return 0
     if argv[:1] == ["temperature"] and len(argv) == 3:
         curves = temperature_curves(pathlib.Path(argv[1]))
         temperature_plot(curves, argv[2])
@@ -255,7 +285,7 @@ def main(argv):
             print(f"budget_{name} = {value:.5f}" if name != "count" else f"budget_samples = {value}")
         return 0
     raise PlotError("usage: python3 -m plots.datasheet records MODEL_RUNS TARGET | curves MODEL_RUNS RUNS DOC"
-                    " | temperature RUNS TARGET")
+                    " | temperature RUNS TARGET | coded RUNS TARGET")
 
 
 if __name__ == "__main__":

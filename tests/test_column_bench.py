@@ -212,3 +212,53 @@ def test_black_drift_is_of_the_codes_used():
 def test_black_unread_code_fails():
     with pytest.raises(column_bench.BenchError, match="code 31"):
         column_bench.black_figures({0: 9, 70: 31}, {9: (57.5e-12, 0.0)})
+
+
+def test_code_bits_low_bit_first():
+    assert column_bench.code_bits(5) == [1, 0, 1, 0, 0]
+    assert column_bench.code_bits(16) == [0, 0, 0, 0, 1]
+    assert column_bench.code_bits(1) == [1, 0, 0, 0, 0]
+    assert column_bench.code_bits(0) == [0, 0, 0, 0, 0]
+
+
+def test_codes_above_sixteen_select_sixteen():
+    for code in range(17, 32):
+        assert column_bench.code_bits(code) == column_bench.code_bits(16)
+
+
+@pytest.mark.parametrize("code", [-1, 32, 5.0, "5", None, True])
+def test_code_outside_the_range_fails(code):
+    with pytest.raises(column_bench.BenchError):
+        column_bench.code_bits(code)
+
+
+def test_coded_deck_selects_each_line_code(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, rows = column_bench.deck([(0, 16), (1, 5)], 11, 5.0, 1.8, coded=True)
+    assert rows == [0, 1]
+    second = column_bench.START + line.LINE
+    # bit 4 is high for the first line and falls at the second line's start; bit 0 rises there
+    bit4 = re.search(r"(?m)^Vcode4 .*$", text)[0]
+    bit0 = re.search(r"(?m)^Vcode0 .*$", text)[0]
+    assert bit4.startswith("Vcode4 code4_source 0 pwl(0 5 ")
+    assert f"{second:.9g} 5 {second + line.EDGE:.9g} 0)" in bit4
+    assert bit0.startswith("Vcode0 code0_source 0 pwl(0 0 ")
+    assert f"{second:.9g} 0 {second + line.EDGE:.9g} 5)" in bit0
+    assert "Vsrc src_source 0 5" in text
+    assert re.search(r"(?m)^Xdecoder tap0 .* src buffer_in vpix 0 code_decoder$", text)
+    assert "Xbuffer buffer_in data_near ibuf vpix 0 column_buffer" in text
+    assert "Vdin" not in text
+
+
+def test_analog_deck_has_no_decoder(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text, _ = column_bench.deck([(0, 1.6)], 11, 5.0, 1.8)
+    assert "code_decoder" not in text
+    assert "Xbuffer din data_near ibuf vpix 0 column_buffer" in text
+
+
+def test_coded_deck_needs_a_code_for_each_line():
+    with pytest.raises(column_bench.BenchError):
+        column_bench.code_sources([1e-6, 9e-6], [5], 5.0)

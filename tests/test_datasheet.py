@@ -85,3 +85,40 @@ def test_temperature_curves_refuse_a_garbled_value(tmp_path):
         write_curve(tmp_path, corner, [(0, 24.0), (25, 25.0), (70, 26.0)], [17.0, "nan?", 35.0])
     with pytest.raises(ValueError):
         datasheet.temperature_curves(tmp_path)
+
+
+def coded_log(folder, corner, currents, trim=11):
+    path = folder / corner / "spec" / "codes_coded" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    lines = [f"trim_code = {trim}"] + [f"code{code}_na = {value}" for code, value in enumerate(currents, start=1)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_coded_curves_read_each_code_in_order(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        coded_log(tmp_path, corner, [10.0 * (code + index) for code in range(1, 17)], trim=index)
+    curves = datasheet.coded_curves(tmp_path)
+    assert curves["tt"]["current"][0] == pytest.approx(10.0)
+    assert curves["tt"]["current"][15] == pytest.approx(160.0)
+    assert curves["ss_cold"]["current"][0] == pytest.approx(20.0)
+    assert curves["ss_cold"]["trim"] == 1
+
+
+def test_coded_curves_need_every_code(tmp_path):
+    for corner in datasheet.CORNERS:
+        coded_log(tmp_path, corner, [10.0] * 15)
+    with pytest.raises(PlotError):
+        datasheet.coded_curves(tmp_path)
+
+
+def test_coded_curves_refuse_a_negative_current(tmp_path):
+    for corner in datasheet.CORNERS:
+        coded_log(tmp_path, corner, [10.0] * 15 + [-5.0])
+    with pytest.raises(PlotError):
+        datasheet.coded_curves(tmp_path)
+
+
+def test_coded_curves_need_every_corner(tmp_path):
+    coded_log(tmp_path, "tt", [10.0] * 16)
+    with pytest.raises(PlotError):
+        datasheet.coded_curves(tmp_path)

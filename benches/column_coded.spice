@@ -1,0 +1,62 @@
+whole column written through CODE, mid-gray after a white and after a black line
+* The sequencer runs in d_cosim, latches CODE and SRC at each line start, and drives row 0
+* and the decoder's select lines through kit buffers and level shifters. Row 0 is written at
+* CODE 16, 5, 0 and 5, with 8 us of emission after each mid-gray line for the anode to settle.
+.include fixture.spice
+.include ../cells/column_buffer.spice
+.include ../cells/code_decoder.spice
+.include rows_held.spice
+.include row_driver.spice
+* KLU loses its time step at the first clock edges once the VINT generator is in the deck, so
+* the column runs on the default sparse solver.
+.option gmin=1e-15
+
+.include trim_typical.spice
+
+* HOST LOGIC
+Vclock clock_source 0 pulse(0 {vlogic} 50n 2n 2n 48n 100n)
+Rclock clock_source clk 1k
+Vreset reset_source 0 pwl(0 0 150n 0 152n {vlogic})
+Rreset reset_source rst_n 1k
+Vstart start_source 0 pwl(0 0 0.3u 0 0.302u {vlogic} 0.4u {vlogic} 0.402u 0 8.1u 0 8.102u {vlogic} 8.2u {vlogic} 8.202u 0
++ 24.1u 0 24.102u {vlogic} 24.2u {vlogic} 24.202u 0 31.9u 0 31.902u {vlogic} 32u {vlogic} 32.002u 0)
+Rstart start_source line_start 1k
+Cwire_busy busy 0 10f  $ estimated host wire
+
+* HOST CODE
+* CODE moves with each line start: 16, 5, 0, 5. Bit 4 is high for the first line only, bits
+* 0 and 2 for the mid-gray lines.
+Vsrc src_source 0 {vlogic}
+Rsrc src_source src 1k
+Vcode4 code4_source 0 pwl(0 {vlogic} 8.1u {vlogic} 8.102u 0)
+Rcode4 code4_source code4 1k
+Rcode3 code3 0 1k
+Vcode2 code2_source 0 pwl(0 0 8.1u 0 8.102u {vlogic} 24.1u {vlogic} 24.102u 0 31.9u 0 31.902u {vlogic})
+Rcode2 code2_source code2 1k
+Rcode1 code1 0 1k
+Vcode0 code0_source 0 pwl(0 0 8.1u 0 8.102u {vlogic} 24.1u {vlogic} 24.102u 0 31.9u 0 31.902u {vlogic})
+Rcode0 code0_source code0 1k
+
+Xdriver clk rst_n line_start src code4 code3 code2 code1 code0 sel0 pre0 ref0 cmp0 wr0 em0 busy
++ lsrc lcode4 lcode3 lcode2 lcode1 lcode0 vddl vpix 0 row_driver
+
+* DECODER AND BUFFER
+Rdin din 0 1k
+Xdecoder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ din lcode4 lcode3 lcode2 lcode1 lcode0 lsrc buffer_in vpix 0 code_decoder
+Xbuffer buffer_in data_near ibuf vpix 0 column_buffer
+
+.control
+set num_threads=1
+* A failed operating point falls back to a transient one, run long enough for VINT to settle
+optran 1 1 1 100n 200u 0
+save i(vlight0) v(buffer_in) v(data) v(tap5) v(lcode4) v(lcode0) v(wr0) v(em0)
+tran 20n 48u
+meas tran after_white avg i(vlight0) from=22u to=24u
+meas tran after_black avg i(vlight0) from=46u to=48u
+meas tran tap5_v avg v(tap5) from=22u to=24u
+let midgray_na = abs(after_white) * 1e9
+let history_pct = 100 * abs(after_white - after_black) / abs(after_white)
+print midgray_na history_pct tap5_v
+.endc
+.end
