@@ -8,7 +8,11 @@ module sequencer_reset_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic line_start = 1'bx;
+  logic [4:0] code = 5'bx;
+  logic src = 1'bx;
   logic sel, pre, ref_line, cmp, wr, em, busy;
+  logic [4:0] line_code;
+  logic line_src;
 
   pixel_sequencer dut (.*);
 
@@ -20,11 +24,12 @@ module sequencer_reset_tb;
   bit checking = 1'b0;
 
   task automatic sample(input string moment);
-    logic [6:0] outputs;
-    string names [7] = '{"busy", "em", "wr", "cmp", "ref", "pre", "sel"};
-    outputs = {sel, pre, ref_line, cmp, wr, em, busy};
+    logic [12:0] outputs;
+    string names [13] = '{"line_code[0]", "line_code[1]", "line_code[2]", "line_code[3]",
+                          "line_code[4]", "line_src", "busy", "em", "wr", "cmp", "ref", "pre", "sel"};
+    outputs = {sel, pre, ref_line, cmp, wr, em, busy, line_src, line_code};
     checked++;
-    for (int bit_index = 0; bit_index < 7; bit_index++) begin
+    for (int bit_index = 0; bit_index < 13; bit_index++) begin
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
         unknown_outputs++;
         if (unknown_outputs <= 20)
@@ -42,9 +47,16 @@ module sequencer_reset_tb;
   always @(negedge clk) if (checking) sample("mid-cycle");
 
   // STIMULUS
-  // line_start is unknown whenever rst_n is low, as from a host that is still starting.
+  // line_start, CODE and SRC are unknown whenever rst_n is low, as from a host that is still
+  // starting.
   task automatic cycles(input int count);
     repeat (count) @(negedge clk);
+  endtask
+
+  task automatic host_ready();
+    line_start = 1'b0;
+    code = 5'd21;
+    src = 1'b1;
   endtask
 
   task automatic start_line(input int interval);
@@ -58,7 +70,7 @@ module sequencer_reset_tb;
     // Power-on: the first edge already counts
     checking = 1'b1;
     repeat (4) @(posedge clk);
-    #20 line_start = 1'b0;
+    #20 host_ready();
     #10 rst_n = 1'b1;
     @(negedge clk);
     cycles(3);
@@ -68,8 +80,10 @@ module sequencer_reset_tb;
     start_line(30);
     #20 rst_n = 1'b0;
     line_start = 1'bx;
+    code = 5'bx;
+    src = 1'bx;
     repeat (3) @(posedge clk);
-    #20 line_start = 1'b0;
+    #20 host_ready();
     #10 rst_n = 1'b1;
     @(negedge clk);
     cycles(3);

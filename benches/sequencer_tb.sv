@@ -10,7 +10,11 @@ module sequencer_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic line_start = 1'b0;
+  logic [4:0] code = 5'd0;
+  logic src = 1'b0;
   logic sel, pre, ref_line, cmp, wr, em, busy;
+  logic [4:0] line_code;
+  logic line_src;
 
   pixel_sequencer dut (.*);
 
@@ -43,8 +47,11 @@ module sequencer_tb;
 
   // A line takes LineCycles clock edges from the edge that samples its start, and the
   // next line may start on the edge that ends it. A start sampled earlier is ignored.
+  // CODE and SRC are taken on the edge that starts a line, with codes above 16 as 16.
   int position = -1;        // cycle of the running line, -1 between lines
   logic emitting = 1'b0;    // EM between lines: high after a whole line, low after reset
+  logic [4:0] model_code = 5'd0;
+  logic model_src = 1'b0;
   int lines_started = 0;
   int starts_ignored = 0;
   int lines_written = 0;
@@ -55,9 +62,13 @@ module sequencer_tb;
       if (position >= 0) resets_in_line++;
       position = -1;
       emitting = 1'b0;
+      model_code = 5'd0;
+      model_src = 1'b0;
     end else if (line_start && (position < 0 || position == LineCycles - 1)) begin
       position = 0;
       lines_started++;
+      model_code = (code > 5'd16) ? 5'd16 : code;
+      model_src = src;
     end else if (position >= 0) begin
       if (line_start) starts_ignored++;
       position++;
@@ -69,9 +80,9 @@ module sequencer_tb;
     end
   end
 
-  function automatic logic [6:0] expected();
-    if (position < 0) return {5'b00000, emitting, 1'b0};
-    return {pattern[position], 1'b1};
+  function automatic logic [12:0] expected();
+    if (position < 0) return {5'b00000, emitting, 1'b0, model_src, model_code};
+    return {pattern[position], 1'b1, model_src, model_code};
   endfunction
 
   // COMPARISON
@@ -80,19 +91,33 @@ module sequencer_tb;
   bit checking = 1'b0;
 
   task automatic compare(input string moment);
-    logic [6:0] actual;
-    logic [6:0] wanted;
-    string names [7] = '{"busy", "em", "wr", "cmp", "ref", "pre", "sel"};
-    actual = {sel, pre, ref_line, cmp, wr, em, busy};
+    logic [12:0] actual;
+    logic [12:0] wanted;
+    string names [13] = '{"line_code[0]", "line_code[1]", "line_code[2]", "line_code[3]",
+                          "line_code[4]", "line_src", "busy", "em", "wr", "cmp", "ref", "pre", "sel"};
+    actual = {sel, pre, ref_line, cmp, wr, em, busy, line_src, line_code};
     wanted = expected();
     checked++;
-    for (int bit_index = 0; bit_index < 7; bit_index++) begin
+    for (int bit_index = 0; bit_index < 13; bit_index++) begin
       if (actual[bit_index] !== wanted[bit_index]) begin
         failures++;
         if (failures <= ReportedMismatches)
           $display("mismatch at %0d ns (%s, line cycle %0d): %s is %b, model %b", $time, moment,
                    position, names[bit_index], actual[bit_index], wanted[bit_index]);
       end
+    end
+  endtask
+
+  // Fixed answers for the latch cases, apart from the model
+  int latch_checks = 0;
+
+  task automatic expect_latched(input logic [4:0] wanted_code, input logic wanted_src, input string moment);
+    latch_checks++;
+    if (line_code !== wanted_code || line_src !== wanted_src) begin
+      failures++;
+      if (failures <= ReportedMismatches)
+        $display("latch at %0d ns (%s): line_code %b line_src %b, expected %b %b", $time, moment,
+                 line_code, line_src, wanted_code, wanted_src);
     end
   endtask
 
@@ -106,9 +131,10 @@ module sequencer_tb;
   end
 
   // STIMULUS
-  // line_start changes just after a falling clock edge, so each pulse is sampled by one
-  // rising edge.
+  // line_start, CODE and SRC change just after a falling clock edge, so each pulse is sampled
+  // by one rising edge. CODE and SRC take new values with each pulse and again as it ends.
   int seed = 17;
+  int code_seed = 29;
   int busy_intervals [10] = '{1, 2, 7, 30, 49, 50, 69, 72, 75, 76};
   int reset_cycles [11] = '{0, 1, 4, 7, 20, 48, 60, 70, 72, 74, 76};
 
@@ -116,12 +142,30 @@ module sequencer_tb;
     repeat (count) @(negedge clk);
   endtask
 
+  task automatic new_code();
+    code = 5'($unsigned($random(code_seed)) % 32);
+    src = 1'($unsigned($random(code_seed)) % 2);
+  endtask
+
   // A start pulse of the given width, then the rest of the interval to the next pulse
   task automatic start_line(input int interval, input int width = 1);
+    new_code();
     line_start = 1'b1;
     cycles(width);
     line_start = 1'b0;
+    new_code();
     cycles(interval - width);
+  endtask
+
+  // A one-cycle start pulse with the given code and source, which change to others after it
+  task automatic start_with(input logic [4:0] value, input logic source);
+    code = value;
+    src = source;
+    line_start = 1'b1;
+    cycles(1);
+    line_start = 1'b0;
+    code = ~value;
+    src = !source;
   endtask
 
   // rst_n falls 20 ns after the present falling clock edge, and rises 30 ns after a rising one
@@ -163,6 +207,45 @@ module sequencer_tb;
     start_line(3 * LineCycles + 10, 3 * LineCycles);
     cycles(90);
 
+    // CODE and SRC taken at the start, and changed during the line and between lines
+    start_with(5'd5, 1'b1);
+    expect_latched(5'd5, 1'b1, "line cycle 0");
+    cycles(20);
+    code = 5'd9;
+    cycles(20);
+    expect_latched(5'd5, 1'b1, "line cycle 40, CODE and SRC changed");
+    cycles(LineCycles);
+    expect_latched(5'd5, 1'b1, "idle after the line");
+    start_with(5'd12, 1'b0);
+    expect_latched(5'd12, 1'b0, "next line");
+    cycles(LineCycles + 5);
+
+    // Every code in back-to-back lines, SRC alternating. Codes 17 to 31 are taken as 16.
+    for (int value = 0; value < 32; value++) begin
+      start_with(5'(value), 1'(value % 2));
+      expect_latched(value > 16 ? 5'd16 : 5'(value), 1'(value % 2), "first cycle of the code sweep");
+      cycles(LineCycles - 1);
+      expect_latched(value > 16 ? 5'd16 : 5'(value), 1'(value % 2), "last cycle of the code sweep");
+    end
+    cycles(90);
+
+    // Reset during a line clears both, and they stay clear with CODE and SRC set until a start
+    start_with(5'd16, 1'b1);
+    cycles(30);
+    code = 5'd16;
+    src = 1'b1;
+    expect_latched(5'd16, 1'b1, "before reset");
+    #20 rst_n = 1'b0;
+    #1 expect_latched(5'd0, 1'b0, "1 ns after reset");
+    repeat (2) @(posedge clk);
+    #30 rst_n = 1'b1;
+    @(negedge clk);
+    cycles(LineCycles);
+    expect_latched(5'd0, 1'b0, "idle after reset");
+    start_with(5'd3, 1'b1);
+    expect_latched(5'd3, 1'b1, "first line after reset");
+    cycles(LineCycles + 5);
+
     // Reset in each step of a line, while idle, and with line_start high through it
     for (int index = 0; index < 11; index++) begin
       start_line(reset_cycles[index] + 1);
@@ -185,6 +268,7 @@ module sequencer_tb;
     $display("starts_ignored = %0d", starts_ignored);
     $display("lines_written = %0d", lines_written);
     $display("resets_in_line = %0d", resets_in_line);
+    $display("latch_checks = %0d", latch_checks);
     $display("checked = %0d", checked);
     $display("failures = %0d", failures);
     $finish;

@@ -5,13 +5,17 @@ module pixel_sequencer (
   input  logic clk,
   input  logic rst_n,
   input  logic line_start,
+  input  logic [4:0] code,
+  input  logic src,        // 0 for DIN, 1 for the code decoder
   output logic sel,
   output logic pre,
   output logic ref_line,  // REF row line, renamed because ref is a keyword
   output logic cmp,
   output logic wr,
   output logic em,
-  output logic busy
+  output logic busy,
+  output logic [4:0] line_code,
+  output logic line_src
 );
 
   // LINE STEPS, first cycle of each
@@ -24,6 +28,8 @@ module pixel_sequencer (
   localparam int unsigned SelectEnd       = 71;
   localparam int unsigned EmitStart       = 73;
   localparam int unsigned LineCycles      = 77;
+
+  localparam logic [4:0] LastCode = 5'd16;
 
   logic [6:0] cycle;
   logic [6:0] next_cycle;
@@ -80,6 +86,19 @@ module pixel_sequencer (
         cmp      <= 1'b0;
         wr       <= 1'b0;
       end
+    end
+  end
+
+  // LINE CODE AND SOURCE
+  // Loaded only on the edge that starts a line and held to the next start. Codes above 16
+  // select code 16.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      line_code <= '0;
+      line_src  <= 1'b0;
+    end else if (start) begin
+      line_code <= (code > LastCode) ? LastCode : code;
+      line_src  <= src;
     end
   end
 

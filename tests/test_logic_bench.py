@@ -44,6 +44,8 @@ def test_rtl_passes_both_benches(tmp_path):
     reset = logic_bench.run("sequencer_reset_tb", tmp_path)
     assert sequence["failures"] == 0 and sequence["checked"] > 5000
     assert reset["unknown_outputs"] == 0 and reset["checked"] > 300
+    log = (tmp_path / "sequencer_tb.log").read_text()
+    assert logic_bench.read_counts(log, ["latch_checks"])["latch_checks"] >= 70
 
 
 @pytest.mark.parametrize("write_start", [49, 51])
@@ -60,6 +62,23 @@ def test_write_moved_one_cycle_fails_once_a_line(tmp_path, write_start):
 def test_start_refused_on_last_cycle_fails(tmp_path):
     rtl = changed_rtl(tmp_path, "(!busy || cycle == 7'(LineCycles - 1))", "!busy")
     assert logic_bench.run("sequencer_tb", tmp_path, rtl)["failures"] > 0
+
+
+@pytest.mark.parametrize("old, new", [
+    ("    end else if (start) begin\n      line_code", "    end else begin\n      line_code"),
+    ("(code > LastCode) ? LastCode : code", "code"),
+    ("LastCode = 5'd16", "LastCode = 5'd15"),
+    ("line_src  <= src;", "line_src  <= !src;"),
+    ("    end else if (start) begin\n      line_code", "    end else if (line_start && !busy) begin\n      line_code"),
+])
+def test_latch_taken_at_the_wrong_time_or_value_fails(tmp_path, old, new):
+    rtl = changed_rtl(tmp_path, old, new)
+    assert logic_bench.run("sequencer_tb", tmp_path, rtl)["failures"] > 0
+
+
+def test_code_left_out_of_reset_is_unknown(tmp_path):
+    rtl = changed_rtl(tmp_path, "      line_code <= '0;\n", "")
+    assert logic_bench.run("sequencer_reset_tb", tmp_path, rtl)["unknown_outputs"] > 0
 
 
 def test_emission_left_out_of_reset_is_unknown(tmp_path):
