@@ -22,7 +22,19 @@ Vstart start_source 0 pwl(0 0 0.3u 0 0.302u {vlogic} 0.4u {vlogic} 0.402u 0 8.1u
 + 24.1u 0 24.102u {vlogic} 24.2u {vlogic} 24.202u 0 31.9u 0 31.902u {vlogic} 32u {vlogic} 32.002u 0)
 Rstart start_source line_start 1k
 Cwire_busy busy 0 10f  $ estimated host wire
-Xdriver clk rst_n line_start sel0 pre0 ref0 cmp0 wr0 em0 busy vddl vpix 0 row_driver
+Rsrc src 0 1k
+Rcode4 code4 0 1k
+Rcode3 code3 0 1k
+Rcode2 code2 0 1k
+Rcode1 code1 0 1k
+Rcode0 code0 0 1k
+Xdriver clk rst_n line_start src code4 code3 code2 code1 code0 sel0 pre0 ref0 cmp0 wr0 em0 busy lsrc lcode4 lcode3 lcode2 lcode1 lcode0 vddl vpix 0 row_driver
+Cwire_lsrc lsrc 0 20f  $ estimated wire load
+Cwire_lcode4 lcode4 0 20f  $ estimated wire load
+Cwire_lcode3 lcode3 0 20f  $ estimated wire load
+Cwire_lcode2 lcode2 0 20f  $ estimated wire load
+Cwire_lcode1 lcode1 0 20f  $ estimated wire load
+Cwire_lcode0 lcode0 0 20f  $ estimated wire load
 
 * BUFFER AND HOST DATA
 * DIN moves with each line start: white, mid-gray, black, mid-gray

@@ -17,7 +17,19 @@ Vreset reset_source 0 pwl(0 0 150n 0 152n {vlogic})
 Rreset reset_source rst_n 1k
 Rstart line_start 0 1k
 Cwire_busy busy 0 10f  $ estimated host wire
-Xdriver clk rst_n line_start sel0 pre0 ref0 cmp0 wr0 em0 busy vddl vpix 0 row_driver
+Rsrc src 0 1k
+Rcode4 code4 0 1k
+Rcode3 code3 0 1k
+Rcode2 code2 0 1k
+Rcode1 code1 0 1k
+Rcode0 code0 0 1k
+Xdriver clk rst_n line_start src code4 code3 code2 code1 code0 sel0 pre0 ref0 cmp0 wr0 em0 busy lsrc lcode4 lcode3 lcode2 lcode1 lcode0 vddl vpix 0 row_driver
+Cwire_lsrc lsrc 0 20f  $ estimated wire load
+Cwire_lcode4 lcode4 0 20f  $ estimated wire load
+Cwire_lcode3 lcode3 0 20f  $ estimated wire load
+Cwire_lcode2 lcode2 0 20f  $ estimated wire load
+Cwire_lcode1 lcode1 0 20f  $ estimated wire load
+Cwire_lcode0 lcode0 0 20f  $ estimated wire load
 
 * BUFFER AND HOST DATA
 Vdin din_source 0 {vmid}

@@ -15,7 +15,19 @@ rreset reset_src rst_n 1k
 vstart start_src 0 pulse(0 {vlogic} 300n 2n 2n 98n 8u)
 rstart start_src line_start 1k
 
-xdriver clk rst_n line_start sel pre ref cmp wr em busy vddl vpix 0 row_driver
+rsrc src 0 1k
+rcode4 code4 0 1k
+rcode3 code3 0 1k
+rcode2 code2 0 1k
+rcode1 code1 0 1k
+rcode0 code0 0 1k
+xdriver clk rst_n line_start src code4 code3 code2 code1 code0 sel pre ref cmp wr em busy lsrc lcode4 lcode3 lcode2 lcode1 lcode0 vddl vpix 0 row_driver
+Cwire_lsrc lsrc 0 20f  $ estimated wire load
+Cwire_lcode4 lcode4 0 20f  $ estimated wire load
+Cwire_lcode3 lcode3 0 20f  $ estimated wire load
+Cwire_lcode2 lcode2 0 20f  $ estimated wire load
+Cwire_lcode1 lcode1 0 20f  $ estimated wire load
+Cwire_lcode0 lcode0 0 20f  $ estimated wire load
 
 * ROW LINE LOADS
 * Each line carries 1 pF of row wire (estimated wire load) and one pixel switch gate,
