@@ -7,7 +7,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # DRIVERS AND LOADS
-set inputs [list [get_ports line_start] [get_ports rst_n]]
+set inputs [list [get_ports line_start] [get_ports rst_n] [get_ports src] [get_ports {code[*]}]]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 $outputs  ;# level shifter input and its wire
