@@ -39,6 +39,12 @@ Rcode0 code0_source code0 1k
 
 Xdriver clk rst_n line_start src code4 code3 code2 code1 code0 sel0 pre0 ref0 cmp0 wr0 em0 busy
 + lsrc lcode4 lcode3 lcode2 lcode1 lcode0 vddl vpix 0 row_driver
+Cwire_lsrc lsrc 0 20f  $ estimated wire load
+Cwire_lcode4 lcode4 0 20f  $ estimated wire load
+Cwire_lcode3 lcode3 0 20f  $ estimated wire load
+Cwire_lcode2 lcode2 0 20f  $ estimated wire load
+Cwire_lcode1 lcode1 0 20f  $ estimated wire load
+Cwire_lcode0 lcode0 0 20f  $ estimated wire load
 
 * DECODER AND BUFFER
 Rdin din 0 1k
