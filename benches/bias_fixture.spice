@@ -1,4 +1,6 @@
 .include ../cells/vint_generator.spice
+.include ../cells/gamma_reference.spice
+.include ../cells/gamma_string.spice
 
 * SUPPLIES OF THE COLUMN
 Vddl vddl_source 0 {vlogic}
@@ -8,6 +10,10 @@ Rrefin refin_source refin 1k
 Ihost vpix ibias 1u
 
 * BIAS AND VINT
-Xbias ibias ibuf idac ivint vpix 0 bias
+Xbias ibias ibuf idac ivint igam vpix 0 bias
 Xvint vint refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
+
+* GAMMA REFERENCE AND STRING
+Xgamma_reference refin gamma_fb gtop igam vpix 0 gamma_reference
+Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string

@@ -9,7 +9,8 @@ rrefin REFSOURCE REFIN 1k
 
 * BIAS
 ihost VPIX HOST 1u
-xbias HOST IBUF IDAC IVINT VPIX 0 bias
+xbias HOST IBUF IDAC IVINT IGAM VPIX 0 bias
+ridle_gam IGAM VPIX 1k
 * Column buffer on the other bias output, holding its line
 .include ../cells/column_buffer.spice
 .include data_load.spice

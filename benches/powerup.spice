@@ -9,6 +9,8 @@ power-up of the row lines with the sequencer held in reset, both supply orders
 .include ../cells/vref_dac.spice
 .include ../cells/column_buffer.spice
 .include ../cells/vint_generator.spice
+.include ../cells/gamma_reference.spice
+.include ../cells/gamma_string.spice
 .include data_table.spice
 .option gmin=1e-15
 
@@ -48,7 +50,9 @@ xshiftwr bwr wr0 vddl vpix 0 level_shifter
 xshiftem bem em0 vddl vpix 0 level_shifter
 
 * COLUMN
-Xbias ibias ibuf idac ivint vpix 0 bias
+Xbias ibias ibuf idac ivint igam vpix 0 bias
+Xgamma_reference refin gamma_fb gtop igam vpix 0 gamma_reference
+Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
 Xvint vint refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 Xbuffer din data_near ibuf vpix 0 column_buffer

@@ -8,9 +8,10 @@ vpix VPIX 0 {vdd}
 vrefin REFSOURCE 0 1.8
 rrefin REFSOURCE REFIN 1k
 ihost VPIX HOST 1u
-xbias HOST IBUF IDAC IVINT VPIX 0 bias
+xbias HOST IBUF IDAC IVINT IGAM VPIX 0 bias
 rbuf IBUF VPIX 1k
 rdac IDAC VPIX 1k
+rgam IGAM VPIX 1k
 
 * GENERATOR AND LINE
 * The generator has its own VPIX source, so its power is read apart from the host bias.

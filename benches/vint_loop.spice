@@ -8,9 +8,10 @@ VINT generator loop gain with the pixel column on VINT
 vrefin REFSOURCE 0 1.8
 rrefin REFSOURCE REFIN 1k
 ihost vpix HOST 1u
-xbias HOST IBUF IDAC IVINT vpix 0 bias
+xbias HOST IBUF IDAC IVINT IGAM vpix 0 bias
 rbuf IBUF vpix 1k
 rdac IDAC vpix 1k
+rgam IGAM vpix 1k
 Vvref vref_source 0 1.6
 Rvref vref_source vref 1k
 Vdata data_source 0 {vmid}

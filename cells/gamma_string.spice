@@ -1,0 +1,111 @@
+.subckt gamma_string GTOP FB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VSS
+
+* STRIPS
+* Every strip is 1.41 um wide, as in vref_divider, so a corner's width bias moves the
+* whole string alike. A unit strip drops one code step, 43.9 mV at REFIN 1.8 V. Unlike
+* vref_divider's short strips, one 20 um strip makes a unit, because its contact head adds
+* only 0.2% of spread against the body's 0.7%. Where a span is not a whole number of steps,
+* one part strip of fitted length makes up the rest. The part strips were fitted with the
+* contact head's voltage coefficient, so refit them if the unit changes.
+* Unit strips of 4.86 kohm, 9.04 uA down the string, 255 kohm from GTOP to VSS
+.param unit_length = 20.0
+.param black_length = 7.055
+.param low_length = 21.645
+.param below_length = 10.145
+.param above_length = 8.645
+
+* BLACK, 11 UNITS AND A PART
+XRB1 VSS B1 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB2 B1 B2 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB3 B2 B3 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB4 B3 B4 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB5 B4 B5 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB6 B5 B6 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB7 B6 B7 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB8 B7 B8 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB9 B8 B9 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB10 B9 B10 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRB11 B10 B11 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRBP B11 T0 VSS sky130_fd_pr__res_high_po_1p41 l={black_length}
+
+* BLACK TO CODE 1, 23 UNITS AND A PART
+XRL1 T0 L1 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL2 L1 L2 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL3 L2 L3 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL4 L3 L4 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL5 L4 L5 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL6 L5 L6 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL7 L6 L7 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL8 L7 L8 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL9 L8 L9 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL10 L9 L10 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL11 L10 L11 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL12 L11 L12 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL13 L12 L13 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL14 L13 L14 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL15 L14 L15 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL16 L15 L16 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL17 L16 L17 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL18 L17 L18 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL19 L18 L19 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL20 L19 L20 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL21 L20 L21 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL22 L21 L22 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRL23 L22 L23 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRLP L23 T1 VSS sky130_fd_pr__res_high_po_1p41 l={low_length}
+
+* CODES 1 TO 6
+XRC1 T1 T2 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC2 T2 T3 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC3 T3 T4 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC4 T4 T5 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC5 T5 T6 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+
+* FEEDBACK POINT, AT REFIN BETWEEN CODES 6 AND 7
+XRFB T6 FB VSS sky130_fd_pr__res_high_po_1p41 l={below_length}
+XRFA FB T7 VSS sky130_fd_pr__res_high_po_1p41 l={above_length}
+
+* CODES 7 TO 16
+XRC7 T7 T8 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC8 T8 T9 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC9 T9 T10 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC10 T10 T11 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC11 T11 T12 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC12 T12 T13 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC13 T13 T14 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC14 T14 T15 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+
+* FEEDBACK LEAD
+* CLEAD carries GTOP onto FB above the loop's crossing, so that the buffers' inputs on the
+* taps beside FB do not lag the feedback.
+XCLEAD FB GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+
+* TOP, 2 UNITS
+* GTOP sits two steps above code 16, at 1.280 REFIN (2.303 V), so that the eight buffer
+* inputs on code 16 hang behind 9.7 kohm of string and not on the amplifier's output.
+XRT1 T16 H1 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+
+* TAP LINES
+* Estimated wire load of each tap's line across the eight columns' decoders.
+CT0 T0 VSS 30f
+CT1 T1 VSS 30f
+CT2 T2 VSS 30f
+CT3 T3 VSS 30f
+CT4 T4 VSS 30f
+CT5 T5 VSS 30f
+CT6 T6 VSS 30f
+CT7 T7 VSS 30f
+CT8 T8 VSS 30f
+CT9 T9 VSS 30f
+CT10 T10 VSS 30f
+CT11 T11 VSS 30f
+CT12 T12 VSS 30f
+CT13 T13 VSS 30f
+CT14 T14 VSS 30f
+CT15 T15 VSS 30f
+CT16 T16 VSS 30f
+CFB FB VSS 5f  $ estimated wire load
+
+.ends gamma_string
