@@ -6,75 +6,71 @@
 * vref_divider's short strips, one 20 um strip makes a unit, because its contact head adds
 * only 0.2% of spread against the body's 0.7%. Where a span is not a whole number of steps,
 * one part strip of fitted length makes up the rest. The part strips were fitted with the
-* contact head's voltage coefficient, so refit them if the unit changes.
-* Unit strips of 4.86 kohm, 9.04 uA down the string, 255 kohm from GTOP to VSS
-.param unit_length = 20.0
-.param black_length = 7.055
-.param low_length = 21.645
-.param below_length = 10.145
-.param above_length = 8.645
+* contact head's voltage coefficient, so refit them if the unit changes. The lengths are
+* written out on each strip, because a .param here breaks decks that read this file twice.
+* Unit strips of 20 um and 4.86 kohm, 9.04 uA down the string, 255 kohm from GTOP to VSS
 
 * BLACK, 11 UNITS AND A PART
-XRB1 VSS B1 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB2 B1 B2 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB3 B2 B3 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB4 B3 B4 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB5 B4 B5 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB6 B5 B6 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB7 B6 B7 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB8 B7 B8 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB9 B8 B9 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB10 B9 B10 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRB11 B10 B11 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRBP B11 T0 VSS sky130_fd_pr__res_high_po_1p41 l={black_length}
+XRB1 VSS B1 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB2 B1 B2 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB3 B2 B3 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB4 B3 B4 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB5 B4 B5 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB6 B5 B6 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB7 B6 B7 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB8 B7 B8 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB9 B8 B9 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB10 B9 B10 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRB11 B10 B11 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRBP B11 T0 VSS sky130_fd_pr__res_high_po_1p41 l=7.055
 
 * BLACK TO CODE 1, 23 UNITS AND A PART
-XRL1 T0 L1 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL2 L1 L2 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL3 L2 L3 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL4 L3 L4 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL5 L4 L5 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL6 L5 L6 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL7 L6 L7 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL8 L7 L8 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL9 L8 L9 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL10 L9 L10 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL11 L10 L11 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL12 L11 L12 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL13 L12 L13 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL14 L13 L14 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL15 L14 L15 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL16 L15 L16 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL17 L16 L17 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL18 L17 L18 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL19 L18 L19 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL20 L19 L20 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL21 L20 L21 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL22 L21 L22 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRL23 L22 L23 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRLP L23 T1 VSS sky130_fd_pr__res_high_po_1p41 l={low_length}
+XRL1 T0 L1 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL2 L1 L2 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL3 L2 L3 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL4 L3 L4 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL5 L4 L5 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL6 L5 L6 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL7 L6 L7 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL8 L7 L8 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL9 L8 L9 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL10 L9 L10 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL11 L10 L11 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL12 L11 L12 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL13 L12 L13 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL14 L13 L14 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL15 L14 L15 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL16 L15 L16 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL17 L16 L17 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL18 L17 L18 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL19 L18 L19 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL20 L19 L20 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL21 L20 L21 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL22 L21 L22 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRL23 L22 L23 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRLP L23 T1 VSS sky130_fd_pr__res_high_po_1p41 l=21.645
 
 * CODES 1 TO 6
-XRC1 T1 T2 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC2 T2 T3 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC3 T3 T4 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC4 T4 T5 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC5 T5 T6 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC1 T1 T2 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC2 T2 T3 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC3 T3 T4 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC4 T4 T5 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC5 T5 T6 VSS sky130_fd_pr__res_high_po_1p41 l=20
 
 * FEEDBACK POINT, AT REFIN BETWEEN CODES 6 AND 7
-XRFB T6 FB VSS sky130_fd_pr__res_high_po_1p41 l={below_length}
-XRFA FB T7 VSS sky130_fd_pr__res_high_po_1p41 l={above_length}
+XRFB T6 FB VSS sky130_fd_pr__res_high_po_1p41 l=10.145
+XRFA FB T7 VSS sky130_fd_pr__res_high_po_1p41 l=8.645
 
 * CODES 7 TO 16
-XRC7 T7 T8 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC8 T8 T9 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC9 T9 T10 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC10 T10 T11 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC11 T11 T12 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC12 T12 T13 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC13 T13 T14 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC14 T14 T15 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRC7 T7 T8 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC8 T8 T9 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC9 T9 T10 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC10 T10 T11 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC11 T11 T12 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC12 T12 T13 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC13 T13 T14 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC14 T14 T15 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l=20
 
 * FEEDBACK LEAD
 * CLEAD carries GTOP onto FB above the loop's crossing, so that the buffers' inputs on the
@@ -84,8 +80,8 @@ XCLEAD FB GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 * TOP, 2 UNITS
 * GTOP sits two steps above code 16, at 1.280 REFIN (2.303 V), so that the eight buffer
 * inputs on code 16 hang behind 9.7 kohm of string and not on the amplifier's output.
-XRT1 T16 H1 VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
-XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l={unit_length}
+XRT1 T16 H1 VSS sky130_fd_pr__res_high_po_1p41 l=20
+XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l=20
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.
