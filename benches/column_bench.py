@@ -174,8 +174,7 @@ def code_sources(starts, codes, vdd):
     if len(starts) != len(codes) or not codes:
         raise BenchError(f"{len(codes)} codes for {len(starts)} lines")
     levels = [code_bits(code) for code in codes]
-    parts = [f".include {ROOT / 'cells' / 'code_decoder.spice'}",
-             f"Vsrc src_source 0 {vdd:g}", "Rsrc src_source src 2k", "Rdin din 0 1k"]
+    parts = [f"Vsrc src_source 0 {vdd:g}", "Rsrc src_source src 2k", "Rdin din 0 1k"]
     for bit in range(5):
         points = [(0.0, levels[0][bit] * vdd)]
         for start, bits in zip(starts, levels):

@@ -4,7 +4,6 @@ whole column written through CODE, mid-gray after a white and after a black line
 * CODE 16, 5, 0 and 5, with 8 us of emission after each mid-gray line for the anode to settle.
 .include fixture.spice
 .include ../cells/column_buffer.spice
-.include ../cells/code_decoder.spice
 .include rows_held.spice
 .include row_driver.spice
 * KLU loses its time step at the first clock edges once the VINT generator is in the deck, so

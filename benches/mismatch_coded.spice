@@ -4,7 +4,6 @@ mid-gray spread of one column written through CODE 5
 * through its decoder at CODE 5 with the compensation phase, as in the mismatch deck's first line.
 .include fixture.spice
 .include ../cells/column_buffer.spice
-.include ../cells/code_decoder.spice
 .include rows_held.spice
 .option gmin=1e-15 klu
 
