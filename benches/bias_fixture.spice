@@ -1,6 +1,4 @@
 .include ../cells/vint_generator.spice
-.include ../cells/gamma_reference.spice
-.include ../cells/gamma_string.spice
 
 * SUPPLIES OF THE COLUMN
 Vddl vddl_source 0 {vlogic}

@@ -3,9 +3,6 @@ gamma reference loop gain, string and eight columns' decoders and buffer inputs 
 * the taps beside FB, and code 16 on the tap beside GTOP.
 .include data_table.spice
 .include data_load.spice
-.include ../cells/gamma_reference.spice
-.include ../cells/gamma_string.spice
-.include ../cells/code_decoder.spice
 .include ../cells/column_buffer.spice
 .csparam vdd={vdd}
 

@@ -5,7 +5,6 @@ gamma string settling of eight columns switching together from code 0 to 16 and 
 .include fixture.spice
 .include rows_held.spice
 .include data_table.spice
-.include ../cells/code_decoder.spice
 .include ../cells/column_buffer.spice
 .csparam vblack={vblack}
 .csparam vwhite={vwhite}

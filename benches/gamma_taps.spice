@@ -3,9 +3,6 @@ gamma taps against the data table, with eight columns' decoders and buffer input
 * VPIX source, so that its power and the string's are read apart from the columns.
 .include data_table.spice
 .include data_load.spice
-.include ../cells/gamma_reference.spice
-.include ../cells/gamma_string.spice
-.include ../cells/code_decoder.spice
 .include ../cells/column_buffer.spice
 .csparam vblack={vblack}
 .csparam vcode1={vcode1}

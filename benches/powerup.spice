@@ -9,8 +9,6 @@ power-up of the row lines with the sequencer held in reset, both supply orders
 .include ../cells/vref_dac.spice
 .include ../cells/column_buffer.spice
 .include ../cells/vint_generator.spice
-.include ../cells/gamma_reference.spice
-.include ../cells/gamma_string.spice
 .include data_table.spice
 .option gmin=1e-15
 
