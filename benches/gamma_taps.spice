@@ -4,6 +4,9 @@ gamma taps against the data table, with eight columns' decoders and buffer input
 .include data_table.spice
 .include data_load.spice
 .include ../cells/column_buffer.spice
+.include ../cells/vref_dac.spice
+.include ../cells/vint_generator.spice
+.include trim_typical.spice
 .csparam vblack={vblack}
 .csparam vcode1={vcode1}
 .csparam vstep={vstep}
@@ -20,8 +23,15 @@ Rdin din_source din 1k
 Ihost vpix ibias 1u
 Xbias ibias ibuf idac ivint igam vpix 0 bias
 Ridle_buf ibuf vpix 1k
-Ridle_dac idac vpix 1k
-Ridle_vint ivint vpix 1k
+
+* REFIN'S OTHER LOADS
+* The column's VREF string and VINT generator pull REFIN about 10 mV down through the host's
+* 1 kohm, and every tap follows REFIN, so both are in place, the DAC at the typical trim code.
+Vddl vddl 0 {vlogic}
+Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac
+Cwire_vref vref 0 1p  $ estimated VREF line wire
+Xvint vint refin ivint vpix 0 vint_generator
+Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 Xgamma_reference refin gamma_fb gtop igam vgamma 0 gamma_reference
 Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
 
@@ -187,11 +197,12 @@ while tap < 17
 end
 let gtop_v = v(gtop)
 let fb_v = v(gamma_fb)
+let refin_v = v(refin)
 let power_uw = 1e6*v(vgamma)*abs(i(vgamma))
 
 * A reference that has not come up leaves every tap near VSS or VPIX.
 if gtop_v > 2 and gtop_v < 2.6
-  print error_mv worst_tap power_uw gtop_v fb_v
+  print error_mv worst_tap power_uw gtop_v fb_v refin_v
 else
   echo "error: GTOP at $&gtop_v V, the reference is not regulating"
 end

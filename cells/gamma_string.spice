@@ -2,12 +2,11 @@
 
 * STRIPS
 * Every strip is 1.41 um wide, as in vref_divider, so a corner's width bias moves the
-* whole string alike. A unit strip drops one code step, 43.9 mV at REFIN 1.8 V. Unlike
+* whole string alike. A unit strip drops one code step, 43.9 mV. Unlike
 * vref_divider's short strips, one 20 um strip makes a unit, because its contact head adds
 * only 0.2% of spread against the body's 0.7%. Where a span is not a whole number of steps,
 * one part strip of fitted length makes up the rest. The part strips were fitted with the
-* contact head's voltage coefficient, so refit them if the unit changes. The lengths are
-* written out on each strip, because a .param here breaks decks that read this file twice.
+* contact head's voltage coefficient, so refit them if the unit changes.
 * Unit strips of 20 um and 4.86 kohm, 9.04 uA down the string, 255 kohm from GTOP to VSS
 
 * BLACK, 11 UNITS AND A PART
@@ -57,9 +56,11 @@ XRC3 T3 T4 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC4 T4 T5 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC5 T5 T6 VSS sky130_fd_pr__res_high_po_1p41 l=20
 
-* FEEDBACK POINT, AT REFIN BETWEEN CODES 6 AND 7
-XRFB T6 FB VSS sky130_fd_pr__res_high_po_1p41 l=10.145
-XRFA FB T7 VSS sky130_fd_pr__res_high_po_1p41 l=8.645
+* FEEDBACK POINT, BETWEEN CODES 6 AND 7
+* FB sits at 1.7895 V, the column's REFIN, because the VREF string and the VINT generator pull
+* the host's 1.8 V down through its 1 kohm. Refit both part strips if that load changes.
+XRFB T6 FB VSS sky130_fd_pr__res_high_po_1p41 l=5.06
+XRFA FB T7 VSS sky130_fd_pr__res_high_po_1p41 l=13.72
 
 * CODES 7 TO 16
 XRC7 T7 T8 VSS sky130_fd_pr__res_high_po_1p41 l=20
@@ -78,7 +79,7 @@ XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XCLEAD FB GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
 * TOP, 2 UNITS
-* GTOP sits two steps above code 16, at 1.280 REFIN (2.303 V), so that the eight buffer
+* GTOP sits two steps above code 16, at 1.287 REFIN (2.303 V), so that the eight buffer
 * inputs on code 16 hang behind 9.7 kohm of string and not on the amplifier's output.
 XRT1 T16 H1 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l=20
