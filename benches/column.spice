@@ -1,7 +1,8 @@
 whole column writing mid-gray after a white and after a black line
-* The sequencer runs in d_cosim and drives row 0 through kit buffers and six level shifters.
-* Row 0 is written white, mid-gray, black and mid-gray, with 8 us of emission after each
-* mid-gray line for the anode to settle.
+* The sequencer runs in d_cosim and drives row 0 and the decoder's select lines through kit
+* buffers and level shifters. Row 0 is written from DIN, through the decoder with SRC low,
+* white, mid-gray, black and mid-gray, with 8 us of emission after each mid-gray line for the
+* anode to settle.
 .include fixture.spice
 .include ../cells/column_buffer.spice
 .include rows_held.spice
@@ -36,11 +37,14 @@ Cwire_lcode2 lcode2 0 20f  $ estimated wire load
 Cwire_lcode1 lcode1 0 20f  $ estimated wire load
 Cwire_lcode0 lcode0 0 20f  $ estimated wire load
 
-* BUFFER AND HOST DATA
+* DECODER, BUFFER AND HOST DATA
 * DIN moves with each line start: white, mid-gray, black, mid-gray
 Vdin din_source 0 pwl(0 {vwhite} 8.1u {vwhite} 8.12u {vmid} 24.1u {vmid} 24.12u {vblack} 31.9u {vblack} 31.92u {vmid})
 Rdin din_source din 1k
-Xbuffer din data_near ibuf vpix 0 column_buffer
+* The sequencer holds SRC low, so the decoder passes DIN
+Xdecoder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ din lcode4 lcode3 lcode2 lcode1 lcode0 lsrc buffer_in vpix 0 code_decoder
+Xbuffer buffer_in data_near ibuf vpix 0 column_buffer
 
 .control
 set num_threads=1

@@ -31,10 +31,13 @@ Cwire_lcode2 lcode2 0 20f  $ estimated wire load
 Cwire_lcode1 lcode1 0 20f  $ estimated wire load
 Cwire_lcode0 lcode0 0 20f  $ estimated wire load
 
-* BUFFER AND HOST DATA
+* DECODER, BUFFER AND HOST DATA
 Vdin din_source 0 {vmid}
 Rdin din_source din 1k
-Xbuffer din data_near ibuf vpix 0 column_buffer
+* The sequencer holds SRC low, so the decoder passes DIN
+Xdecoder tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
++ din lcode4 lcode3 lcode2 lcode1 lcode0 lsrc buffer_in vpix 0 code_decoder
+Xbuffer buffer_in data_near ibuf vpix 0 column_buffer
 
 .control
 set num_threads=1
