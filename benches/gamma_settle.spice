@@ -171,6 +171,8 @@ let white_tap_early = -1
 let black_tap_early = -1
 let white_end = -1
 let black_end = -1
+let white_input = -1
+let black_input = -1
 meas tran white_data find v(data) at=3u
 meas tran black_data find v(data) at=9u
 meas tran white_tap find v(tap16) at=6.95u
@@ -178,11 +180,13 @@ meas tran black_tap find v(tap0) at=12.95u
 meas tran white_tap_early find v(tap16) at=5.95u
 meas tran black_tap_early find v(tap0) at=11.95u
 meas tran white_end find v(data) at=6.95u
+meas tran white_input find v(in0) at=2u
+meas tran black_input find v(in0) at=8u
 meas tran black_end find v(data) at=12.95u
 
 * VERDICT
 * Each tap is read at the end of its line, and must have held still for the last 1 us.
-let ran = white_data gt 0 and black_data gt 0 and white_tap gt 0 and black_tap gt 0 and white_end gt 0 and black_end gt 0
+let ran = white_data gt 0 and black_data gt 0 and white_tap gt 0 and black_tap gt 0 and white_end gt 0 and black_end gt 0 and white_input gt 0 and black_input gt 0
 let settled = abs(white_tap - white_tap_early) lt 20u and abs(black_tap - black_tap_early) lt 20u
 let near_table = abs(white_tap - vwhite) lt 20m and abs(black_tap - vblack) lt 20m
 if ran and settled and near_table
@@ -192,10 +196,15 @@ if ran and settled and near_table
   if black_error_mv gt settle_error_mv
     let settle_error_mv = black_error_mv
   end
+  * the decoded level at the buffer's input 1 us after each line start
+  let input_error_mv = 1000*abs(white_input - white_tap)
+  if 1000*abs(black_input - black_tap) gt input_error_mv
+    let input_error_mv = 1000*abs(black_input - black_tap)
+  end
   let white_end_mv = 1000*(white_end - white_tap)
   let black_end_mv = 1000*(black_end - black_tap)
   print white_error_mv black_error_mv white_end_mv black_end_mv
-  print settle_error_mv
+  print settle_error_mv input_error_mv
 else
   echo "error: a reading is missing, a tap still moves or a tap is far from the table"
   print white_tap black_tap white_tap_early black_tap_early
