@@ -93,7 +93,7 @@ temperature-curves: all
 
 # Current against CODE through the gamma string at the five corners, each trimmed there, outside CI
 coded-curves: all
-	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) codes_coded --corner {} -j 1 --out build/coded/{}
+	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) codes_coded_curve --corner {} -j 1 --out build/coded/{}
 	$(PYTHON) -m plots.datasheet coded build/coded doc/current_vs_code_coded.png
 
 clean:

@@ -235,7 +235,7 @@ def coded_curves(folder):
     make coded-curves leaves in folder/CORNER, with the trim code that each run picked."""
     curves = {}
     for corner in CORNERS:
-        log = one(f"{corner}/spec/codes_coded/*/command.log", folder)
+        log = one(f"{corner}/spec/codes_coded_curve/*/command.log", folder)
         curves[corner] = {"trim": int(printed(log, "trim_code")),
                           "current": [printed(log, f"code{code}_na") for code in range(1, 17)]}
         if not all(value > 0 for value in curves[corner]["current"]):
@@ -250,7 +250,7 @@ def coded_plot(curves, target):
     axis.set_yscale("log")
     axis.set_xlabel("CODE")
     axis.set_ylabel("OLED current (nA)")
-    axis.set_title("Current against CODE through the gamma string, trimmed at each corner, extracted array", fontsize=9)
+    axis.set_title("Current against CODE, trimmed at each corner, extracted array", fontsize=9)
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
     figure.tight_layout()

@@ -88,7 +88,7 @@ def test_temperature_curves_refuse_a_garbled_value(tmp_path):
 
 
 def coded_log(folder, corner, currents, trim=11):
-    path = folder / corner / "spec" / "codes_coded" / corner / "command.log"
+    path = folder / corner / "spec" / "codes_coded_curve" / corner / "command.log"
     path.parent.mkdir(parents=True)
     lines = [f"trim_code = {trim}"] + [f"code{code}_na = {value}" for code, value in enumerate(currents, start=1)]
     path.write_text("\n".join(lines) + "\n")
