@@ -172,7 +172,7 @@ The pixel model, the sequencer's bench and flow, and the column's power-up were 
 Review of the signed-off column, and of the generator that follows it
 ---------------------------------------------------------------------
 
-With both configurations signed off, the column's tt waveforms were read, a fresh clone ran CI, short benches were run on the netlists, a three-column tile of the drawn array was extracted, and the plan's step to an on-chip VINT generator was worked through by hand. Every figure below comes from `signoff run signoff/numpixcolumn.toml` on the design as committed (extracted pixel array, schematic buffer, DAC, bias, generator and level shifters), unless the entry names another run.
+With both configurations signed off, the column's tt waveforms were read, a fresh clone ran CI, short benches were run on the netlists, a three-column tile of the drawn array was extracted, and the plan's step to an on-chip VINT generator was worked through by hand. Every figure below comes from `signoff run signoff/numpixcolumn.toml` on the design as committed (extracted pixel array, schematic buffer, DAC, bias, generator, gamma reference and string, decoder and level shifters), unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +216,13 @@ With both configurations signed off, the column's tt waveforms were read, a fres
    * - R26
      - medium
      - The open-line levels were found at a fixed 0.2 V VINT. With the generator, VINT runs from 0.40 V at 0 C to 0.13 V at 70 C, so a stale table would put the open line far from the compensated one. The gamma reference's offset is never sampled while the bench keeps DIN.
-     - The table stores the VINT that each entry was found at, and the mismatch bench refuses an entry more than 7.5 mV (5 sigma of a sample's own offset) from the VINT of its run. `make open-line` found the levels again with the generator at the five corners and the nine crossings. Where PRE at its 2.5 V floor still leaves the open line above the compensated one (sf_hot), the search steps DIN down to 0.6 V. The mismatch run through CODE 5 belongs to the on-chip data levels, which are not built yet.
-     - mismatch bench, rows midgray_sigma and uncompensated_sigma; tests/test_open_line.py and tests/test_mismatch_bench.py
+     - The table stores the VINT that each entry was found at, and the mismatch bench refuses an entry more than 7.5 mV (5 sigma of a sample's own offset) from the VINT of its run. `make open-line` found the levels again with the generator at the five corners and the nine crossings. Where PRE at its 2.5 V floor still leaves the open line above the compensated one (sf_hot), the search steps DIN down to 0.6 V. A second mismatch deck writes row 0 through CODE 5, with the gamma reference and string, the decoder, the buffer, the VREF DAC, the VINT generator, the bias and the array drawing their own mismatch in every sample. The reference's offset reaches the taps affinely (code 5's tap spreads by 0.96 to 1.00 mV sigma over the corners).
+     - mismatch bench, rows midgray_sigma (0.0085 to 0.0098) and uncompensated_sigma; mismatch_coded bench, row midgray_sigma_coded: 0.0075 (sf_hot) to 0.0081 (fs_cold) against 0.04 over 30 samples at each corner; tests/test_open_line.py and tests/test_mismatch_bench.py
    * - R27
      - medium
      - The shared blocks were sized for one column, and a 12 uA gamma string holds 1 mV within 1 us for only five to eight columns.
-     - Open. The gamma string and its reference are the next step and will be sized and benched for eight columns. The VINT generator, VREF DAC and bias serve one column each in this macro.
-     - not built yet
+     - The string carries 9.04 uA through 255 kohm, so no tap sits behind more than 9.7 kohm, and each column's decoder adds 11 to 16.5 kohm. Eight buffer inputs moving from code 0 to 16 pull T16 down by more than 1 V, so the reference's loop was made fast (crossing near 1 MHz, 150 kohm in series with its 1 pF Miller capacitor, 2 pF from GTOP to FB) rather than slow (design note on the gamma taps' kick at the line start). The gamma benches load the taps with eight decoders and eight buffer inputs, and column 0 of the settle bench is the whole column with the extracted array. The VINT generator, VREF DAC and bias serve one column each. The buffer's input reaches 1 mV of its tap 1.31 to 1.62 us after the line start, not within the plan's 1 us, and this stands in signoff/pending as gamma_input_1us.
+     - gamma_settle bench, row gamma_settle: DATA 0.031 (ff_hot) to 0.099 mV (fs_cold) from its tap 2 us after the line start, against 1 mV; gamma_loop bench, row gamma_stability: 66.0 (sf_hot) to 81.7 deg (fs_cold); gamma_taps bench, rows gamma_taps 0.045 mV and gamma_power 60.5 uW at tt; tests/faults/gamma_tap_swap.patch (T9 and T10 swapped) fails gamma_taps
    * - R28
      - medium
      - `make demo`, the README's first command, failed on a fresh clone, because the column bench simulates the extracted array and demo built only the RTL and the packages.

@@ -2,25 +2,30 @@
 
 numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. Sixteen pixels share one data line. Each pixel holds an NMOS driver whose threshold is sampled onto a gate-to-source storage capacitor by a diode-connected settle, and the data step is coupled onto the gate through a second capacitor, so the driver's threshold mismatch cancels. A two-stage Miller buffer drives the data line, a trimmed resistor string sets the coupling reference VREF, an on-chip generator sets the anode reset level VINT, which falls 3.72 mV/K so that a part trimmed once keeps its mid-gray current from 0 to 70 C, 1.8 V to 5 V level shifters drive the row lines, and a SystemVerilog sequencer steps each row through reset, compensation, write and emission in a 7.7 us line.
 
+The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string, held by its own reference amplifier at a fixed multiple of REFIN, makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
+
 ```
- DIN ──► column_buffer ──► DATA (3 pF, 5 kohm line) ──┬──────────┬── ... ──┐
-                                               ┌──────┴─────┐ ┌──┴────┐
- REFIN ─► vref_dac (res_high_po string, ──► VREF ─►│  pixel 0   │ │pixel 1│ ... pixel 15
- TRIM[4:0]   TG tree, 5 V follower)            └──────┬─────┘ └───────┘  (pixel_array,
- IBIAS ─► bias ─► IBUF, IDAC, IVINT                   ANODE[n] ─► OLED ─► VCAT   end dummies)
+ DIN ─────────────────────────────┐
+ REFIN ─► gamma_reference ─► gamma_string ─► taps 0..16 ─► code_decoder ─(SRC)─► column_buffer ─► DATA (3 pF, 5 kohm line)
+                                                              ▲                                      │
+ CODE[4:0], SRC ─► pixel_sequencer (latched at line start) ─► level_shifter x6 (select lines)          │
+                                               ┌──────────────────────────────────────────────────────┴── ... ──┐
+ REFIN ─► vref_dac (res_high_po string, ─► VREF ─►  pixel 0   pixel 1   ...   pixel 15  (pixel_array, end dummies)
+ TRIM[4:0]   TG tree, 5 V follower)                 ANODE[n] ─► OLED ─► VCAT
+ IBIAS ─► bias ─► IBUF, IDAC, IVINT, IGAM
  REFIN, IVINT ─► vint_generator (PNP VBE x 1.886 less a REFIN share) ─► VINT ─► every pixel's MRS
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
 ```
 
-The design is a first cut at transistor level, built from kit devices. The pixel array is drawn in layout, passes DRC and LVS, and is simulated from its extraction wherever a bench holds it. A three-column tile of the drawn array is checked for DRC, LVS and the coupling of each column's DATA into its neighbours. The buffer, the VREF DAC, the VINT generator, the bias cell and the level shifters are simulated on their schematics, with junction areas and estimated wire loads.
+The design is a first cut at transistor level, built from kit devices. The pixel array is drawn in layout, passes DRC and LVS, and is simulated from its extraction wherever a bench holds it. A three-column tile of the drawn array is checked for DRC, LVS and the coupling of each column's DATA into its neighbours. The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are simulated on their schematics, with junction areas and estimated wire loads.
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml`, as `make test` runs them, on the design as committed, at the five locked corners (black and droop at 70 C), the worst corner shown. All three ended SIGNOFF PASS. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml`, as `make test` runs them, on commit dd85b7a of the design (a fresh clone, `bash .ci/run`), at the five locked corners (black and droop at 70 C), the worst corner shown. All three ended SIGNOFF PASS. The commits after it change only documents, the coded curve's make target and plot, and a bench of the configuration that no row uses. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.0105 | fs_cold | extracted |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.0098 | fs_cold | extracted |
 | code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.48% (5.20% refitted) | sf_hot | extracted |
 | code_first, code 1 after trim | 9 to 11 nA | 10.20 nA | tt | extracted |
 | code_last, code 16 after trim | 90 to 110 nA | 103.4 nA | tt | extracted |
@@ -29,25 +34,25 @@ The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff ru
 | midgray_tempco, mid-gray at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.179 %/K | ss_cold | extracted |
 | droop, mid-gray over 8.3 ms at 70 C | at most 3% | 1.000% | sf_hot at 70 C | extracted |
 | buffer_settle, full-scale step to 1 mV | at most 2 us | 0.895 us | fs_cold | extracted |
-| static_power, OLED current excluded | at most 0.5 mW | 0.240 mW | tt | extracted |
+| static_power, OLED current excluded, gamma reference and string included | at most 0.5 mW | 0.301 mW | tt | extracted |
 | model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.67% | fs_cold | model against extracted |
 | column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.15 nA | tt | extracted |
 | column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.67 to 30.93 nA | ff_hot, ss_cold | extracted |
-| column_history, mid-gray after white against after black | at most 1% | 0.254% | fs_cold | extracted |
+| column_history, mid-gray after white against after black | at most 1% | 0.270% | fs_cold | extracted |
 | buffer_stability, phase margin | at least 60 deg | 70.8 deg | sf_hot | extracted |
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
 | vint_stability, generator phase margin with the array | at least 60 deg | 64.9 deg | sf_hot | extracted |
 | vint_settle, VINT at WR fall less VINT at CMP fall, codes 0, 5 and 16 | at most 0.2 mV | 0.101 mV | sf_hot | extracted |
 | vint_headroom, VINT at 70 C | at least 64.5 mV | 120.2 mV | sf_hot | schematic |
-| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.046 mV | sf_hot | schematic |
+| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.010 mV | fs_cold | schematic |
 | logic_bench, sequencer against its step-table model on every cycle | at most 0 | 0 failures | RTL in Icarus | RTL |
 | logic_reset, unknown outputs from the first clock edge after reset | at most 0 | 0 | RTL in Icarus | RTL |
 | flow_route, routing violations of the stock OpenROAD flow (sky130hd) | at most 0 | 0 | routed | routed layout |
 | flow_period, flow_derate | at most 100 ns, at least 5% | 100 ns, 5.000% | slow and fast | routed layout |
-| flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.92 ns, 79.13 ns | | routed layout, OpenRCX parasitics |
-| flow hold slack, slow and fast | at least 0 | 0.643 ns, 0.197 ns | | routed layout, OpenRCX parasitics |
-| uncompensated_sigma (stretch) | no limit | 0.0836 at tt, 0.0769 to 0.0873 | ss_cold, ff_hot | extracted |
-| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 7.95 | tt over fs_cold | extracted |
+| flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.64 ns, 79.05 ns | | routed layout, OpenRCX parasitics |
+| flow hold slack, slow and fast | at least 0 | 0.538 ns, 0.142 ns | | routed layout, OpenRCX parasitics |
+| uncompensated_sigma (stretch) | no limit | 0.0835 at tt, 0.0767 to 0.0872 | ss_cold, ff_hot | extracted |
+| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.48 | tt over fs_cold | extracted |
 | current_noise (stretch), estimate from .noise, driver and VINT's two samples | at most 0.5% | 0.146% | fs_cold | extracted |
 | level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.11 ns | fs_cold, 5.5 V, 1.62 V | schematic |
 | powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 3.4 mV | ss_cold | extracted |
@@ -56,25 +61,43 @@ The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff ru
 | sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | every corner | schematic |
 | vref_step, largest trim step | at most 8 mV | 7.91 mV | fs_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
+| gamma_taps, worst gamma tap against the table, eight decoders and buffer inputs on the string | at most 1 mV | 0.045 mV | tt | schematic |
+| gamma_power, gamma reference and string | at most 80 uW | 60.5 uW | tt | schematic |
+| gamma_settle, DATA against its tap 2 us after eight columns change between codes 0 and 16 | at most 1 mV | 0.099 mV | fs_cold | extracted |
+| gamma_stability, gamma reference phase margin with eight decoders on its worst tap | at least 60 deg | 66.0 deg | sf_hot | schematic |
+| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset | at most 6% | 5.57% (5.23% refitted) | sf_hot | extracted |
+| code_first_coded, CODE 1 after trim | 9 to 11 nA | 10.21 nA | tt | extracted |
+| code_last_coded, CODE 16 after trim | 90 to 110 nA | 103.5 nA | tt | extracted |
+| midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.0081 | fs_cold | extracted |
+| column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 24.16 nA | tt | extracted |
+| column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.187% | tt | extracted |
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
 | neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 
-The five planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.86 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.23 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (203 failures), tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability (-52.4 to -81.7 deg at every corner), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. The three-column tile has no planted fault (design note on a neighbour's DATA).
+The seven planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.86 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.23 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (308 failures), tests/faults/code_every_cycle.patch (CODE loaded on every cycle rather than at line start) fails logic_bench (22758 failures), tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability (-52.4 to -81.7 deg at every corner), tests/faults/gamma_tap_swap.patch (taps 9 and 10 of the gamma string swapped) fails gamma_taps (43.91 mV at tt), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. The three-column tile has no planted fault (design note on a neighbour's DATA).
 
 VINT is made on chip, as VINT = 1.886 VBE - 0.5275 REFIN from one PNP and a res_high_po divider, 0.301 V at 25 C at tt and falling 3.71 mV/K, so a part trimmed once keeps its mid-gray current within 0.18 %/K from 0 to 70 C at every corner, where the host's fixed VINT gave 1.03 %/K at tt. The trim picks codes 11 at tt, 16 at ss_cold, 8 at ff_hot, 9 at fs_cold and 16 at sf_hot, each at the corner's own temperature, and every bench that does not trim runs at code 11. The data table sits 71 mV below the one laid out for the host's VINT (design notes on the VINT level and slope and on the trim window). The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened and before the generator.
 
-The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) compiles the sequencer in Icarus with two testbenches. One compares every output on every cycle with a model built from the line's step table, over random line intervals, starts while busy, back-to-back lines and resets mid-line. The other counts unknown outputs from power-on with rst_n low. The flow bench (`make flow`, about 1.5 minutes) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate in the SDC, then times the routed design one corner at a time and reads the derate back from the timer.
+The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) compiles the sequencer in Icarus with two testbenches. One compares every output on every cycle with a model built from the line's step table, over random line intervals, starts while busy, back-to-back lines and resets mid-line, and holds the latched CODE and SRC to the model too, with 72 checks of known answers (a change mid-line ignored, all 32 codes with 17 to 31 taken as 16, and reset mid-line clearing both). The other counts unknown outputs from power-on with rst_n low. The flow bench (`make flow`, about 1.5 minutes) runs the stock OpenROAD flow on sky130hd with CORNERS = slow fast and a 5% derate in the SDC, then times the routed design one corner at a time and reads the derate back from the timer.
+
+### On-chip data levels
+
+The gamma string holds 9.04 uA through 255 kohm of res_high_po_1p41 strips, 50 units of 20 um (one 43.9 mV step each) and four part strips of fitted length, and its reference regulates the point between T6 and T7 to REFIN, so GTOP sits two steps above code 16 at 2.303 V. The reference is a two-stage Miller amplifier with an NMOS input pair of 160 um2 a side and a PMOS output stage that sources the string's current. A 2 pF lead capacitor from GTOP to FB and a 1 pF Miller capacitor with 150 kohm in series place its crossing near 1 MHz. String and reference take 60.5 uW at tt (gamma_power, at most 80 uW). The taps are fitted at REFIN as the column loads it (1.7895 V at tt), and each lies within 0.045 mV of the table there (gamma_taps, at most 1 mV).
+
+Each column's decoder is a five-level tree of 5 V transmission gates (NMOS w=1, PMOS w=2, l=0.5) with 11 to 16.5 kohm from any tap to its output, and a sixth gate chooses DIN or the tap. Its select lines come from six level shifters on the sequencer's latched CODE and SRC. Codes 17 to 31 are latched as 16, and a CODE4 that reached the tree high would select T16 whatever the lower bits.
+
+The trim reads codes 1 and 16 through CODE and picks the same code as through DIN at every corner (11, 16, 8, 9 and 16). Through CODE the sixteen codes read 2.92 to 5.57% against the square law at the trim's target offset (sf_hot worst), code 1 10.21 nA and code 16 103.5 nA at tt, and the mid-gray spread written through CODE 5 with the gamma reference and string in every sample is at most 0.0081 (fs_cold). When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V. DATA is then within 0.10 mV of its tap 2 us after the line start at every corner (gamma_settle), but the buffer's input reaches 1 mV of its tap only 1.31 us (tt) to 1.62 us (fs_cold) after the line start. The architecture's budget asks for 1 us, and this stands in signoff/pending as gamma_input_1us (design note on the gamma taps' kick at the line start).
 
 ### Crossed corners
 
-`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), where the host's fixed VINT needed -10 to 44, so three crossings are held at an end code, and code_law there reads 7.34 to 11.30% against the trim's target offset (3.12 to 4.31% refitted). Both stand in signoff/pending. The generator holds mid-gray flat, but the two-point offset still moves 1.0 to 1.6 mV/K because the driver's scale falls with temperature (design notes on the VINT level and slope, the offset against temperature and the trim window).
+`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The figures below were taken before the gamma blocks joined the column benches, through DIN, and the crossings have not been run again since. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), where the host's fixed VINT needed -10 to 44, so three crossings are held at an end code, and code_law there reads 7.34 to 11.30% against the trim's target offset (3.12 to 4.31% refitted). Both stand in signoff/pending. The generator holds mid-gray flat, but the two-point offset still moves 1.0 to 1.6 mV/K because the driver's scale falls with temperature (design notes on the VINT level and slope, the offset against temperature and the trim window).
 
 ### What sets the mismatch figures
 
 The mismatch bench writes row 0 mid-gray twice in each sample, once compensated and once with the compensation phase left out. The open line's PRE level comes from a per-corner table that `make open-line` finds on nominal runs, so both lines carry the same nominal current, and the open line's 30-sample mean lies within 1.6% of the compensated mean at every locked corner (1.53% at sf_hot, the sign-off run). Where PRE at its 2.5 V floor still leaves the open line above the compensated one, the search lowers the open line's DIN from 0.82 V to 0.6 V (sf_hot). Each entry also holds the VINT it was found at, read at CMP fall of the compensated line, and the bench refuses an entry whose VINT lies more than 7.5 mV from its own run's. That is 5 sigma of the 1.5 mV that a sample's own VINT offset may reach, and far less than the tens of mV that VINT moves when its source or its temperature law changes.
 
 Both figures are the driver's d ln(I)/dV(G), 5.3 to 7.0 /V, times a spread of the gate voltage. The spreads come from the kit's coefficients (nfet_g5v0d10v5 vth0 8.2 mV um, pfet_g5v0d10v5 12 mV um, cap_mim_m3_1 0.47% um, res_high_po 2.06% um).
-- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The VINT generator's offset (1.02 mV at 70 C, row vint_offset) reaches the current through the compensation. The model bench's 30 samples at tt put 1.47 mV at G from the column (VREF 1.59 mV, DATA 1.40 mV) and 0.28% from the pixel and VINT after compensation, 0.99% in all, against 1.04% for the same samples on the transistors (mismatch budget in the datasheet). The mismatch bench's own 30 samples read 0.98% at tt.
+- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The VINT generator's offset (1.02 mV at 70 C, row vint_offset) reaches the current through the compensation. The model bench's 30 samples at tt put 1.47 mV at G from the column (VREF 1.59 mV, DATA 1.40 mV) and 0.28% from the pixel and VINT after compensation, 0.99% in all, against 1.04% for the same samples on the transistors (mismatch budget in the datasheet, taken before the gamma blocks joined every sample and not taken again since). The mismatch bench's own 30 samples read 0.92% at tt in the sign-off run, where the gamma blocks in every sample changed the draws (0.98% before). Written through CODE 5 the same column reads 0.78% at tt, with the gamma reference's offset spreading code 5's tap by 0.97 mV.
 - uncompensated_sigma is set by the precharge switch MRG (0.42 by 0.5 um), whose 17.9 mV threshold sigma reaches G through the follower. The driver's 1.63 mV and the column's 1.45 mV add about 18.0 mV at G in all.
 - The ratio of the two is therefore near 12 by hand and 8.0 to 9.0 measured corner by corner. It compares the precharge switch with the column's amplifiers. The driver's own threshold, if left uncancelled, would give only 1.63 mV against the column's 1.45 mV.
 
@@ -121,7 +144,7 @@ Two commands do all of the set-up on a fresh machine of this project's kind:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the RTL and the layout, runs the whole column at tt (sequencer in d_cosim, level shifters, buffer, VREF DAC, VINT generator, extracted array and OLEDs) and writes doc/column_tt.png |
+| `make demo` | builds the RTL and the layout, runs the whole column at tt from DIN (sequencer in d_cosim, level shifters, decoder, buffer, VREF DAC, VINT generator, gamma reference and string, extracted array and OLEDs) and writes doc/column_tt.png |
 | `make test` | builds everything, runs pytest, then `signoff run` on every configuration in signoff/, and prints the pending list |
 
 Both install the Python packages in requirements.txt first (one Makefile step, build/python.stamp). `bash .ci/run` checks the tools, then runs `make demo` and `make test` on its fresh clone. Other targets:
@@ -136,6 +159,7 @@ Both install the Python packages in requirements.txt first (one Makefile step, b
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 1.5 minutes) and prints the seven flow figures |
 | `make model-records` | runs the pixel model's per-code records at the five corners into build/model/ (about 6 minutes with `RECORD_JOBS=3`) and writes doc/model_records.md |
 | `make temperature-curves` | runs mid-gray against temperature at the code trimmed at 25 C at the five corners, with the generator and with VINT held at its 25 C level, into build/temperature/, and draws doc/midgray_temperature.png |
+| `make coded-curves` | runs the codes through CODE at the five corners, each trimmed through CODE at its own temperature, into build/coded/ (about 4 minutes with `TEMPERATURE_JOBS=2`), and draws doc/current_vs_code_coded.png |
 | `make datasheet-plots` | runs the settle, droop, mismatch and 30-sample model benches at tt into build/datasheet/ and draws the datasheet's curves into doc/ from them and from the model records |
 
 The project needs these tools, which this kind of machine carries:
@@ -153,7 +177,7 @@ The ports, operating conditions and electrical characteristics are in the datash
 
 | folder | contents |
 |---|---|
-| cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), vint_reference and vint_amplifier (and their wrapper vint_generator), level_shifter, bias, and pixel_tile (three pixel_array columns) |
+| cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), vint_reference and vint_amplifier (and their wrapper vint_generator), gamma_reference, gamma_string, code_decoder, level_shifter, bias, and pixel_tile (three pixel_array columns) |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, post-CTS repair, one-corner timing script and its runner |
 | benches/ | ngspice testbenches, the OLED model and the shared fixtures (the array, and the bias with the VINT generator), and the command benches in Python (codes, black, black_trim, tempco, tempco_curve, mismatch with its open-line search, model) with the code law they measure |

@@ -1,16 +1,18 @@
 # numpixcolumn datasheet
 
-numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. It holds sixteen pixels on one data line, a two-stage Miller column buffer, a 5-bit trimmed VREF string with its follower, a VINT generator whose level falls with temperature, the bias mirrors, one 1.8 V to 5 V level shifter for each row line of the row being written, and a SystemVerilog sequencer that steps a row through reset, compensation, write and emission in a 7.7 us line. Each pixel samples its own driver's threshold onto a storage capacitor and couples the data step onto the gate through a second capacitor, so the driver's threshold mismatch cancels.
+numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. It holds sixteen pixels on one data line, a two-stage Miller column buffer, a 5-bit trimmed VREF string with its follower, a VINT generator whose level falls with temperature, a gamma string with its reference amplifier and the column's code decoder, the bias mirrors, one 1.8 V to 5 V level shifter for each row line of the row being written and for each of the decoder's select lines, and a SystemVerilog sequencer that steps a row through reset, compensation, write and emission in a 7.7 us line. Each pixel samples its own driver's threshold onto a storage capacitor and couples the data step onto the gate through a second capacitor, so the driver's threshold mismatch cancels.
 
-The pixel array is drawn (gdstk) and every figure that involves it comes from its extraction (capacitance only) unless the table says otherwise. The buffer, the VREF string, the VINT generator, the bias and the level shifters are schematics with junction areas and estimated wire loads. The sequencer is RTL, and it has been taken through the kit's stock OpenROAD flow.
+The pixel array is drawn (gdstk) and every figure that involves it comes from its extraction (capacitance only) unless the table says otherwise. The buffer, the VREF string, the VINT generator, the gamma reference and string, the code decoder, the bias and the level shifters are schematics with junction areas and estimated wire loads. The sequencer is RTL, and it has been taken through the kit's stock OpenROAD flow.
 
 ## Ports
 
 | port | level | function |
 |---|---|---|
-| DIN | 0.5 to 2.3 V | data from the host, changed at each line start |
+| DIN | 0.5 to 2.3 V | analog data from the host, changed at each line start, used while SRC is low |
+| CODE[4:0] | VDDL | data code, latched at line start: 0 is black, 1 to 16 the codes, 17 to 31 taken as 16 |
+| SRC | VDDL | data source, latched at line start: low for DIN, high for the gamma tap that CODE selects |
 | DATA | 0.5 to 2.3 V | buffered data line to the pixels |
-| REFIN | 1.8 V through 1 kohm | host reference for the VREF string and the VINT generator |
+| REFIN | 1.8 V through 1 kohm | host reference for the VREF string, the VINT generator and the gamma reference |
 | TRIM[4:0] | VDDL | VREF trim code from the trim procedure (trim/procedure.py) |
 | IBIAS | 1 uA into the macro, flat with temperature | host bias current |
 | VPIX | 4.5 to 5.5 V | pixel, buffer, follower and row line supply |
@@ -18,6 +20,7 @@ The pixel array is drawn (gdstk) and every figure that involves it comes from it
 | VINT | output, 0.30 V at 25 C falling 3.7 mV/K | anode reset level from the column's own generator, brought out for observation only |
 | VCAT | -2.1 V | OLED cathode (off chip) |
 | clk, rst_n, line_start | VDDL | sequencer clock (10 MHz), asynchronous reset and line start pulse |
+| GTOP, T0 to T16 | outputs, 2.30 V and the table's levels | top and taps of the gamma string, shared by up to eight columns' decoders |
 | ANODE[15:0] | | one OLED anode a row |
 
 ## Operating conditions
@@ -40,11 +43,15 @@ A line starts on line_start. The sequencer raises SEL, PRE and REF at cycle 2, s
 
 The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.557 V in steps of 43.9 mV. The host trims VREF once for each part, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns (Temperature and the trim, below).
 
+With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GTOP to VSS with taps at black (T0) and at codes 1 to 16 (T1 to T16). The gamma reference, a two-stage Miller amplifier, regulates a point of the string between T6 and T7 to REFIN, so every tap is a fixed multiple of REFIN and the string is the reference's own feedback divider. The taps are fitted to the table at REFIN as the column loads it (1.7895 V at tt, with the VREF string and the VINT generator drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN, and at every corner it picks the same code through either path.
+
+The string and its reference serve up to eight columns. Each column adds one decoder and its buffer's input (about 0.4 pF) to the tap it selects, and the benches load the string with eight of them. When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V, and the reference's 1 MHz loop brings it back. DATA is within 1 mV of its tap 2 us after the line start.
+
 The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_W3p40L3p40 at 0.5 uA, fed from the bias's IVINT mirror of IBIAS) and a res_high_po divider. VINT is 0.301 V at 25 C at tt with REFIN unloaded and 0.306 V in the column, where the VREF string's 10 uA through REFIN's 1 kohm lowers REFIN by 10 mV, and it falls 3.71 mV/K. The slope assumes that IBIAS is flat with temperature; an IBIAS that rises 1000 ppm/K makes it 0.049 mV/K shallower. A flipped voltage follower drives VINT, so it sinks the precharge's charge and the settle's current of the written row without leaving the loop to integrate them.
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on the design as committed, and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit dd85b7a in a fresh clone (`bash .ci/run`), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
@@ -52,22 +59,22 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | code 1 current | after trim | | 10.20 | | 9 to 11 | nA | codes | extracted |
 | code 16 current | after trim | | 103.37 | | 90 to 110 | nA | codes | extracted |
 | error against the square law | sixteen codes after trim, at the trim's target offset | 2.73 (ss_cold) | 3.81 | 5.48 (sf_hot) | at most 6 | % | codes | extracted |
-| mid-gray relative sigma | 30 mismatch samples, before trim, generator in every sample | 0.0089 (sf_hot) | 0.0098 | 0.0105 (fs_cold) | at most 0.04 | | mismatch | extracted |
-| mid-gray relative sigma without the compensation phase | 30 samples | 0.0769 (ss_cold) | 0.0836 | 0.0873 (ff_hot) | none | | mismatch | extracted |
+| mid-gray relative sigma | 30 mismatch samples, before trim, generator and gamma blocks in every sample | 0.0084 (sf_hot) | 0.0092 | 0.0098 (fs_cold) | at most 0.04 | | mismatch | extracted |
+| mid-gray relative sigma without the compensation phase | 30 samples | 0.0767 (ss_cold) | 0.0835 | 0.0872 (ff_hot) | none | | mismatch | extracted |
 | black current | 70 C, the corner's own trim code | 10.90 (sf_hot) | 16.98 | 24.97 (ss_cold) | at most 50 | pA | black | extracted |
 | black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 15.25 (ff_hot) | 25.29 | 32.60 (ss_cold) | at most 50 | pA | black_trim | extracted |
 | mid-gray against temperature | code trimmed at 25 C, 0, 25 and 70 C, magnitude | 0.015 (tt) | 0.015 | 0.179 (ss_cold) | at most 0.2 | %/K | tempco | extracted |
 | droop | mid-gray over 8.3 ms, 70 C | 0.599 (ss_cold) | 0.767 | 1.000 (sf_hot) | at most 3 | % | droop | extracted |
 | current noise, estimate | mid-gray, driver 1 Hz to 1 kHz and VINT's two samples, from .noise | 0.075 (sf_hot) | 0.116 | 0.146 (fs_cold) | at most 0.5 | % | noise | extracted |
-| mid-gray after white against after black | whole column | 0.065 (sf_hot) | 0.187 | 0.254 (fs_cold) | at most 1 | % | column | extracted |
+| mid-gray after white against after black | whole column | 0.065 (sf_hot) | 0.187 | 0.270 (fs_cold) | at most 1 | % | column | extracted |
 | buffer settling | full-scale step to 1 mV | 0.716 (tt) | 0.716 | 0.895 (fs_cold) | at most 2 | us | settle | extracted |
 | buffer phase margin | unity gain, with its load | 70.8 (sf_hot) | 80.2 | 88.3 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
 | VREF follower phase margin | unity gain, with its load | 74.7 (ff_hot) | 75.7 | 76.4 (ss_cold) | at least 60 | deg | follower_loop | schematic |
 | VINT at 70 C | no pixel load | 120.2 (sf_hot) | 132.5 | 141.5 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
-| VINT offset | sigma of 30 samples at 70 C | 1.014 (fs_cold) | 1.022 | 1.046 (sf_hot) | at most 1.5 | mV | vint_level | schematic |
+| VINT offset | sigma of 30 samples at 70 C | 0.996 (sf_hot) | 1.005 | 1.010 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
 | VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.9 (sf_hot) | 68.2 | 71.7 (fs_cold) | at least 60 | deg | vint_loop | extracted |
 | VINT from CMP fall to WR fall | written row at codes 0, 5 and 16, at the start of each edge | 0.085 (ss_cold) | 0.098 | 0.101 (sf_hot) | at most 0.2 | mV | vint_settle | extracted |
-| static power | OLED current excluded | | 0.240 | | at most 0.5 | mW | power | extracted |
+| static power | OLED current excluded, gamma reference and string included | | 0.301 | | at most 0.5 | mW | power | extracted |
 | VREF trim step | largest of 31 | 7.894 (ff_hot) | 7.901 | 7.907 (fs_cold) | at most 8 | mV | dac | schematic |
 | VREF trim window | 32 codes | 252.6 (ff_hot) | 252.8 | 253.0 (ss_cold) | at least 250 | mV | dac | schematic |
 | level shifter, worse edge | 1 pF of row wire, VPIX 4.5 and 5.5 V, VDDL 1.62 and 1.98 V | 3.53 (tt) | 4.19 | 5.11 (fs_cold) | at most 50 | ns | levelshift | schematic |
@@ -78,10 +85,21 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 (ss_cold) | 0.0068 | 0.0071 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
 | neighbour's DATA coupling to G and C | three columns tiled at the 15 um pitch | 0.0074 (sf_hot) | 0.0075 | 0.0078 (ss_cold) | at most 0.03 | fF | tile_coupling (pixel_tile) | extracted |
 | pixel model against transistors | mid-gray | 0.35 (ff_hot) | 1.03 | 1.67 (fs_cold) | at most 3 | % | model | model against extracted |
+| gamma tap error | worst of T0 to T16 against the table, eight decoders and buffer inputs on the string | | 0.045 | | at most 1 | mV | gamma_taps | schematic |
+| gamma reference and string power | from VPIX | | 60.5 | | at most 80 | uW | gamma_taps | schematic |
+| DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.031 (ff_hot) | 0.069 | 0.099 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
+| buffer input through CODE, 1 us after the line start | as above, against its tap | 15.6 (ff_hot) | 25.4 | 38.8 (ss_cold) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
+| gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.0 (sf_hot) | 73.6 | 81.7 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
+| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 2.92 (ss_cold) | 3.88 | 5.57 (sf_hot) | at most 6 | % | codes_coded | extracted |
+| CODE 1 current | after a trim through CODE | | 10.21 | | 9 to 11 | nA | codes_coded | extracted |
+| CODE 16 current | after a trim through CODE | | 103.53 | | 90 to 110 | nA | codes_coded | extracted |
+| mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.0075 (sf_hot) | 0.0078 | 0.0081 (fs_cold) | at most 0.04 | | mismatch_coded | extracted |
+| mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 11, at tt | | 24.16 | | 22.5 to 27.5 | nA | column_coded | extracted |
+| mid-gray after white against after black through CODE | whole column at tt | | 0.187 | | at most 1 | % | column_coded | extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
-| sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.92 (slow) | | 79.13 (fast) | at least 0 | ns | flow | routed |
-| sequencer hold slack | as above | 0.197 (fast) | | 0.643 (slow) | at least 0 | ns | flow | routed |
+| sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.64 (slow) | | 79.05 (fast) | at least 0 | ns | flow | routed |
+| sequencer hold slack | as above | 0.142 (fast) | | 0.538 (slow) | at least 0 | ns | flow | routed |
 | routing violations | stock OpenROAD flow, sky130hd | | 0 | | at most 0 | | flow | routed |
 | area | pixel 15 um by 17.3 um, 18 places | | 4671 | | none | um2 | pixel_array | layout |
 
@@ -94,6 +112,10 @@ The trim picks codes 11 (tt), 16 (ss_cold), 8 (ff_hot), 9 (fs_cold) and 16 (sf_h
 Current against code at the five corners, at trim code 11. The lines are the pixel model, with its parameters from block runs at each corner, and the points are the extracted array written through the buffer and DAC (`make model-records`, model against the extracted array).
 
 ![current against code](current_vs_code.png)
+
+Current against CODE at the five corners, written through the gamma string and the decoder, each corner trimmed through CODE at its own temperature (`make coded-curves`, which runs `signoff sim signoff/numpixcolumn.toml codes_coded_curve --corner CORNER`, extracted array). The trim picks the same code through CODE as through DIN at every corner.
+
+![current against CODE](current_vs_code_coded.png)
 
 The mid-gray current of the 30 mismatch samples at tt, compensated and with the compensation phase left out (`make datasheet-plots`, which runs `signoff sim signoff/numpixcolumn.toml mismatch --corner tt`, extracted).
 
@@ -160,7 +182,7 @@ The compensated mid-gray sigma is set by the column, not by the pixel. We ran th
 | both, model | | 0.0099 |
 | both, transistor runs of the same samples | | 0.0104 |
 
-The two parts are uncorrelated (correlation -0.01). At mid-gray the current moves by d ln(I)/dV(G) = 6.48 /V. VGS_comp spreads by 1.95 mV from one sample to the next, but it follows the driver's own threshold, and the pixel's whole part of the current's spread is 0.28%, up from 0.17% with the host's fixed VINT. The mismatch bench's own figure at tt is 0.0098 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0105 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.0836 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
+The two parts are uncorrelated (correlation -0.01). At mid-gray the current moves by d ln(I)/dV(G) = 6.48 /V. VGS_comp spreads by 1.95 mV from one sample to the next, but it follows the driver's own threshold, and the pixel's whole part of the current's spread is 0.28%, up from 0.17% with the host's fixed VINT. The budget was taken before the gamma blocks joined every sample and has not been taken again. The mismatch bench's own figure at tt is now 0.0092 from its own 30 samples (row midgray_sigma), and the worst corner reads 0.0098 at fs_cold. The column's offsets come from the buffer's and the VREF follower's input pairs, so a larger input pair in either is the lever if the figure must fall. Without the compensation phase the same pixels spread by 0.0835 at tt, set by the precharge switch's threshold (README, What sets the mismatch figures).
 
 ## Temperature and the trim
 
@@ -188,7 +210,10 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification and every project row is met at the five locked corners. signoff/pending holds two items of the project's own, from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI):
+Every row of the specification and every project row is met at the five locked corners. signoff/pending holds three items of the project's own. The first is the decoded level's timing at the buffer's input:
+- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input reaches 1 mV of its tap 1.31 us (tt) to 1.62 us (fs_cold) after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.10 mV of its tap 2 us after the line start at every corner, which the gamma_settle row holds.
+
+The other two come from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through DIN, run before the gamma blocks joined the column benches and not run again since):
 - crossed_trim: the trim needs codes outside 0 to 31 at three crossings (ss_hot_high 38, ss_hot 35, ff_cold -3). The trim holds them at the end code, with the offset left 27 to 56 mV off.
 - crossed_code_law: code_law, taken against the trim's target offset, reads 7.34% (ss_hot), 7.95% (ff_cold) and 11.30% (ss_hot_high) at those crossings. Against an offset fitted again it reads 3.12 to 4.31%. Every other row holds at every crossing.
 
