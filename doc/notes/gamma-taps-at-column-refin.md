@@ -7,4 +7,4 @@ The first string was fitted in the gamma_taps bench with REFIN at 1.8 V behind t
 The VREF string and the VINT generator's divider draw about 10 uA from REFIN, so the column's REFIN sits at 1.7895 V at tt. Every tap is a fixed multiple of REFIN, so every tap fell by the same 0.58%.
 
 ## Fix
-The gamma_taps bench now carries the VREF DAC at the typical trim code and the VINT generator on REFIN, and the two part strips around FB were fitted again (5.06 and 13.72 um, from 10.145 and 8.645 um), so that FB sits at the column's REFIN. The worst tap reads 0.045 mV at tt (`signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`, schematic), and code 5's tap reads 1.7303 to 1.7347 V over the 30 coded mismatch samples at tt. A host with another source resistance on REFIN moves every tap by the same fraction, and the trim takes that as an offset and a small change of span.
+The gamma_taps bench now carries the VREF DAC at the typical trim code and the VINT generator on REFIN, and the two part strips around FB were fitted again (5.06 and 13.72 um, from 10.145 and 8.645 um), so that FB sits at the column's REFIN. The worst tap reads 0.045 mV at tt (`signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`, schematic), and code 5's tap reads 1.7303 to 1.7347 V over the 30 coded mismatch samples at tt. A host with another source resistance on REFIN moves every tap by the same fraction.
