@@ -5,11 +5,10 @@ numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display d
 The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string, held by its own reference amplifier at a fixed multiple of REFIN, makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
 
 ```
- DIN ─────────────────────────────┐
- REFIN ─► gamma_reference ─► gamma_string ─► taps 0..16 ─► code_decoder ─(SRC)─► column_buffer ─► DATA (3 pF, 5 kohm line)
-                                                              ▲                                      │
- CODE[4:0], SRC ─► pixel_sequencer (latched at line start) ─► level_shifter x6 (select lines)          │
-                                               ┌──────────────────────────────────────────────────────┴── ... ──┐
+ REFIN ─► gamma_reference ─► gamma_string ─► T0..T16 ──────┐
+ DIN ──────────────────────────────────────────────────────┼─► code_decoder ─► column_buffer ─► DATA (3 pF, 5 kohm line)
+ CODE[4:0], SRC ─► pixel_sequencer ─► level_shifter x6 ────┘   (SRC picks DIN or a tap)            │
+                                                ┌──────────────────────────────────────────────────┴── ... ──┐
  REFIN ─► vref_dac (res_high_po string, ─► VREF ─►  pixel 0   pixel 1   ...   pixel 15  (pixel_array, end dummies)
  TRIM[4:0]   TG tree, 5 V follower)                 ANODE[n] ─► OLED ─► VCAT
  IBIAS ─► bias ─► IBUF, IDAC, IVINT, IGAM
@@ -180,7 +179,7 @@ The ports, operating conditions and electrical characteristics are in the datash
 | cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), vint_reference and vint_amplifier (and their wrapper vint_generator), gamma_reference, gamma_string, code_decoder, level_shifter, bias, and pixel_tile (three pixel_array columns) |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, post-CTS repair, one-corner timing script and its runner |
-| benches/ | ngspice testbenches, the OLED model and the shared fixtures (the array, and the bias with the VINT generator), and the command benches in Python (codes, black, black_trim, tempco, tempco_curve, mismatch with its open-line search, model) with the code law they measure |
+| benches/ | ngspice testbenches, the OLED model and the shared fixtures (the array, and the bias with the VINT generator), and the command benches in Python (codes from DIN and through CODE, black, black_trim, tempco, tempco_curve, mismatch with its open-line search, model) with the code law they measure |
 | model/ | the behavioural pixel model |
 | trim/ | the VREF trim procedure that picks a code from two measured gray levels |
 | signoff/ | the configuration, the locked limits and the pending list |
