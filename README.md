@@ -179,7 +179,7 @@ The ports, operating conditions and electrical characteristics are in the datash
 | cells/ | one subcircuit a file: pixel, pixel_array, column_buffer_amplifier (and its unity-gain wrapper column_buffer), vref_divider and vref_follower (and their wrapper vref_dac), vint_reference and vint_amplifier (and their wrapper vint_generator), gamma_reference, gamma_string, code_decoder, level_shifter, bias, and pixel_tile (three pixel_array columns) |
 | rtl/ | pixel_sequencer and its d_cosim wrapper |
 | flow/ | the sequencer's OpenROAD flow configuration, SDC, post-CTS repair, one-corner timing script and its runner |
-| benches/ | ngspice testbenches, the OLED model and the shared fixtures (the array, and the bias with the VINT generator), and the command benches in Python (codes from DIN and through CODE, black, black_trim, tempco, tempco_curve, mismatch with its open-line search, model) with the code law they measure |
+| benches/ | ngspice testbenches, the OLED model and the shared fixtures (the array, and the bias with the VINT generator and the gamma reference and string), and the command benches in Python (codes from DIN and through CODE, black, black_trim, tempco, tempco_curve, mismatch with its open-line search, model) with the code law they measure |
 | model/ | the behavioural pixel model |
 | trim/ | the VREF trim procedure that picks a code from two measured gray levels |
 | signoff/ | the configuration, the locked limits and the pending list |
