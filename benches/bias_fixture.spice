@@ -9,7 +9,7 @@ Ihost vpix ibias 1u
 
 * BIAS AND VINT
 Xbias ibias ibuf idac ivint igam vpix 0 bias
-Xvint vint refin ivint vpix 0 vint_generator
+Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 
 * GAMMA REFERENCE AND STRING

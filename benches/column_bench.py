@@ -421,15 +421,16 @@ def vint_level(temp=None):
 
 
 def vint_held(text, level):
-    """The deck with the generator's output replaced by a source at the given level. The bias
+    """The deck with the generator's output moved off VINT and a source at the given level
+    there instead. The generator stays, because the gamma reference reads its VBE. The bias
     fixture, which holds the generator, is written into the deck first."""
     included = re.search(r"(?m)^\.include \S*bias_fixture\.spice$", text)
     if included:
         text = text.replace(included[0], bench_text("bias_fixture.spice"))
-    pattern = r"(?m)^Xvint\s+vint\s.*\bvint_generator\s*$"
+    pattern = r"(?m)^(Xvint\s+)vint(\s.*\bvint_generator\s*)$"
     if len(re.findall(pattern, text)) != 1:
         raise BenchError("the deck has no single VINT generator to hold")
-    return re.sub(pattern, f"Vheld vint 0 {level:.6g}", text)
+    return re.sub(pattern, lambda found: f"{found[1]}vint_unused{found[2]}\nVheld vint 0 {level:.6g}", text)
 
 
 def tempco_curve_bench():

@@ -30,7 +30,7 @@ Ridle_buf ibuf vpix 1k
 Vddl vddl 0 {vlogic}
 Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac
 Cwire_vref vref 0 1p  $ estimated VREF line wire
-Xvint vint refin ivint vpix 0 vint_generator
+Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 Xgamma_reference refin gamma_fb gtop igam vgamma 0 gamma_reference
 Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string

@@ -51,7 +51,7 @@ xshiftem bem em0 vddl vpix 0 level_shifter
 Xbias ibias ibuf idac ivint igam vpix 0 bias
 Xgamma_reference refin gamma_fb gtop igam vpix 0 gamma_reference
 Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
-Xvint vint refin ivint vpix 0 vint_generator
+Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 Xbuffer din data_near ibuf vpix 0 column_buffer
 Xline data_near data 0 data_load

@@ -16,7 +16,7 @@ rgam IGAM VPIX 1k
 * GENERATOR AND LINE
 * The generator has its own VPIX source, so its power is read apart from the host bias.
 vgenerator VGEN 0 {vdd}
-xgenerator VINT REFIN IVINT VGEN 0 vint_generator
+xgenerator VINT VBE REFIN IVINT VGEN 0 vint_generator
 cwire VINT 0 0.2p  $ estimated VINT line wire
 
 .control

@@ -2,12 +2,12 @@ import pytest
 
 from benches import column_bench
 
-DECK = "title\nXbias ibias ibuf idac ivint vpix 0 bias\nXvint vint refin ivint vpix 0 vint_generator\nCwire_vint vint 0 0.2p\n"
+DECK = "title\nXbias ibias ibuf idac ivint vpix 0 bias\nXvint vint vbe refin ivint vpix 0 vint_generator\nCwire_vint vint 0 0.2p\n"
 
 
 def test_generator_replaced_by_source():
     text = column_bench.vint_held(DECK, 0.2995)
-    assert "vint_generator" not in text
+    assert "Xvint vint_unused vbe refin ivint vpix 0 vint_generator\n" in text
     assert "Vheld vint 0 0.2995\n" in text
     assert "Cwire_vint vint 0 0.2p" in text and "Xbias" in text
 
@@ -24,7 +24,7 @@ def test_no_generator_fails():
 
 def test_two_generators_fail():
     with pytest.raises(column_bench.BenchError, match="no single"):
-        column_bench.vint_held(DECK + "Xvint vint refin ivint vpix 0 vint_generator\n", 0.3)
+        column_bench.vint_held(DECK + "Xvint vint vbe refin ivint vpix 0 vint_generator\n", 0.3)
 
 
 def printed(early, start):
