@@ -30,6 +30,8 @@ VINT_DRIFT = 0.5e-3  # V, VINT's move over the half of START before the first li
 TEMPCO_TEMPERATURES = (0, 25, 70)
 CURVE_TEMPERATURES = (0, 10, 25, 40, 55, 70)
 REFERENCE_TEMPERATURE = 25
+SPAN_CODES = (1, 5, 16)  # the ends and mid-gray
+MIDGRAY_CODE = 5
 
 
 class BenchError(RuntimeError):
@@ -402,6 +404,64 @@ def tempco_bench():
     return 0
 
 
+def span_figures(trims, laws, currents, reference=REFERENCE_TEMPERATURE):
+    """trims: the trim's code by temperature; laws: code_law in % by temperature away from the
+    reference; currents: by code, (temperature, current) at the reference's trim code. The
+    worst slope is the one of largest magnitude, printed with its sign."""
+    figures = {}
+    if reference not in trims or len(trims) < 3:
+        raise BenchError(f"the trim is needed at {reference} C and at both ends, not at {sorted(trims)}")
+    ends = sorted(temp for temp in trims if temp != reference)
+    for temp in sorted(trims):
+        figures[f"trim_code_{temp}c"] = trims[temp]
+    figures["trim_spread_codes"] = abs(trims[ends[-1]] - trims[ends[0]])
+    for temp, error in sorted(laws.items()):
+        figures[f"law_error_{temp}c_pct"] = error
+    if not laws:
+        raise BenchError("code_law was read at no temperature")
+    figures["law_error_cold_pct"] = laws[min(laws)]
+    figures["law_error_hot_pct"] = laws[max(laws)]
+    slopes = {code: tempco(points, reference) * 100 for code, points in currents.items()}
+    if not slopes:
+        raise BenchError("no code was read against temperature")
+    for code, value in sorted(slopes.items()):
+        figures[f"code{code}_pct_per_k"] = value
+    worst = max(slopes, key=lambda code: abs(slopes[code]))
+    figures["tempco_worst_pct_per_k"] = abs(slopes[worst])
+    figures["tempco_worst_code"] = worst
+    return figures
+
+
+def span_bench():
+    """The trim through CODE at 25 C, the sixteen codes through CODE at that trim code at 0, 25
+    and 70 C, and the trim through CODE taken again at 0 C and at 70 C, all at the corner's own
+    process and supply."""
+    _, codes = data_table()
+    supply = corner_supply(os.environ["SIGNOFF_CORNER"])
+    trim, target = trim_code(codes, REFERENCE_TEMPERATURE, supply, label=f"_{REFERENCE_TEMPERATURE}c", coded=True)
+    trims = {REFERENCE_TEMPERATURE: trim}
+    laws, currents = {}, {code: [] for code in SPAN_CODES}
+    for temp in TEMPCO_TEMPERATURES:
+        written, _ = simulate(f"codes_{temp}c", [(row, row + 1) for row in range(16)], trim, temp=temp, supply=supply, coded=True)
+        measured = [written[row] for row in range(16)]
+        for code in SPAN_CODES:
+            currents[code].append((temp, measured[code - 1]))
+        for code, current in enumerate(measured, start=1):
+            print(f"code{code}_na_{temp}c = {current * 1e9:.4f}")
+        if temp != REFERENCE_TEMPERATURE:
+            error, refit_error, shift = law_figures(codes, measured, target)
+            laws[temp] = error * 100
+            print(f"law_error_refit_{temp}c_pct = {refit_error * 100:.4f}")
+            print(f"offset_shift_{temp}c_mv = {shift * 1e3:.3f}")
+    for temp in TRIM_TEMPERATURES:
+        trims[temp], _ = trim_code(codes, temp, supply, label=f"_{temp}c", coded=True)
+    figures = span_figures(trims, laws, currents)
+    figures["midgray_pct_per_k"] = abs(figures[f"code{MIDGRAY_CODE}_pct_per_k"])
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def vint_level(temp=None):
     """The generator's VINT at the corner, with the column's bias and no pixel load. The VREF DAC
     is in place at the typical trim code, because its string's current through REFIN's source
@@ -457,7 +517,7 @@ def tempco_curve_bench():
 
 
 def main(argv):
-    benches = {"codes": codes_bench, "codes_coded": lambda: codes_bench(coded=True), "black": black_bench, "black_trim": black_trim_bench, "tempco": tempco_bench,
+    benches = {"codes": codes_bench, "codes_coded": lambda: codes_bench(coded=True), "black": black_bench, "black_trim": black_trim_bench, "tempco": tempco_bench, "span": span_bench,
                "tempco_curve": tempco_curve_bench}
     if len(argv) != 1 or argv[0] not in benches:
         raise BenchError(f"usage: python3 -m benches.column_bench {{{','.join(benches)}}}")

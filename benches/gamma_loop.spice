@@ -1,6 +1,6 @@
-gamma reference loop gain, string and eight columns' decoders and buffer inputs on the taps
-* The eight decoders select the same code in each case: code 6 and code 7 hang their load on
-* the taps beside FB, and code 16 on the tap beside GTOP.
+gamma reference loop gains, string and eight columns' decoders and buffer inputs on the taps
+* The eight decoders select the same code in each case: codes 4 and 5 hang their load on the
+* taps beside FB, code 16 on the tap beside GTOP and code 0 on GLOW.
 .include data_table.spice
 .include data_load.spice
 .include ../cells/column_buffer.spice
@@ -18,15 +18,19 @@ Ihost vpix ibias 1u
 Xbias ibias ibuf idac ivint igam vpix 0 bias
 Ridle_buf ibuf vpix 1k
 Ridle_dac idac vpix 1k
-Ridle_vint ivint vpix 1k
 
-* REFERENCE AND STRING, LOOP BROKEN AT FB
-* Voltage and current injection at the feedback wire, combined after both runs, so the
-* DC path stays closed and the input gate keeps loading the string.
-Xgamma_reference refin amp_fb gtop igam vpix 0 gamma_reference
-Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
-Vprobe amp_fb gamma_fb dc 0 ac 1
-Iinject 0 amp_fb dc 0 ac 0
+* REFERENCE AND STRING, LOOPS BROKEN AT FB (TAP 5) AND AT SUM
+* Voltage and current injection at each feedback wire, combined after both runs, so the
+* DC paths stay closed and the input gates keep loading the string and its network.
+.include ../cells/vint_generator.spice
+Xvint vint vbe refin ivint vpix 0 vint_generator
+Cwire_vint vint 0 0.2p  $ estimated VINT line wire
+Xgamma_reference gamma_pivot amp_fb vbe amp_sum gtop tap0 igam vpix 0 gamma_reference
+Xgamma_string gtop gamma_pivot gamma_sum refin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
+Vprobe_top amp_fb tap5 dc 0 ac 0
+Iinject_top 0 amp_fb dc 0 ac 0
+Vprobe_bottom amp_sum gamma_sum dc 0 ac 0
+Iinject_bottom 0 amp_sum dc 0 ac 0
 
 * SELECT LINES
 Vcode4 code4_source 0 0
@@ -168,7 +172,7 @@ Xline7 near7 data7 0 data_load
 set num_threads=1
 set cases = 0
 
-foreach code 6 7 16
+foreach code 0 4 5 16
   let bit = 0
   while bit < 5
     let level = vdd*(floor($code/2^bit) % 2)
@@ -186,54 +190,74 @@ foreach code 6 7 16
     continue
   end
 
-  alter @vprobe[acmag] = 1
-  alter @iinject[acmag] = 0
-  ac dec 40 10 1g
-  let tv = -v(gamma_fb)/v(amp_fb)
-  set voltage_plot = $curplot
-
-  alter @vprobe[acmag] = 0
-  alter @iinject[acmag] = 1
-  ac dec 40 10 1g
-  let ip = i(vprobe)
-  let ti = ip/(1 - ip)
-  let tv = {$voltage_plot}.tv
-  let loop = (tv*ti - 1)/(tv + ti + 2)
-  let loop_mag = mag(loop)
-  let loop_phase = cph(loop)*180/pi
-
-  let unity = -1
-  let phase_at_unity = -1000
-  meas ac unity when loop_mag=1 fall=1
-  if unity > 0
-    meas ac phase_at_unity find loop_phase at=$&unity
-  end
-  if phase_at_unity > -1000
-    let margin = 180 + phase_at_unity
-    let gain = db(loop_mag[0])
-    let unity_mhz = unity/1e6
-    echo "code $code: margin $&margin deg at $&unity_mhz MHz, low-frequency loop gain $&gain dB"
-    if $cases = 0
-      set worst_margin = $&margin
-      set worst_unity = $&unity_mhz
-      set lowest_gain = $&gain
+  foreach loop_index 1 2
+    if $loop_index = 1
+      set side = top
+      set amp = amp_fb
+      set wire = tap5
+      alter @vprobe_top[acmag] = 1
     else
-      if margin < $worst_margin
+      set side = bottom
+      set amp = amp_sum
+      set wire = gamma_sum
+      alter @vprobe_bottom[acmag] = 1
+    end
+    ac dec 40 10 1g
+    let tv = -v($wire)/v($amp)
+    set voltage_plot = $curplot
+
+    if $loop_index = 1
+      alter @vprobe_top[acmag] = 0
+      alter @iinject_top[acmag] = 1
+      ac dec 40 10 1g
+      let ip = i(vprobe_top)
+      alter @iinject_top[acmag] = 0
+    else
+      alter @vprobe_bottom[acmag] = 0
+      alter @iinject_bottom[acmag] = 1
+      ac dec 40 10 1g
+      let ip = i(vprobe_bottom)
+      alter @iinject_bottom[acmag] = 0
+    end
+    let ti = ip/(1 - ip)
+    let tv = {$voltage_plot}.tv
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loop_mag = mag(loop)
+    let loop_phase = cph(loop)*180/pi
+
+    let unity = -1
+    let phase_at_unity = -1000
+    meas ac unity when loop_mag=1 fall=1
+    if unity > 0
+      meas ac phase_at_unity find loop_phase at=$&unity
+    end
+    if phase_at_unity > -1000
+      let margin = 180 + phase_at_unity
+      let gain = db(loop_mag[0])
+      let unity_mhz = unity/1e6
+      echo "$side loop, code $code: margin $&margin deg at $&unity_mhz MHz, low-frequency loop gain $&gain dB"
+      if $cases = 0
         set worst_margin = $&margin
         set worst_unity = $&unity_mhz
-      end
-      if gain < $lowest_gain
         set lowest_gain = $&gain
+      else
+        if margin < $worst_margin
+          set worst_margin = $&margin
+          set worst_unity = $&unity_mhz
+        end
+        if gain < $lowest_gain
+          set lowest_gain = $&gain
+        end
       end
+      let cases = $cases + 1
+      set cases = $&cases
+    else
+      echo "error: the $side loop gain has no unity crossing with the decoders on code $code"
     end
-    let cases = $cases + 1
-    set cases = $&cases
-  else
-    echo "error: loop gain has no unity crossing with the decoders on code $code"
   end
 end
 
-if $cases = 3
+if $cases = 8
   echo "phase_margin_deg = $worst_margin"
   echo "unity_gain_mhz = $worst_unity"
   echo "loop_gain_db = $lowest_gain"

@@ -32,8 +32,8 @@ Xdac refin trim4 trim3 trim2 trim1 trim0 vref idac vpix vddl 0 vref_dac
 Cwire_vref vref 0 1p  $ estimated VREF line wire
 Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
-Xgamma_reference refin gamma_fb gtop igam vgamma 0 gamma_reference
-Xgamma_string gtop gamma_fb tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
+Xgamma_reference gamma_pivot tap5 vbe gamma_sum gtop tap0 igam vgamma 0 gamma_reference
+Xgamma_string gtop gamma_pivot gamma_sum refin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
 
 * COLUMN 0, CODE 0
 Rcode4_0 code4_0 0 2k
@@ -196,13 +196,18 @@ while tap < 17
   let tap = tap + 1
 end
 let gtop_v = v(gtop)
-let fb_v = v(gamma_fb)
+let fb_v = v(tap5)
 let refin_v = v(refin)
+let pivot_v = v(gamma_pivot)
+let glow_v = v(tap0)
+let vbe_v = v(vbe)
+let sum_v = v(gamma_sum)
 let power_uw = 1e6*v(vgamma)*abs(i(vgamma))
 
 * A reference that has not come up leaves every tap near VSS or VPIX.
 if gtop_v > 2 and gtop_v < 2.6
-  print error_mv worst_tap power_uw gtop_v fb_v refin_v
+  print error_mv worst_tap power_uw gtop_v fb_v refin_v pivot_v glow_v vbe_v sum_v
+  print error
 else
   echo "error: GTOP at $&gtop_v V, the reference is not regulating"
 end

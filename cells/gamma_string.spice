@@ -1,4 +1,4 @@
-.subckt gamma_string GTOP FB T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VSS
+.subckt gamma_string GTOP PIVOT SUM REFIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VSS
 
 * STRIPS
 * Every strip is 1.41 um wide, as in vref_divider, so a corner's width bias moves the
@@ -7,21 +7,7 @@
 * only 0.2% of spread against the body's 0.7%. Where a span is not a whole number of steps,
 * one part strip of fitted length makes up the rest. The part strips were fitted with the
 * contact head's voltage coefficient, so refit them if the unit changes.
-* Unit strips of 20 um and 4.86 kohm, 9.04 uA down the string, 255 kohm from GTOP to VSS
-
-* BLACK, 11 UNITS AND A PART
-XRB1 VSS B1 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB2 B1 B2 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB3 B2 B3 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB4 B3 B4 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB5 B4 B5 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB6 B5 B6 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB7 B6 B7 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB8 B7 B8 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB9 B8 B9 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB10 B9 B10 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRB11 B10 B11 VSS sky130_fd_pr__res_high_po_1p41 l=20
-XRBP B11 T0 VSS sky130_fd_pr__res_high_po_1p41 l=7.055
+* Unit strips of 20 um and 4.86 kohm, 9.04 uA down the string from GTOP to GLOW at T0
 
 * BLACK TO CODE 1, 23 UNITS AND A PART
 XRL1 T0 L1 VSS sky130_fd_pr__res_high_po_1p41 l=20
@@ -50,17 +36,13 @@ XRL23 L22 L23 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRLP L23 T1 VSS sky130_fd_pr__res_high_po_1p41 l=21.645
 
 * CODES 1 TO 6
+* T5, mid-gray, is the pivot that the top amplifier holds.
 XRC1 T1 T2 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC2 T2 T3 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC3 T3 T4 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC4 T4 T5 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC5 T5 T6 VSS sky130_fd_pr__res_high_po_1p41 l=20
-
-* FEEDBACK POINT, BETWEEN CODES 6 AND 7
-* FB sits at 1.7895 V, the column's REFIN, because the VREF string and the VINT generator pull
-* the host's 1.8 V down through its 1 kohm. Refit both part strips if that load changes.
-XRFB T6 FB VSS sky130_fd_pr__res_high_po_1p41 l=5.06
-XRFA FB T7 VSS sky130_fd_pr__res_high_po_1p41 l=13.72
+XRC6 T6 T7 VSS sky130_fd_pr__res_high_po_1p41 l=20
 
 * CODES 7 TO 16
 XRC7 T7 T8 VSS sky130_fd_pr__res_high_po_1p41 l=20
@@ -76,13 +58,23 @@ XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l=20
 * FEEDBACK LEAD
 * CLEAD carries GTOP onto FB above the loop's crossing, so that the buffers' inputs on the
 * taps beside FB do not lag the feedback.
-XCLEAD FB GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+XCLEAD T5 GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
 * TOP, 2 UNITS
 * GTOP sits two steps above code 16, at 1.287 REFIN (2.303 V), so that the eight buffer
 * inputs on code 16 hang behind 9.7 kohm of string and not on the amplifier's output.
 XRT1 T16 H1 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l=20
+
+* PIVOT DIVIDER
+XRP1 REFIN PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=53.0
+XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
+
+* LOW END NETWORK
+XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444
+XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1221.1
+XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1198.7
+XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.
@@ -103,6 +95,7 @@ CT13 T13 VSS 30f
 CT14 T14 VSS 30f
 CT15 T15 VSS 30f
 CT16 T16 VSS 30f
-CFB FB VSS 5f  $ estimated wire load
+CSUM SUM VSS 5f  $ estimated wire load
+CPIVOT PIVOT VSS 5f  $ estimated wire load
 
 .ends gamma_string

@@ -262,3 +262,42 @@ def test_analog_deck_has_no_decoder(monkeypatch):
 def test_coded_deck_needs_a_code_for_each_line():
     with pytest.raises(column_bench.BenchError):
         column_bench.code_sources([1e-6, 9e-6], [5], 5.0)
+
+
+# SPAN OVER TEMPERATURE
+
+SPAN_CURRENTS = {1: [(0, 9.0e-9), (25, 10.0e-9), (70, 11.8e-9)],
+                 5: [(0, 24.0e-9), (25, 24.0e-9), (70, 24.0e-9)],
+                 16: [(0, 105.0e-9), (25, 100.0e-9), (70, 91.0e-9)]}
+
+
+def test_span_known_answer():
+    figures = column_bench.span_figures({25: 10, 0: 12, 70: 9}, {0: 3.0, 70: 5.5}, SPAN_CURRENTS)
+    assert figures["trim_spread_codes"] == 3
+    assert figures["law_error_cold_pct"] == 3.0 and figures["law_error_hot_pct"] == 5.5
+    assert figures["code1_pct_per_k"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["code5_pct_per_k"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["code16_pct_per_k"] == pytest.approx(-0.2, rel=1e-3)
+    assert figures["tempco_worst_pct_per_k"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["tempco_worst_code"] == 1
+
+
+def test_span_spread_either_order():
+    assert column_bench.span_figures({25: 10, 0: 9, 70: 12}, {0: 1.0, 70: 1.0}, SPAN_CURRENTS)["trim_spread_codes"] == 3
+
+
+def test_span_worst_slope_of_either_sign():
+    currents = {1: SPAN_CURRENTS[1], 16: [(0, 130.0e-9), (25, 100.0e-9), (70, 46.0e-9)]}
+    figures = column_bench.span_figures({25: 10, 0: 10, 70: 10}, {0: 1.0, 70: 1.0}, currents)
+    assert figures["tempco_worst_code"] == 16
+    assert figures["tempco_worst_pct_per_k"] == pytest.approx(1.2, rel=1e-3)
+
+
+def test_span_needs_the_reference_trim():
+    with pytest.raises(column_bench.BenchError, match="trim is needed"):
+        column_bench.span_figures({0: 10, 70: 11}, {0: 1.0, 70: 1.0}, SPAN_CURRENTS)
+
+
+def test_span_garbled_current_fails():
+    with pytest.raises(column_bench.BenchError):
+        column_bench.span_figures({25: 10, 0: 10, 70: 10}, {0: 1.0, 70: 1.0}, {1: [(0, "nan?"), (25, 1e-9), (70, 1e-9)]})
