@@ -1,7 +1,7 @@
 VINT generator settling through the write window of three written rows
 * Rows 0, 1 and 2 are written in successive lines at codes 0, 5 and 16, and rows 3 to 15
-* emit. The figure is VINT's move from CMP fall to WR fall, the window in which the
-* written row's source sits on VINT with its gate floating.
+* emit. The figure is VINT's move from the instant MCMP opens to the instant MWR opens, the
+* window in which the written row's source sits on VINT with its gate floating.
 .include fixture.spice
 .include ../cells/column_buffer.spice
 .include data_table.spice
@@ -133,21 +133,58 @@ Rhold_cmp15 cmp15 0 2k
 Rhold_wr15 wr15 0 2k
 Rhold_em15 em15 vpix 2k
 
+* SWITCH THRESHOLD REPLICAS
+* One minimum switch per source level, 0 to 3 V in 0.25 V steps, each diode-connected at
+* 100 nA times W/L. Their gate-to-source voltages are the switches' constant-current
+* threshold against source voltage, at the corner's own process and temperature.
+Vthreshold_source0 threshold_source0 0 0
+Ithreshold0 0 threshold_gate0 84n
+Xthreshold0 threshold_gate0 threshold_gate0 threshold_source0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source1 threshold_source1 0 0.25
+Ithreshold1 0 threshold_gate1 84n
+Xthreshold1 threshold_gate1 threshold_gate1 threshold_source1 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source2 threshold_source2 0 0.5
+Ithreshold2 0 threshold_gate2 84n
+Xthreshold2 threshold_gate2 threshold_gate2 threshold_source2 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source3 threshold_source3 0 0.75
+Ithreshold3 0 threshold_gate3 84n
+Xthreshold3 threshold_gate3 threshold_gate3 threshold_source3 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source4 threshold_source4 0 1
+Ithreshold4 0 threshold_gate4 84n
+Xthreshold4 threshold_gate4 threshold_gate4 threshold_source4 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source5 threshold_source5 0 1.25
+Ithreshold5 0 threshold_gate5 84n
+Xthreshold5 threshold_gate5 threshold_gate5 threshold_source5 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source6 threshold_source6 0 1.5
+Ithreshold6 0 threshold_gate6 84n
+Xthreshold6 threshold_gate6 threshold_gate6 threshold_source6 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source7 threshold_source7 0 1.75
+Ithreshold7 0 threshold_gate7 84n
+Xthreshold7 threshold_gate7 threshold_gate7 threshold_source7 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source8 threshold_source8 0 2
+Ithreshold8 0 threshold_gate8 84n
+Xthreshold8 threshold_gate8 threshold_gate8 threshold_source8 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source9 threshold_source9 0 2.25
+Ithreshold9 0 threshold_gate9 84n
+Xthreshold9 threshold_gate9 threshold_gate9 threshold_source9 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source10 threshold_source10 0 2.5
+Ithreshold10 0 threshold_gate10 84n
+Xthreshold10 threshold_gate10 threshold_gate10 threshold_source10 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source11 threshold_source11 0 2.75
+Ithreshold11 0 threshold_gate11 84n
+Xthreshold11 threshold_gate11 threshold_gate11 threshold_source11 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+Vthreshold_source12 threshold_source12 0 3
+Ithreshold12 0 threshold_gate12 84n
+Xthreshold12 threshold_gate12 threshold_gate12 threshold_source12 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.126 as=0.0609 pd=1.44 ps=0.71
+
 .control
 set num_threads=1
 * A failed operating point falls back to a transient one, run long enough for VINT to settle
 optran 1 1 1 100n 200u 0
-save v(vint) v(vpix) v(cmp0) v(cmp1) v(cmp2) v(wr0) v(wr1) v(wr2)
+save v(vint) v(cmp0) v(cmp1) v(cmp2) v(wr0) v(wr1) v(wr2)
++ v(xarray.xrow0.g) v(xarray.xrow1.g) v(xarray.xrow2.g) v(xarray.xrow0.c) v(xarray.xrow1.c) v(xarray.xrow2.c)
++ v(threshold_gate0) v(threshold_source0) v(threshold_gate1) v(threshold_source1) v(threshold_gate2) v(threshold_source2) v(threshold_gate3) v(threshold_source3) v(threshold_gate4) v(threshold_source4) v(threshold_gate5) v(threshold_source5) v(threshold_gate6) v(threshold_source6) v(threshold_gate7) v(threshold_source7) v(threshold_gate8) v(threshold_source8) v(threshold_gate9) v(threshold_source9) v(threshold_gate10) v(threshold_source10) v(threshold_gate11) v(threshold_source11) v(threshold_gate12) v(threshold_source12)
 tran 5n 23.6u 0 20n
-
-* EDGE TIMES
-* VINT is read where each falling edge starts, at 90% of the row line's swing. The switches'
-* own feedthrough arrives within the 10 ns edge, faster than any generator can act, so it is
-* printed apart, from VINT at half the swing.
-let vpix_level = -1
-meas tran vpix_level find v(vpix) at=0.5u
-let start_level = 0.9 * vpix_level
-let half_level = 0.5 * vpix_level
 
 * REST BEFORE THE FIRST LINE
 * An operating point that failed over to a transient one leaves VINT still moving here.
@@ -156,57 +193,88 @@ let rest_late = -1
 meas tran rest_early find v(vint) at=0.1u
 meas tran rest_late find v(vint) at=0.9u
 let rest_mv = abs(rest_late - rest_early) * 1e3
-echo "VINT moved $&rest_mv mV before the first line"
 
-* VINT AT CMP FALL AND WR FALL, EACH CODE
-set worst = -1
-set worst_edge = -1
+* THRESHOLD AGAINST SOURCE VOLTAGE
+* Piecewise linear through the replicas, flat beyond the table's ends. A segment's share is
+* the source voltage clamped to the segment, written with abs because nutmeg has no
+* elementwise max or min.
+let step_v = 0.25
+let table_top = 3
+let threshold_v = vector(13)
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let threshold_now = v(threshold_gate$k) - v(threshold_source$k)
+  let threshold_v[$k] = threshold_now[0]
+end
+let threshold_low = threshold_v[0]
+let threshold_middle = threshold_v[6]
+let threshold_high = threshold_v[12]
+echo "switch threshold at 0, 1.5 and 3 V of source: $&threshold_low, $&threshold_middle, $&threshold_high V"
+
+* VINT WHERE MCMP AND MWR OPEN, EACH CODE
+* VINT is read where CMP falls through G plus the threshold and WR through C plus the threshold.
+let g0 = v(xarray.xrow0.g)
+let g1 = v(xarray.xrow1.g)
+let g2 = v(xarray.xrow2.g)
+let c0 = v(xarray.xrow0.c)
+let c1 = v(xarray.xrow1.c)
+let c2 = v(xarray.xrow2.c)
 set measured = 0
+set worst = -1
 foreach row 0 1 2
-  let cmp_fall = -1
-  let wr_fall = -1
-  let cmp_half = -1
-  let wr_half = -1
+  let g = g$row
+  let c = c$row
+  let g_threshold = threshold_v[0] + 0 * g
+  let c_threshold = threshold_v[0] + 0 * c
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11
+    let next = $k + 1
+    let slope = (threshold_v[$&next] - threshold_v[$k]) / step_v
+    let low = $k * step_v
+    let g_threshold = g_threshold + slope * (abs(g - low) - abs(g - low - step_v) + step_v) / 2
+    let c_threshold = c_threshold + slope * (abs(c - low) - abs(c - low - step_v) + step_v) / 2
+  end
+  let cmp_drive = v(cmp$row) - g - g_threshold
+  let wr_drive = v(wr$row) - c - c_threshold
+
+  let cmp_open = -1
+  let wr_open = -1
+  let g_open = -1
+  let c_open = -1
   let vint_cmp = -1
   let vint_wr = -1
-  let vint_cmp_half = -1
-  let vint_wr_half = -1
-  meas tran cmp_fall when v(cmp$row)=$&start_level fall=1
-  meas tran wr_fall when v(wr$row)=$&start_level fall=1
-  meas tran cmp_half when v(cmp$row)=$&half_level fall=1
-  meas tran wr_half when v(wr$row)=$&half_level fall=1
-  if cmp_fall > 0 and wr_fall > cmp_fall and cmp_half > 0 and wr_half > cmp_half
-    meas tran vint_cmp find v(vint) at=$&cmp_fall
-    meas tran vint_wr find v(vint) at=$&wr_fall
-    meas tran vint_cmp_half find v(vint) at=$&cmp_half
-    meas tran vint_wr_half find v(vint) at=$&wr_half
+  let cmp_level = -1
+  let wr_level = -1
+  meas tran cmp_open when cmp_drive=0 fall=last
+  meas tran wr_open when wr_drive=0 fall=last
+  if cmp_open > 0 and wr_open > cmp_open
+    meas tran g_open find g at=$&cmp_open
+    meas tran c_open find c at=$&wr_open
+    meas tran vint_cmp find v(vint) at=$&cmp_open
+    meas tran vint_wr find v(vint) at=$&wr_open
+    meas tran cmp_level find v(cmp$row) at=$&cmp_open
+    meas tran wr_level find v(wr$row) at=$&wr_open
   end
-  if vint_cmp > 0 and vint_wr > 0 and vint_cmp_half > 0 and vint_wr_half > 0
+  if vint_cmp > 0 and vint_wr > 0 and g_open > 0 and g_open < table_top and c_open > 0 and c_open < table_top
     let move_mv = abs(vint_wr - vint_cmp) * 1e3
-    let edge_mv = abs(vint_wr_half - vint_cmp_half) * 1e3
     let vint_cmp_mv = vint_cmp * 1e3
-    echo "row $row: VINT $&vint_cmp_mv mV at CMP fall, moved $&move_mv mV by WR fall, $&edge_mv mV between the edges' midpoints"
+    echo "row $row: MCMP opens at CMP $&cmp_level V with G at $&g_open V, MWR at WR $&wr_level V with C at $&c_open V"
+    echo "row $row: VINT $&vint_cmp_mv mV where MCMP opens, moved $&move_mv mV where MWR opens"
     set move_row$row = $&move_mv
     if $worst < 0
       set worst = $&move_mv
-      set worst_edge = $&edge_mv
     else
       if move_mv > $worst
         set worst = $&move_mv
-      end
-      if edge_mv > $worst_edge
-        set worst_edge = $&edge_mv
       end
     end
     let measured = $measured + 1
     set measured = $&measured
   else
-    echo "error: row $row has no CMP or WR fall, or no VINT there"
+    echo "error: row $row has no opening of MCMP or MWR, a source outside the threshold table, or no VINT there"
   end
 end
 
 if rest_mv > 0.01 or rest_early < 0 or rest_late < 0
-  echo "error: VINT was not at rest before the first line"
+  echo "error: VINT moved $&rest_mv mV before the first line"
   set measured = 0
 end
 
@@ -214,11 +282,7 @@ if $measured = 3
   echo "vint_settle_code0_mv = $move_row0"
   echo "vint_settle_code5_mv = $move_row1"
   echo "vint_settle_code16_mv = $move_row2"
-  echo "vint_settle_mid_edge_mv = $worst_edge"
   echo "vint_settle_mv = $worst"
 end
-set wr_singlescale
-set wr_vecnames
-wrdata vint_settle_waves v(vint) v(cmp0) v(cmp1) v(cmp2) v(wr0) v(wr1) v(wr2)
 .endc
 .end
