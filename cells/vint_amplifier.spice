@@ -51,11 +51,16 @@ XF X FIRST OUT VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 XS OUT X VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID about 18 at 1.3 uA, L 2 (table), saturated with OUT at 0.1 V
 
 * LOCAL LOOP COMPENSATION
-* The Miller capacitor splits X from OUT, and RZ puts the zero near the OUT pole (gm of XS
-* over 3 pF, about 1 MHz). Without RZ the local loop rang at 2 MHz after the write's kick.
+* The Miller capacitor splits X from OUT, and RZ's zero near 0.8 MHz sits under the local
+* loop's crossing (1.0 to 1.4 MHz). Without RZ the local loop rang at 2 MHz after the write's kick.
 XRZ X XZERO VSS sky130_fd_pr__res_high_po_0p35 l=214  $ 200 kohm
 XCX XZERO OUT sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
-XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6    $ 2 pF, so that the write's kick stays within the linear range of XS
+
+* OUTPUT CAPACITOR
+* The row lines' edges reach VINT through the written row within their 10 ns, faster than
+* either loop, and MCMP and MWR open partway through those edges. Only capacitance on OUT
+* holds VINT there, and 2 pF let it move 0.3 to 0.8 mV between the two openings.
+XCO OUT VSS sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5  $ 12 pF, under 0.14 mV at every corner and code
 
 CTAIL TAIL VSS 10f  $ estimated wire load
 CFIRST FIRST VSS 5f  $ estimated wire load
