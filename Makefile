@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/numpixcolumn.toml
 
-.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots temperature-curves coded-curves clean
+.PHONY: all tables rtl layout layout-plot demo check test pytest droop-gmin open-line crossed flow model-records datasheet-plots temperature-curves coded-curves span-curves clean
 
 all: tables rtl layout
 
@@ -95,6 +95,11 @@ temperature-curves: all
 coded-curves: all
 	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) codes_coded_curve --corner {} -j 1 --out build/coded/{}
 	$(PYTHON) -m plots.datasheet coded build/coded doc/current_vs_code_coded.png
+
+# Codes 1, 5 and 16 through CODE against temperature at the five corners, outside CI
+span-curves: all
+	printf '%s\n' $(RECORD_CORNERS) | xargs -P $(TEMPERATURE_JOBS) -I{} signoff sim $(CONFIG) span_curve --corner {} -j 1 --out build/span/{}
+	$(PYTHON) -m plots.datasheet span build/span doc/span_temperature.png
 
 clean:
 	rm -rf build

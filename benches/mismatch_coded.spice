@@ -44,11 +44,16 @@ Rem0 em0_source em0 2k
 set num_threads=1
 * A failed operating point falls back to a transient one, run long enough for VINT to settle
 optran 1 1 1 100n 200u 0
-save i(vlight0) v(tap5)
+save i(vlight0) v(tap1) v(tap5) v(tap16)
 tran 50n 24u
+meas tran tap1_v avg v(tap1) from=22u to=24u
 meas tran tap5_v avg v(tap5) from=22u to=24u
+meas tran tap16_v avg v(tap16) from=22u to=24u
 meas tran compensated avg i(vlight0) from=22u to=24u
 let midgray_na = abs(compensated) * 1e9
-print midgray_na tap5_v
+* The ends' levels in mV, whose spread over the samples is the references' offset
+let code1_mv = tap1_v * 1e3
+let code16_mv = tap16_v * 1e3
+print midgray_na tap5_v code1_mv code16_mv
 .endc
 .end

@@ -11,19 +11,24 @@ ihost VPIX HOST 1u
 xbias HOST IBUF IDAC IVINT IGAM VPIX 0 bias
 rbuf IBUF VPIX 1k
 rdac IDAC VPIX 1k
-rgam IGAM VPIX 1k
 
 * GENERATOR AND LINE
-* The generator has its own VPIX source, so its power is read apart from the host bias.
+* The generator has its own VPIX source, so its power is read apart from the host bias. REFIN's
+* power is that of the generator's divider and the gamma string's networks together.
 vgenerator VGEN 0 {vdd}
 xgenerator VINT VBE REFIN IVINT VGEN 0 vint_generator
 cwire VINT 0 0.2p  $ estimated VINT line wire
+
+* GAMMA REFERENCE ON VBE
+xgamma_reference PIVOT TAP5 VBE SUM GTOP TAP0 IGAM VPIX 0 gamma_reference
+xgamma_string GTOP PIVOT SUM REFIN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 0 gamma_string
 
 .control
 set num_threads=1
 op
 let vint_mv = v(vint) * 1e3
-let power_uw = (v(vgen) * abs(i(vgenerator)) + 1.8 * abs(i(vrefin))) * 1e6
-print vint_mv power_uw
+let power_uw = v(vgen) * abs(i(vgenerator)) * 1e6
+let refin_uw = 1.8 * abs(i(vrefin)) * 1e6
+print vint_mv power_uw refin_uw
 .endc
 .end

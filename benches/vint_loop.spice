@@ -11,7 +11,6 @@ ihost vpix HOST 1u
 xbias HOST IBUF IDAC IVINT IGAM vpix 0 bias
 rbuf IBUF vpix 1k
 rdac IDAC vpix 1k
-rgam IGAM vpix 1k
 Vvref vref_source 0 1.6
 Rvref vref_source vref 1k
 Vdata data_source 0 {vmid}
@@ -36,6 +35,10 @@ Rem0 em0 0 2k
 xreference VBE FB vint REFIN IVINT vpix 0 vint_reference
 xamplifier VBE AMPN vint IVINT vpix 0 vint_amplifier
 cwire vint 0 50f  $ estimated wire from the generator to the array
+
+* GAMMA REFERENCE ON VBE
+xgamma_reference PIVOT TAP5 VBE SUM GTOP TAP0 IGAM vpix 0 gamma_reference
+xgamma_string GTOP PIVOT SUM REFIN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 0 gamma_string
 
 * LOOP BREAK
 * Voltage and current injection at the inverting input, combined after both runs.

@@ -4,9 +4,9 @@
 * Every strip is 1.41 um wide, as in vref_divider, so a corner's width bias moves the
 * whole string alike. A unit strip drops one code step, 43.9 mV. Unlike
 * vref_divider's short strips, one 20 um strip makes a unit, because its contact head adds
-* only 0.2% of spread against the body's 0.7%. Where a span is not a whole number of steps,
-* one part strip of fitted length makes up the rest. The part strips were fitted with the
-* contact head's voltage coefficient, so refit them if the unit changes.
+* only 0.2% of spread against the body's 0.7%. Black to code 1 is not a whole number of
+* steps, so one part strip of fitted length makes up the rest, fitted with the contact head's
+* voltage coefficient. Refit it if the unit changes.
 * Unit strips of 20 um and 4.86 kohm, 9.04 uA down the string from GTOP to GLOW at T0
 
 * BLACK TO CODE 1, 23 UNITS AND A PART
@@ -36,7 +36,8 @@ XRL23 L22 L23 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRLP L23 T1 VSS sky130_fd_pr__res_high_po_1p41 l=21.645
 
 * CODES 1 TO 6
-* T5, mid-gray, is the pivot that the top amplifier holds.
+* T5, mid-gray, is the pivot that the top amplifier holds flat over temperature, while GLOW
+* moves the rest of the string about it.
 XRC1 T1 T2 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC2 T2 T3 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC3 T3 T4 VSS sky130_fd_pr__res_high_po_1p41 l=20
@@ -56,25 +57,31 @@ XRC14 T14 T15 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l=20
 
 * FEEDBACK LEAD
-* CLEAD carries GTOP onto FB above the loop's crossing, so that the buffers' inputs on the
-* taps beside FB do not lag the feedback.
+* CLEAD carries GTOP onto T5 above the loop's crossing, so that the buffers' inputs on the
+* taps beside T5 do not lag the feedback.
 XCLEAD T5 GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 
 * TOP, 2 UNITS
-* GTOP sits two steps above code 16, at 1.287 REFIN (2.303 V), so that the eight buffer
+* GTOP sits two steps above code 16 (2.303 V at 25 C), so that the eight buffer
 * inputs on code 16 hang behind 9.7 kohm of string and not on the amplifier's output.
 XRT1 T16 H1 VSS sky130_fd_pr__res_high_po_1p41 l=20
 XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l=20
 
 * PIVOT DIVIDER
+* PIVOT = 0.9692 REFIN puts mid-gray's tap on the table at the column's REFIN of 1.7876 V,
+* which every load on the host's 1 kohm pulls down. Refit XRP1 if REFIN's loads change.
 XRP1 REFIN PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=53.0
 XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 
 * LOW END NETWORK
+* The bottom amplifier holds SUM on VBE, so GLOW = VBE (1 + RA/RB + RA/RG) - REFIN RA/RB,
+* 1.734 VBE - 0.364 REFIN, 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's
+* slope, +0.28 %/K about T5, which holds codes 1 and 16 flat against the driver's falling
+* scale at tt. RA/RB then sets the level. All three are 0.35 um wide, so that ratios track.
 XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444
 XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1221.1
 XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1198.7
-XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF
+XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF, cancels the pole of the network and the pair's gate
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.

@@ -15,6 +15,8 @@ from model import pixel  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot")
 MIDGRAY_CODE = 5
+SPAN_CODES = (1, 5, 16)
+SPAN_TEMPERATURES = (0, 25, 70)
 
 
 class PlotError(RuntimeError):
@@ -257,7 +259,43 @@ def coded_plot(curves, target):
     figure.savefig(target, dpi=80)
 
 
+def span_curves(folder):
+    """Codes 1, 5 and 16 through CODE at 0, 25 and 70 C at each corner, at the code that the
+    trim gives at 25 C, from the span runs that make span-curves leaves in folder/CORNER."""
+    curves = {}
+    for corner in CORNERS:
+        log = one(f"{corner}/spec/span_curve/*/command.log", folder)
+        curve = {"trim": int(printed(log, "trim_code_25c"))}
+        for code in SPAN_CODES:
+            curve[code] = [printed(log, f"code{code}_na_{temp}c") for temp in SPAN_TEMPERATURES]
+            if not all(value > 0 for value in curve[code]):
+                raise PlotError(f"{log} holds a current of code {code} that is not positive")
+        curves[corner] = curve
+    return curves
+
+
+def span_plot(curves, target):
+    figure, axes = plt.subplots(1, len(SPAN_CODES), figsize=(9, 3.4), sharey=True)
+    reference = SPAN_TEMPERATURES.index(25)
+    for axis, code in zip(axes, SPAN_CODES):
+        for corner, curve in curves.items():
+            values = curve[code]
+            axis.plot(SPAN_TEMPERATURES, [100 * (value / values[reference] - 1) for value in values], "o-",
+                      markersize=3, label=f"{corner}, trim {curve['trim']}")
+        axis.set_title(f"CODE {code}", fontsize=9)
+        axis.set_xlabel("temperature (C)")
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("current against 25 C (%)")
+    axes[0].legend(fontsize=6)
+    figure.suptitle("Through CODE at the code trimmed at 25 C, extracted array", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
 def main(argv):
+    if argv[:1] == ["span"] and len(argv) == 3:
+        span_plot(span_curves(pathlib.Path(argv[1])), argv[2])
+        return 0
     if argv[:1] == ["coded"] and len(argv) == 3:
         coded_plot(coded_curves(pathlib.Path(argv[1])), argv[2])
         return 0
@@ -285,7 +323,7 @@ def main(argv):
             print(f"budget_{name} = {value:.5f}" if name != "count" else f"budget_samples = {value}")
         return 0
     raise PlotError("usage: python3 -m plots.datasheet records MODEL_RUNS TARGET | curves MODEL_RUNS RUNS DOC"
-                    " | temperature RUNS TARGET | coded RUNS TARGET")
+                    " | temperature RUNS TARGET | coded RUNS TARGET | span RUNS TARGET")
 
 
 if __name__ == "__main__":

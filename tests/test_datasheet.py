@@ -122,3 +122,37 @@ def test_coded_curves_need_every_corner(tmp_path):
     coded_log(tmp_path, "tt", [10.0] * 16)
     with pytest.raises(PlotError):
         datasheet.coded_curves(tmp_path)
+
+
+def span_log(folder, corner, currents, trim=11):
+    """currents: by code, the readings at 0, 25 and 70 C."""
+    path = folder / corner / "spec" / "span_curve" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    lines = [f"trim_code_25c = {trim}"]
+    for code, values in currents.items():
+        lines += [f"code{code}_na_{temp}c = {value}" for temp, value in zip((0, 25, 70), values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_span_curves_read_each_code_and_temperature(tmp_path):
+    for index, corner in enumerate(datasheet.CORNERS):
+        span_log(tmp_path, corner, {1: [9.0, 10.0, 12.0], 5: [24.0, 25.0, 26.0], 16: [110.0, 100.0, 90.0 - index]}, trim=index)
+    curves = datasheet.span_curves(tmp_path)
+    assert curves["tt"][1] == [9.0, 10.0, 12.0]
+    assert curves["tt"][16] == [110.0, 100.0, 90.0]
+    assert curves["ss_cold"][16][2] == pytest.approx(89.0)
+    assert curves["ss_cold"]["trim"] == 1
+
+
+def test_span_curves_need_every_code(tmp_path):
+    for corner in datasheet.CORNERS:
+        span_log(tmp_path, corner, {1: [9.0, 10.0, 12.0], 16: [110.0, 100.0, 90.0]})
+    with pytest.raises(PlotError):
+        datasheet.span_curves(tmp_path)
+
+
+def test_span_curves_refuse_a_negative_current(tmp_path):
+    for corner in datasheet.CORNERS:
+        span_log(tmp_path, corner, {1: [9.0, 10.0, 12.0], 5: [24.0, -25.0, 26.0], 16: [110.0, 100.0, 90.0]})
+    with pytest.raises(PlotError):
+        datasheet.span_curves(tmp_path)
