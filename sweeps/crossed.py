@@ -9,7 +9,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIGURATION = "sweeps/crossed.toml"
 OUT = ROOT / "build" / "crossed"
-BENCHES = ("codes", "levelshift", "settle", "buffer_loop", "follower_loop", "black", "black_trim", "mismatch")
+BENCHES = ("codes", "codes_coded", "span", "levelshift", "settle", "buffer_loop", "follower_loop", "black", "black_trim", "mismatch")
 
 
 class CrossedError(RuntimeError):
