@@ -8,14 +8,16 @@ import sys
 
 from benches import line
 from benches.codes import data_table
-from benches.column_bench import OPTRAN, BenchError, bench_text, row_sources, run_ngspice, simulate, typical_trim
+from benches.column_bench import START as COLUMN_START
+from benches.column_bench import BenchError, bench_text, check_supply, check_vint, row_sources, run_ngspice, simulate, typical_trim
+from benches.column_bench import deck as column_deck
 from model import pixel
 from trim.procedure import Reading, offset
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MIDGRAY = 4  # code 5
 CATHODE = -2.1
-ANODE_STEPS = (0.4, 0.5, 0.6, 0.7, 0.8)  # about the emission anodes of codes 1 to 16
+CATHODE_STEPS = (0.0, -0.2, -0.1, 0.1, 0.2)  # V about CATHODE, so that the anode spans 0.4 V in emission
 GATE_STEPS = [0.6 + 0.02 * index for index in range(91)]
 SOURCE_STEPS = (0.2, 0.4, 0.6, 0.8, 1.0)
 OLED_STEPS = [2.0 + 0.02 * index for index in range(61)]
@@ -99,64 +101,68 @@ def without_oled():
     return text.replace("Xoled0 anode0 cathode0 oled\n", "")
 
 
-def phases_run(levels, temp=None):
-    """Row 0 written once at each buffer input, through the column's own buffer and DAC at the
-    trim code, with its anode held by a source: V(G,S) after the compensation, after the write
-    and in emission at each anode step, and VINT at CMP fall. Until emission the source follows
-    the generator's own VINT in the same run, so that a mismatch sample's VINT offset is the one
-    that the gate saw."""
-    span = line.LINE + len(ANODE_STEPS) * STEP_HOLD + STEP_HOLD
-    starts = [START + index * span for index in range(len(levels))]
-    gate = node("g")
-    steps, mask = [(0.0, ANODE_STEPS[0])], [(0.0, 0.0)]
-    inputs = [(0.0, levels[0])]
-    for start, level in zip(starts, levels):
-        inputs += [(start, inputs[-1][1]), (start + 20e-9, level)]
-        emission = start + line.EMISSION_START * line.CYCLE + STEP_HOLD
-        for index, step in enumerate(ANODE_STEPS):
-            at = emission + index * STEP_HOLD
-            steps += [(at, steps[-1][1]), (at + 0.1e-6, step)]
-        end = emission + len(ANODE_STEPS) * STEP_HOLD
-        mask += [(emission, 0.0), (emission + 0.1e-6, 1.0), (end, 1.0), (end + 0.1e-6, 0.0)]
-    fixture = bench_text("fixture.spice")
-    included = re.search(r"(?m)^\.include \S*array_fixture\.spice$", fixture)
+def with_cathode(text, steps):
+    """A column deck with the cathode moved to CATHODE + step at each (time, step)."""
+    included = re.search(r"(?m)^\.include \S*array_fixture\.spice$", text)
     if not included:
-        raise BenchError("the column fixture does not include the array fixture")
-    parts = ["pixel phases with the anode held", *header(), *supplies(),
-             fixture.replace(included[0], without_oled()),
-             bench_text("rows_held.spice"), bench_text("trim_typical.spice"),
-             f".include {ROOT / 'cells' / 'column_buffer.spice'}",
-             "Vdin din_source 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in inputs) + ")",
-             "Rdin din_source din 1k", "Xbuffer din data_near ibuf vpix 0 column_buffer",
-             "Vsteps anode_steps 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in steps) + ")",
-             "Vwindow anode_window 0 pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in mask) + ")",
-             "Banode anode_force 0 v = v(vint) * (1 - v(anode_window)) + v(anode_steps) * v(anode_window)",
-             "Rsense anode_force anode0 1",
-             *row_sources(0, starts, float(os.environ["SIGNOFF_VDD"])), ".option gmin=1e-15 klu"]
-    if temp is not None:
-        parts.append(f".temp {temp:g}")
-    stop = starts[-1] + span
-    parts += [".control", "set num_threads=1", OPTRAN, f"save v({gate}) v(anode0) v(vref) v(data) v(vint)",
-              f"tran 50n {stop:.9g} 0 0.5u", f"let vgs = v({gate}) - v(anode0)"]
-    names = []
-    for index, start in enumerate(starts):
-        marks = {"comp": start + 49.5 * line.CYCLE, "write": start + 70.8 * line.CYCLE}
-        emission = start + line.EMISSION_START * line.CYCLE + STEP_HOLD
-        for step_index in range(len(ANODE_STEPS)):
-            marks[f"emit{step_index}"] = emission + (step_index + 1) * STEP_HOLD - 0.05e-6
-        for mark, at in marks.items():
-            parts.append(f"meas tran vgs_{mark}_{index} find vgs at={at:.9g}")
-            names.append(f"vgs_{mark}_{index}")
-        parts += [f"meas tran vref_{index} find v(vref) at={start + 47.5 * line.CYCLE:.9g}",
-                  f"meas tran data_{index} find v(data) at={start + 69.5 * line.CYCLE:.9g}",
-                  f"meas tran vint_{index} find v(vint) at={start + 47.5 * line.CYCLE:.9g}"]
-        names += [f"vref_{index}", f"data_{index}", f"vint_{index}"]
-    parts += [".endc", ".end"]
-    found = numbers(run_ngspice("model_phases", "\n".join(parts) + "\n"), names, "model_phases")
-    return [{"comp": found[f"vgs_comp_{index}"], "write": found[f"vgs_write_{index}"],
-             "vref": found[f"vref_{index}"], "data": found[f"data_{index}"], "vint": found[f"vint_{index}"],
-             "emit": [(step, found[f"vgs_emit{step_index}_{index}"]) for step_index, step in enumerate(ANODE_STEPS)]}
-            for index in range(len(levels))]
+        raise BenchError("the column deck does not include the array fixture")
+    fixture = bench_text("array_fixture.spice")
+    supply = re.search(r"(?m)^Vcat cat 0 (\S+)$", fixture)
+    if not supply:
+        raise BenchError("the array fixture has no cathode supply")
+    if float(supply[1]) != CATHODE:
+        raise BenchError(f"the array fixture holds the cathode at {supply[1]} V, not {CATHODE:g} V")
+    points = [(0.0, CATHODE)]
+    for at, step in steps:
+        points += [(at, points[-1][1]), (at + 0.1e-6, CATHODE + step)]
+    cathode = "Vcat cat 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
+    fixture = fixture[:supply.start()] + cathode + fixture[supply.end():]
+    return text[:included.start()] + fixture + text[included.end():]
+
+
+def phase_marks(start):
+    """Times of the readings in a line that starts at start: V(G,S) after the compensation and
+    after the write, VINT and VREF just before CMP falls, DATA just before WR falls, VINT just
+    before SEL falls, and V(G,S) and the anode at the end of each cathode step in emission."""
+    emission = start + line.EMISSION_START * line.CYCLE + STEP_HOLD
+    marks = {"comp": start + 49.5 * line.CYCLE, "write": start + 70.8 * line.CYCLE,
+             "vint_comp": start + 47.5 * line.CYCLE, "vref": start + 47.5 * line.CYCLE,
+             "data": start + 69.5 * line.CYCLE, "vint_write": start + 70.8 * line.CYCLE}
+    steps = [(emission + index * STEP_HOLD, step) for index, step in enumerate(CATHODE_STEPS)]
+    emits = [at + STEP_HOLD - 0.05e-6 for at, _ in steps]
+    return marks, steps, emits
+
+
+def phases_run(level, temp=None):
+    """Row 0 written once at one buffer input in the column bench's own deck, so that the
+    generator carries the row through reset, compensation and write as it does in the column.
+    In emission the cathode steps, and the anode follows it through the OLED. Returns V(G,S)
+    after the compensation and after the write, VINT, VREF and DATA where they count, and
+    (anode, V(G,S)) at each cathode step."""
+    steps_time = (len(CATHODE_STEPS) + 1) * STEP_HOLD
+    vdd, vlogic = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VLOGIC"])
+    text, _ = column_deck([(0, level)], typical_trim(), vdd, vlogic, steps_time, temp)
+    marks, steps, emits = phase_marks(COLUMN_START)
+    text = with_cathode(text, [(at, step) for at, step in steps if step])
+    gate = node("g")
+    probes = {"comp": "vgs", "write": "vgs", "vint_comp": "v(vint)", "vref": "v(vref)", "data": "v(data)",
+              "vint_write": "v(vint)"}
+    control = [f"save v({gate}) v(anode0) v(vref) v(data)", f"let vgs = v({gate}) - v(anode0)"]
+    tran = re.search(r"(?m)^tran .*$", text)
+    if not tran:
+        raise BenchError("the column deck runs no transient")
+    lines = [f"meas tran {name} find {probes[name]} at={at:.9g}" for name, at in marks.items()]
+    for index, at in enumerate(emits):
+        lines += [f"meas tran vgs_emit{index} find vgs at={at:.9g}", f"meas tran anode_emit{index} find v(anode0) at={at:.9g}"]
+    text = text[:tran.start()] + control[0] + "\n" + tran[0] + "\n" + control[1] + "\n" + "\n".join(lines) + text[tran.end():]
+    names = list(marks) + [f"{kind}_emit{index}" for index in range(len(emits)) for kind in ("vgs", "anode")]
+    name = f"model_phases_{level:.4f}".replace(".", "p")
+    printed = run_ngspice(name, text)
+    check_supply(printed, vdd, name)
+    check_vint(printed, name)
+    found = numbers(printed, names, name)
+    return {**{mark: found[mark] for mark in marks},
+            "emit": [(found[f"anode_emit{index}"], found[f"vgs_emit{index}"]) for index in range(len(emits))]}
 
 
 def driver_run(vint, temp=None):
@@ -210,45 +216,68 @@ def oled_run(temp=None):
 
 def parameters(temp=None):
     """Every parameter of the pixel model at this corner, from the block runs alone, with the
-    data level of each code at DATA. VREF and DATA are read in the same run as the gate's steps,
-    so that a mismatch sample's column offsets are the ones that the gate saw."""
+    data level of each code at DATA and VINT at the end of the compensation. VREF, DATA and VINT
+    are read in the same runs as the gate's steps, so that a mismatch sample's column offsets
+    are the ones that the gate saw."""
     temp_c = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
     _, codes = data_table()
-    phases = phases_run([codes[0], codes[15]], temp)
-    vint = sum(phase["vint"] for phase in phases) / len(phases)
+    phases = [phases_run(level, temp) for level in (codes[0], codes[15])]
+    vint_comp = sum(phase["vint_comp"] for phase in phases) / len(phases)
+    vint = sum(phase["vint_write"] for phase in phases) / len(phases)
     vref = sum(phase["vref"] for phase in phases) / len(phases)
     offsets = [phase["data"] - level for phase, level in zip(phases, (codes[0], codes[15]))]
     data = [level + offsets[0] + (offsets[1] - offsets[0]) * (level - codes[0]) / (codes[15] - codes[0])
             for level in codes]
-    driver = pixel.fit_driver(driver_run(vint, temp), temp_c)
+    driver = pixel.fit_driver(driver_run(vint_comp, temp), temp_c)
     oled = pixel.fit_oled(oled_run(temp))
     params = pixel.Parameters(
         driver=driver, oled=oled, vref=vref, vint=vint, cathode=CATHODE,
         **pixel.coupling_from_phases([phase["data"] for phase in phases], vref, vint, phases, driver))
-    return params, codes, data
+    return params, codes, data, vint_comp
+
+
+def code_errors(model, measured):
+    """Each code's model current against the transistors', relative and signed, and the largest
+    magnitude."""
+    if len(model) != len(measured) or not model:
+        raise BenchError(f"{len(model)} model currents against {len(measured)} measured")
+    errors = []
+    for code, (predicted, actual) in enumerate(zip(model, measured), start=1):
+        for value in (predicted, actual):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                raise BenchError(f"code {code}: current {value!r} is not a positive number")
+        errors.append(predicted / actual - 1)
+    return errors, max(abs(error) for error in errors)
 
 
 def agreement():
-    params, codes, data = parameters()
+    params, codes, data, vint_comp = parameters()
     model_current = pixel.emission_current(params, data[MIDGRAY])
     measured, _ = simulate("column_midgray", [(0, codes[MIDGRAY])], typical_trim())
     transistor = measured[0]
     error = abs(model_current - transistor) / transistor
-    record = {**pixel.to_record(params), "data_mid": data[MIDGRAY], "model_na": model_current * 1e9,
-              "transistor_na": transistor * 1e9}
+    coded, _ = simulate("codes", [(row, codes[row]) for row in range(16)], typical_trim())
+    currents = [pixel.emission_current(params, level) for level in data]
+    errors, worst = code_errors(currents, [coded[row] for row in range(16)])
+    record = {**pixel.to_record(params), "vint_comp": vint_comp, "data_mid": data[MIDGRAY],
+              "model_na": model_current * 1e9, "transistor_na": transistor * 1e9}
     (folder() / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
-    print(f"vint_v = {params.vint:.5f}")
+    print(f"vint_comp_v = {vint_comp:.5f}")
+    print(f"vint_write_v = {params.vint:.5f}")
     print(f"vref_v = {params.vref:.5f}")
     print(f"k = {params.k:.5f}")
     print(f"vgs_comp_v = {params.vgs_comp:.5f}")
-    print(f"residual_mv = {(params.vgs_comp - pixel.threshold(params.driver, params.vint)) * 1e3:.3f}")
+    print(f"residual_mv = {(params.vgs_comp - pixel.threshold(params.driver, vint_comp)) * 1e3:.3f}")
     print(f"bootstrap_loss = {params.bootstrap_loss:.5f}")
     print(f"driver_fit_pct = {params.driver.fit_error * 100:.4f}")
     print(f"anode_v = {pixel.anode_voltage(params.oled, model_current, params.cathode):.5f}")
     print(f"model_na = {model_current * 1e9:.4f}")
     print(f"transistor_na = {transistor * 1e9:.4f}")
     print(f"midgray_error_pct = {error * 100:.4f}")
+    for code, value in enumerate(errors, start=1):
+        print(f"code{code}_error_pct = {value * 100:+.4f}")
+    print(f"code_error_worst_pct = {worst * 100:.4f}")
     return 0
 
 
@@ -315,12 +344,12 @@ def records():
     """Per code at this corner: the model's current and its error against the square law, the
     droop over a frame at 70 C, and the current noise over the band. Written to model_records.csv."""
     temp = float(os.environ["SIGNOFF_TEMP"])
-    params, codes, data = parameters()
+    params, codes, data, _ = parameters()
     currents = [pixel.emission_current(params, level) for level in data]
     zero = offset(Reading(data[0], currents[0]), Reading(data[15], currents[15]))
     law = pixel.law_errors(data, currents, zero)
 
-    hot, _, hot_data = parameters(DROOP_TEMPERATURE)
+    hot, _, hot_data, _ = parameters(DROOP_TEMPERATURE)
     held = {}
     for code in HOLD_CODES:
         current = pixel.emission_current(hot, hot_data[code])
@@ -348,7 +377,8 @@ def records():
                              f"{measured[code] * 1e9:.4f}"])
     (folder() / "model_parameters.json").write_text(json.dumps(pixel.to_record(params), indent=1) + "\n")
 
-    print(f"code_error_worst_pct = {max(abs(currents[row] / measured[row] - 1) for row in range(16)) * 100:.4f}")
+    _, worst = code_errors(currents, [measured[row] for row in range(16)])
+    print(f"code_error_worst_pct = {worst * 100:.4f}")
     print(f"law_error_worst_pct = {max(abs(value) for value in law) * 100:.4f}")
     print(f"droop_70c_worst_pct = {max(droops) * 100:.4f}")
     print(f"gate_capacitance_ff = {capacitance * 1e15:.2f}")

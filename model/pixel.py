@@ -52,7 +52,7 @@ class Parameters:
     driver: DriverLaw
     oled: OledLaw
     vref: float  # V, VREF at the trim code
-    vint: float  # V, the anode's level through the compensation and the write
+    vint: float  # V, VINT at the write, where SEL lets the source go
     cathode: float  # V
     vgs_comp: float  # V, V(G,S) that the compensation leaves
     k: float  # gate step over data step

@@ -64,3 +64,66 @@ def test_interpolate_between_and_beyond_the_codes_run():
 def test_oled_is_taken_out_of_row_zero_only():
     text = model_bench.without_oled()
     assert "Xoled0 " not in text and "Xoled1 anode1 cathode1 oled" in text
+
+
+# PER-CODE AGREEMENT
+
+def test_code_errors_are_signed_and_relative_to_the_transistors():
+    errors, worst = model_bench.code_errors([11.0, 9.5, 20.0], [10.0, 10.0, 20.0])
+    assert errors == pytest.approx([0.1, -0.05, 0.0], abs=1e-12)
+    assert worst == pytest.approx(0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("model, measured, expected", [
+    ([10.2, 9.0], [10.0, 10.0], 0.1),
+    ([9.0, 10.2], [10.0, 10.0], 0.1),
+    ([10.3, 9.9], [10.0, 10.0], 0.03),
+    ([9.9, 10.3], [10.0, 10.0], 0.03),
+])
+def test_code_errors_pick_the_largest_magnitude_in_either_order(model, measured, expected):
+    assert model_bench.code_errors(model, measured)[1] == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("model, measured", [
+    ([10.0, 10.0], [10.0]),
+    ([], []),
+    ([10.0, float("nan")], [10.0, 10.0]),
+    ([10.0, 10.0], [10.0, 0.0]),
+    ([10.0, -10.0], [10.0, 10.0]),
+    ([10.0, "10.0"], [10.0, 10.0]),
+    ([10.0, None], [10.0, 10.0]),
+])
+def test_code_errors_refuse_a_missing_or_garbled_current(model, measured):
+    with pytest.raises(BenchError):
+        model_bench.code_errors(model, measured)
+
+
+# GATE-STEP RUN
+
+def test_cathode_steps_replace_the_fixed_cathode():
+    deck = "title\n.include /somewhere/benches/array_fixture.spice\n.end\n"
+    text = model_bench.with_cathode(deck, [(10e-6, -0.2), (12e-6, 0.1)])
+    assert "\nVcat cat 0 -2.1\n" not in text and ".include /somewhere" not in text
+    assert "Vcat cat 0 pwl(0 -2.1 1e-05 -2.1 1.01e-05 -2.3 1.2e-05 -2.3 1.21e-05 -2)" in text
+    assert "Xoled0 anode0 cathode0 oled" in text
+
+
+def test_cathode_steps_need_the_array_fixture():
+    with pytest.raises(BenchError):
+        model_bench.with_cathode("title\n.include fixture.spice\n.end\n", [(10e-6, -0.2)])
+
+
+def test_phase_marks_fall_inside_their_phases():
+    start = 1e-6
+    marks, steps, emits = model_bench.phase_marks(start)
+    cycle = model_bench.line.CYCLE
+    edges = {name: (start + first * cycle, start + last * cycle) for name, (first, last) in model_bench.line.STEPS.items()}
+    assert edges["cmp"][1] < marks["comp"] < edges["wr"][0]
+    assert edges["wr"][1] < marks["write"] < edges["sel"][1]
+    assert edges["cmp"][0] < marks["vint_comp"] < edges["cmp"][1]
+    assert marks["vint_write"] == marks["write"]
+    assert edges["wr"][0] < marks["data"] < edges["wr"][1]
+    assert steps[0][0] > start + model_bench.line.EMISSION_START * cycle
+    assert len(steps) == len(emits) == len(model_bench.CATHODE_STEPS)
+    for (at, _), mark in zip(steps, emits):
+        assert at < mark < at + model_bench.STEP_HOLD
