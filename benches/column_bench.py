@@ -271,6 +271,12 @@ def trim_code(codes, temp=None, supply=None, label="", coded=False):
     """Codes 1 and 16 give the offset at the middle code, and again at each code picked; the trim
     moves the offset onto the table's. A coded column is read through CODE 1 and 16, and its
     readings are taken at the table's levels, which the gamma taps hold to 1 mV."""
+    code, _, target = trim_needed(codes, temp, supply, label, coded)
+    return code, target
+
+
+def trim_needed(codes, temp=None, supply=None, label="", coded=False):
+    """The trim's code in the window, the code that it needed, and the target offset."""
     target = target_offset(codes[0], codes[1] - codes[0])
     writes = [(0, 1), (1, 16)] if coded else [(0, codes[0]), (1, codes[15])]
 
@@ -280,7 +286,7 @@ def trim_code(codes, temp=None, supply=None, label="", coded=False):
 
     code, needed = refined_code(read, MIDDLE_CODE, VREF_STEP, target, TRIM_PASSES)
     print(f"trim_needed{label} = {needed}")
-    return code, target
+    return code, needed, target
 
 
 def law_figures(codes, measured, target):
@@ -404,10 +410,11 @@ def tempco_bench():
     return 0
 
 
-def span_figures(trims, laws, currents, reference=REFERENCE_TEMPERATURE):
+def span_figures(trims, laws, currents, needed=None, reference=REFERENCE_TEMPERATURE):
     """trims: the trim's code by temperature; laws: code_law in % by temperature away from the
-    reference; currents: by code, (temperature, current) at the reference's trim code. The
-    worst slope is the one of largest magnitude, printed with its sign."""
+    reference; currents: by code, (temperature, current) at the reference's trim code; needed:
+    the codes that the trim needed before the window held them, by temperature. The worst slope
+    is the one of largest magnitude, printed with its sign."""
     figures = {}
     if reference not in trims or len(trims) < 3:
         raise BenchError(f"the trim is needed at {reference} C and at both ends, not at {sorted(trims)}")
@@ -415,6 +422,10 @@ def span_figures(trims, laws, currents, reference=REFERENCE_TEMPERATURE):
     for temp in sorted(trims):
         figures[f"trim_code_{temp}c"] = trims[temp]
     figures["trim_spread_codes"] = abs(trims[ends[-1]] - trims[ends[0]])
+    if needed is not None:
+        if sorted(needed) != sorted(trims):
+            raise BenchError(f"the needed codes are at {sorted(needed)}, the trims at {sorted(trims)}")
+        figures["trim_spread_needed_codes"] = abs(needed[ends[-1]] - needed[ends[0]])
     for temp, error in sorted(laws.items()):
         figures[f"law_error_{temp}c_pct"] = error
     if not laws:
@@ -438,8 +449,8 @@ def span_bench():
     process and supply."""
     _, codes = data_table()
     supply = corner_supply(os.environ["SIGNOFF_CORNER"])
-    trim, target = trim_code(codes, REFERENCE_TEMPERATURE, supply, label=f"_{REFERENCE_TEMPERATURE}c", coded=True)
-    trims = {REFERENCE_TEMPERATURE: trim}
+    trim, first_needed, target = trim_needed(codes, REFERENCE_TEMPERATURE, supply, label=f"_{REFERENCE_TEMPERATURE}c", coded=True)
+    trims, needed = {REFERENCE_TEMPERATURE: trim}, {REFERENCE_TEMPERATURE: first_needed}
     laws, currents = {}, {code: [] for code in SPAN_CODES}
     for temp in TEMPCO_TEMPERATURES:
         written, _ = simulate(f"codes_{temp}c", [(row, row + 1) for row in range(16)], trim, temp=temp, supply=supply, coded=True)
@@ -454,8 +465,8 @@ def span_bench():
             print(f"law_error_refit_{temp}c_pct = {refit_error * 100:.4f}")
             print(f"offset_shift_{temp}c_mv = {shift * 1e3:.3f}")
     for temp in TRIM_TEMPERATURES:
-        trims[temp], _ = trim_code(codes, temp, supply, label=f"_{temp}c", coded=True)
-    figures = span_figures(trims, laws, currents)
+        trims[temp], needed[temp], _ = trim_needed(codes, temp, supply, label=f"_{temp}c", coded=True)
+    figures = span_figures(trims, laws, currents, needed)
     figures["midgray_pct_per_k"] = abs(figures[f"code{MIDGRAY_CODE}_pct_per_k"])
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

@@ -301,3 +301,14 @@ def test_span_needs_the_reference_trim():
 def test_span_garbled_current_fails():
     with pytest.raises(column_bench.BenchError):
         column_bench.span_figures({25: 10, 0: 10, 70: 10}, {0: 1.0, 70: 1.0}, {1: [(0, "nan?"), (25, 1e-9), (70, 1e-9)]})
+
+
+def test_span_needed_spread_beyond_the_window():
+    figures = column_bench.span_figures({25: 0, 0: 1, 70: 0}, {0: 1.0, 70: 1.0}, SPAN_CURRENTS, needed={25: 0, 0: 1, 70: -2})
+    assert figures["trim_spread_codes"] == 1
+    assert figures["trim_spread_needed_codes"] == 3
+
+
+def test_span_needed_at_other_temperatures_fails():
+    with pytest.raises(column_bench.BenchError, match="needed codes"):
+        column_bench.span_figures({25: 0, 0: 1, 70: 0}, {0: 1.0, 70: 1.0}, SPAN_CURRENTS, needed={25: 0, 70: -2})
