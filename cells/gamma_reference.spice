@@ -9,8 +9,8 @@ XTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 p
 * TOP, INPUT PAIR
 * The top amplifier holds FB, the string's pivot, on PIVOT. FB drives the mirror's diode side,
 * so that a rise of FB lifts FIRST and turns the output down.
-XINP FIRST PIVOT TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ gm/ID 18 at 0.5 uA and VSB 0.7 V, L 8 (table), 160 um2 for offset
-XINN MIRROR FB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XINP FIRST PIVOT TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ gm/ID 18 at 0.5 uA and VSB 0.7 V, L 8 (table), 320 um2, since T16 takes 1.39 times its offset
+XINN MIRROR FB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * TOP, MIRROR LOAD
 XLD MIRROR MIRROR VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 4.7 at 0.5 uA, L 20 (table), low gm/ID for offset
@@ -36,8 +36,8 @@ CGTOP GTOP VSS 20f  $ estimated wire load
 * weighted sum of VBE and REFIN. PMOS, because VBE sits at 0.67 V. VBE reaches only this gate,
 * so the generator's PNP carries no current of ours.
 XLTAIL LTAIL IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, a copy of XDIODE
-XLINP LFIRST VBE LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 160 um2 for offset, as the top pair
-XLINN LMIRROR SUM LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLINP LFIRST VBE LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 640 um2, because GLOW takes 1.73 times its offset
+XLINN LMIRROR SUM LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * BOTTOM, MIRROR LOAD
 XLMD LMIRROR LMIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ long for offset

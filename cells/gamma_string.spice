@@ -59,7 +59,7 @@ XRC15 T15 T16 VSS sky130_fd_pr__res_high_po_1p41 l=20
 * FEEDBACK LEAD
 * CLEAD carries GTOP onto T5 above the loop's crossing, so that the buffers' inputs on the
 * taps beside T5 do not lag the feedback.
-XCLEAD T5 GTOP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+XCLEAD T5 GTOP sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 3 pF
 
 * TOP, 2 UNITS
 * GTOP sits two steps above code 16 (2.303 V at 25 C), so that the eight buffer
@@ -81,7 +81,7 @@ XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444
 XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1221.1
 XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1198.7
-XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3  $ 0.6 pF, cancels the pole of the network and the pair's gate
+XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6  $ 2.4 pF, cancels the pole of the network and the pair's gate
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.

@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow with cold and fast with hot. The specification allows every process at 0 C and 70 C, VPIX from 4.5 V to 5.5 V and VDDL from 1.62 V to 1.98 V, so we run the short benches once at seven crossings of those ranges. sweeps/crossed.toml includes the project configuration and adds the crossings as corners. CI never runs it, and the locked corners and limits are untouched.
+The locked corners pair slow with cold and fast with hot. The specification allows every process at 0 C and 70 C, VPIX from 4.5 V to 5.5 V and VDDL from 1.62 V to 1.98 V, so we run the short benches once at nine crossings of those ranges. sweeps/crossed.toml includes the project configuration and adds the crossings as corners. CI never runs it, and the locked corners and limits are untouched.
 
 `make crossed` runs each bench at each crossing on its own, three at a time, each in its own run folder, and collects every figure into build/crossed/table.md with the logs in build/crossed/logs/. One run is
 
@@ -22,16 +22,16 @@ The final figures below are from the extracted array (capacitance only), with th
 | ss_hot_high | ss | 70 C | 5.5 V | 1.98 V | high |
 | fs_hot_high | fs | 70 C | 5.5 V | 1.98 V | high |
 
-The first four keep the supply and res/cap of their process's locked corner. No block is worse with the other choice in a way that the remaining three crossings miss: the level shifter's row sweeps both supplies at every corner anyway, ff_hot_low gives the amplifiers fast devices at the low supply, and ss_cold_rclow and ff_hot_rchigh swap the passives against the transistors. ss_hot_high and fs_hot_high were added later for black, which is highest at the slow and leaky processes with VPIX at 5.5 V, and have not been run yet. The figures below are of the first seven.
+The first four keep the supply and res/cap of their process's locked corner. No block is worse with the other choice in a way that the remaining three crossings miss: the level shifter's row sweeps both supplies at every corner anyway, ff_hot_low gives the amplifiers fast devices at the low supply, and ss_cold_rclow and ff_hot_rchigh swap the passives against the transistors. ss_hot_high and fs_hot_high were added later for black, which is highest at the slow and leaky processes with VPIX at 5.5 V.
 
 ## Benches
 Each crossing runs codes (trimmed at its own temperature), levelshift, settle, buffer_loop, follower_loop, black (trimmed at its own temperature, run at 70 C), black_trim (trimmed at 0 C and at 70 C at the crossing's own VPIX, run at 70 C and VPIX 4.5 and 5.5 V) and mismatch (30 samples, at code 11 with the open-line levels that `make open-line OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS=...` found for each crossing). Droop stays out because droop and black already run at 70 C at every locked corner. The black bench finds a crossing's own temperature in the crossings' configuration once the project's has none.
 
-## Results
+## Results through DIN
 
     make crossed CROSSED_JOBS=5
 
-The figures are those of the design as committed, with VINT from the generator and the data table laid out for it. The law's error is taken against the trim's target offset, with the refitted figure in brackets.
+The figures below were taken through DIN, before the gamma blocks joined the column benches, with VINT from the generator and the data table laid out for it. A host that drives DIN keeps these figures. The law's error is taken against the trim's target offset, with the refitted figure in brackets.
 
 | crossing | trim_needed | code | code_law % | codes 1 / 5 / 16 (nA) | black at 70 C (pA) | black, trim at 0 or 70 C, worst (pA) | settle (us) | buffer PM (deg) | follower PM (deg) | shifter, worst (ns) | mid-gray mean (nA) | midgray sigma/mean | uncompensated sigma/mean |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -48,7 +48,27 @@ The figures are those of the design as committed, with VINT from the generator a
 
 The mid-gray mean is that of the mismatch bench's 30 samples, untrimmed at code 11. No crossing runs the whole column.
 
-## Failures
+## Results through CODE
+
+    python3 -m sweeps.crossed --benches codes_coded,span --jobs 3
+
+Each crossing also runs the codes through CODE (trim through CODE 1 and 16 at the crossing's own temperature) and the span bench (trim through CODE at 25 C at the crossing's process and supply, the sixteen codes at that code at 0 and 70 C, and the trim again at 0 and 70 C). These figures are of the design with the span that follows temperature, on the extracted array with the gamma blocks on their schematics, from the runs in build/crossed/ before the reference's input pairs were enlarged (which moves no nominal level). A crossing that differs from a locked corner only in temperature gives that corner's span figures, because the span bench sets its own temperatures.
+
+| crossing | trim needed at its own temperature | code_law there % | trim needed at 0 / 25 / 70 C | code_law at 0 / 70 C, at the 25 C code % | codes 1 / 5 / 16 (%/K) |
+|---|---|---|---|---|---|
+| ss_hot | 26 | 3.68 (3.51) | 22 / 23 / 26 | 4.04 / 5.27 | +0.244 / +0.173 / +0.097 |
+| fs_hot | 17 | 3.68 (3.54) | 15 / 16 / 17 | 4.22 / 3.83 | +0.114 / +0.073 / +0.040 |
+| ff_cold | 1 | 4.52 (4.11) | 1 / 0 / -2 | 4.19 / 6.41 | -0.205 / -0.166 / -0.092 |
+| sf_cold | 6 | 4.21 (3.97) | 6 / 5 / 5 | 4.28 / 4.82 | -0.103 / -0.085 / -0.044 |
+| ff_hot_low | -3 | 8.31 (4.70) | -1 / -2 / -3 | 4.32 / 8.31 | -0.251 / -0.207 / -0.111 |
+| ss_cold_rclow | 11 | 3.69 (3.47) | 11 / 11 / 10 | 3.69 / 4.45 | -0.032 / -0.035 / -0.014 |
+| ff_hot_rchigh | 13 | 4.16 (3.92) | 12 / 12 / 13 | 3.99 / 4.10 | +0.043 / +0.024 / +0.009 |
+| ss_hot_high | 31 | 3.98 (3.79) | 25 / 27 / 31 | 4.65 / 6.12 | +0.332 / +0.234 / +0.129 |
+| fs_hot_high | 21 | 3.76 (3.69) | 18 / 19 / 21 | 4.26 / 4.57 | +0.168 / +0.109 / +0.060 |
+
+Through CODE one crossing runs out of the window, where three did through DIN. ff_hot_low needs code -3 and reads 8.31% with the trim held at 0, and ss_hot_high needs 31, the end code. Over 0 to 70 C at the crossings' process and supply the needed codes span -3 to 31, 35 codes against the 28 that keep two codes free at each end. The drift from 0 to 70 C follows the code that the part needs at 25 C: 6 codes at ss_hot_high (27 at 25 C), 2 at ff_hot_low (-2), and at most one code at the two crossings with res and cap swapped (11 and 12), whose process and passives pull against each other (note on the gamma span over temperature). code_law at 70 C with the 25 C code misses at ff_cold and ff_hot_low, where the trim sat at 0, and at ss_hot_high (6.12%).
+
+## Failures through DIN
 
 - The trim window runs out at three of the nine crossings: ff_cold needs code -3, ss_hot 35 and ss_hot_high 38. The generator narrowed the span of needed codes from 55 to 42 (-10 to 44 with the host's VINT, -3 to 38 now), but the window holds 32. Process still spreads the code by about 20 at one temperature, and the two-point offset still moves 1.0 to 1.6 mV/K, because the generator holds mid-gray flat while the driver's scale falls with temperature (note on the VINT level and slope). These crossings stay open in signoff/pending.
 - code_law misses at the same three crossings, where the trim is held at an end code and the offset is left 27 to 56 mV off the table's: 7.95% (ff_cold), 7.34% (ss_hot) and 11.30% (ss_hot_high) against 6%. Against a refitted offset they read 3.12 to 4.31%.
@@ -57,10 +77,10 @@ The mid-gray mean is that of the mismatch bench's 30 samples, untrimmed at code 
 Every other row holds at every crossing. Black with the trim at either end of the range reads at most 32.6 pA (ss_hot at 5.5 V, which is ss_cold's trim at 70 C).
 
 ## Earlier passes
-With the host's fixed 0.2 V VINT, on the extracted array, seven crossings needed codes 44 (ss_hot), 37 (fs_hot), -10 (ff_cold), -6 (sf_cold), 20 (ff_hot_low), -2 (ss_cold_rclow) and 34 (ff_hot_rchigh), and code_law at ff_cold read 6.55% with the offset fitted again. Taken against the trim's target offset, the same runs and the two crossings at 5.5 V read 6.72 to 22.07% at seven crossings. Before the array was drawn, the same runs on the schematic, with one trim read and the first string, needed codes 46 (ss_hot), 38 (fs_hot), 1 (ff_cold), 5 (sf_cold), 23 (ff_hot_low), 8 (ss_cold_rclow) and 35 (ff_hot_rchigh). The res and cap corner alone moves the ss trim by 10 codes (ss_cold 16 against ss_cold_rclow 6 with the generator), which we have not split further.
+With the host's fixed 0.2 V VINT, on the extracted array, seven crossings needed codes 44 (ss_hot), 37 (fs_hot), -10 (ff_cold), -6 (sf_cold), 20 (ff_hot_low), -2 (ss_cold_rclow) and 34 (ff_hot_rchigh), and code_law at ff_cold read 6.55% with the offset fitted again. Taken against the trim's target offset, the same runs and the two crossings at 5.5 V read 6.72 to 22.07% at seven crossings. Before the array was drawn, the same runs on the schematic, with one trim read and the first string, needed codes 46 (ss_hot), 38 (fs_hot), 1 (ff_cold), 5 (sf_cold), 23 (ff_hot_low), 8 (ss_cold_rclow) and 35 (ff_hot_rchigh). The res and cap corner alone moves the ss trim by 10 codes (ss_cold 16 against ss_cold_rclow 6 with the generator), which the note on the trim code against the res and cap corner splits by runs.
 
 ## All figures
-Copied from build/crossed/table.md after the final run.
+Copied from build/crossed/table.md after the final run through DIN. The runs through CODE are summed up above, and their logs are in build/crossed/logs/ after `make crossed`.
 
 | bench | corner | at | figures | rows missed |
 |---|---|---|---|---|
