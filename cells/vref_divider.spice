@@ -5,10 +5,10 @@
 * Each unit is four strips in parallel, because one strip's contact head alone gives
 * steps of about 1.8% sigma. The offset resistor places the window and the unit sets the
 * step. Refit the top to keep 10 uA.
-* Strips of 3.17 kohm, four to a 792 ohm unit, an offset of 151.7 kohm and a top of 3.0 kohm
+* Strips of 3.17 kohm, four to a 792 ohm unit, an offset of 149.3 kohm and a top of 5.4 kohm
 .param strip_length = 12.54
-.param offset_length = 656.0
-.param top_length = 11.8
+.param offset_length = 645.73
+.param top_length = 22.07
 
 XROFF VSS T0 VSS sky130_fd_pr__res_high_po_1p41 l={offset_length}
 XRU0A T0 T1 VSS sky130_fd_pr__res_high_po_1p41 l={strip_length}

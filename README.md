@@ -2,10 +2,10 @@
 
 numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. Sixteen pixels share one data line. Each pixel holds an NMOS driver whose threshold is sampled onto a gate-to-source storage capacitor by a diode-connected settle, and the data step is coupled onto the gate through a second capacitor, so the driver's threshold mismatch cancels. A two-stage Miller buffer drives the data line, a trimmed resistor string sets the coupling reference VREF, an on-chip generator sets the anode reset level VINT, which falls 3.72 mV/K so that a part trimmed once keeps its mid-gray current from 0 to 70 C, 1.8 V to 5 V level shifters drive the row lines, and a SystemVerilog sequencer steps each row through reset, compensation, write and emission in a 7.7 us line.
 
-The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string, held by its own reference amplifier at a fixed multiple of REFIN, makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
+The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. Two amplifiers hold the string: one keeps mid-gray's tap at a fixed fraction of REFIN, and the other sets its bottom end from REFIN and the VINT generator's VBE, so that the span grows 0.28 %/K about mid-gray and the whole law, not only mid-gray, keeps its currents over temperature. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
 
 ```
- REFIN ─► gamma_reference ─► gamma_string ─► T0..T16 ──────┐
+ REFIN, VBE ─► gamma_reference ─► gamma_string ─► T0..T16 ─┐
  DIN ──────────────────────────────────────────────────────┼─► code_decoder ─► column_buffer ─► DATA (3 pF, 5 kohm line)
  CODE[4:0], SRC ─► pixel_sequencer ─► level_shifter x6 ────┘   (SRC picks DIN or a tap)            │
                                                 ┌──────────────────────────────────────────────────┴── ... ──┐
@@ -13,6 +13,7 @@ The column takes its data either as an analog level on DIN or as a 5-bit CODE. A
  TRIM[4:0]   TG tree, 5 V follower)                 ANODE[n] ─► OLED ─► VCAT
  IBIAS ─► bias ─► IBUF, IDAC, IVINT, IGAM
  REFIN, IVINT ─► vint_generator (PNP VBE x 1.886 less a REFIN share) ─► VINT ─► every pixel's MRS
+                              └─► VBE (to the gamma reference's gate)
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
 ```
 
@@ -81,15 +82,21 @@ The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) comp
 
 ### On-chip data levels
 
-The gamma string holds 9.04 uA through 255 kohm of res_high_po_1p41 strips, 50 units of 20 um (one 43.9 mV step each) and four part strips of fitted length, and its reference regulates the point between T6 and T7 to REFIN, so GTOP sits two steps above code 16 at 2.303 V. The reference is a two-stage Miller amplifier with an NMOS input pair of 160 um2 a side and a PMOS output stage that sources the string's current. A 2 pF lead capacitor from GTOP to FB and a 1 pF Miller capacitor with 150 kohm in series place its crossing near 1 MHz. String and reference take 60.5 uW at tt (gamma_power, at most 80 uW). The taps are fitted at REFIN as the column loads it (1.7895 V at tt), and each lies within 0.045 mV of the table there (gamma_taps, at most 1 mV).
+The gamma string holds 9.04 uA through 200 kohm of res_high_po_1p41 strips, 40 units of 20 um (one 43.9 mV step each) and one part strip of fitted length between black and code 1. Its top amplifier holds T5, mid-gray's tap, on PIVOT = 0.9692 REFIN from a res_high_po divider, and sources the string's current at GTOP, two steps above code 16. Its bottom amplifier sinks the current at T0 and holds black there at GLOW = 1.734 VBE - 0.364 REFIN, 0.500 V at 25 C, through a res_high_po network whose middle node it keeps on VBE. The generator's VBE reaches only that amplifier's PMOS gate, so the generator's PNP carries none of its current. Each tap moves with GLOW in proportion to its distance from T5, which makes the span grow 0.28 %/K about mid-gray and codes 1 and 16 move -0.49 and +1.35 mV/K at tt. Both amplifiers are two-stage Miller designs with their crossings near 1 MHz, the top one with a 3 pF lead capacitor from GTOP to T5. The taps are fitted at 25 C at REFIN as the column loads it (1.7876 V at tt), and each lies within 0.022 mV of the table there (gamma_taps, at most 1 mV).
 
 Each column's decoder is a five-level tree of 5 V transmission gates (NMOS w=1, PMOS w=2, l=0.5) with 11 to 16.5 kohm from any tap to its output, and a sixth gate chooses DIN or the tap. Its select lines come from six level shifters on the sequencer's latched CODE and SRC. Codes 17 to 31 are latched as 16, and a CODE4 that reached the tree high would select T16 whatever the lower bits.
 
 The trim reads codes 1 and 16 through CODE and picks the same code as through DIN at every corner (11, 16, 8, 9 and 16). Through CODE the sixteen codes read 2.92 to 5.57% against the square law at the trim's target offset (sf_hot worst), code 1 10.21 nA and code 16 103.5 nA at tt, and the mid-gray spread written through CODE 5 with the gamma reference and string in every sample is at most 0.0081 (fs_cold). When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V. DATA is then within 0.10 mV of its tap 2 us after the line start at every corner (gamma_settle), but the buffer's input reaches 1 mV of its tap only 1.31 us (tt) to 1.62 us (fs_cold) after the line start. The architecture's budget asks for 1 us, and this stands in signoff/pending as gamma_input_1us (design note on the gamma taps' kick at the line start).
 
+### The whole law over temperature
+
+The span bench trims through CODE at 25 C at each corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C. At tt codes 1, 5 and 16 move +0.005, -0.017 and -0.004 %/K, where through DIN at a fixed data table they moved +0.27, -0.02 and -0.29 %/K, and the trim returns code 11 at 0, 25 and 70 C. At the other corners every code now moves the same way as mid-gray, by at most 1.6 times as much (code 1 +0.269 %/K at ss_cold, -0.209 %/K at ff_hot), and code_law at 0 and 70 C at the 25 C code reads 3.83 to 4.90% except at ff_hot at 70 C (6.43%). The code that the trim needs still drifts from 0 to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, against the one code of trim_spread. The drift follows the code that the part needs at 25 C, about 0.0265 mV/K for each code above 11, because the offset's departure from typical grows with absolute temperature. A copy of the driver cannot carry that term, because it misses the pixel's MIM capacitors and puts hundreds of millivolts of process spread on the taps at 25 C, and no coarse trim has been built. trim_spread and code_law_hot stand in signoff/pending after these two attempts (design note on the gamma span over temperature). A host that drives DIN must scale its levels about mid-gray with temperature as the string does.
+
 ### Crossed corners
 
-`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The figures below were taken before the gamma blocks joined the column benches, through DIN, and the crossings have not been run again since. The design note on crossed corners holds every figure. Every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. The trim does not: the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), where the host's fixed VINT needed -10 to 44, so three crossings are held at an end code, and code_law there reads 7.34 to 11.30% against the trim's target offset (3.12 to 4.31% refitted). Both stand in signoff/pending. The generator holds mid-gray flat, but the two-point offset still moves 1.0 to 1.6 mV/K because the driver's scale falls with temperature (design notes on the VINT level and slope, the offset against temperature and the trim window).
+`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Through CODE, with the span that follows temperature, the trim at each crossing's own temperature needs codes -3 (ff_hot_low) to 31 (ss_hot_high), so one crossing is held at code 0, and code_law there reads 8.31% against the trim's target offset (4.70% refitted) while the other eight read 3.68 to 4.52%. Over 0 to 70 C at the crossings' process and supply the needed codes span -3 to 31, 35 codes against 32. Both stand in signoff/pending as crossed_trim and crossed_code_law.
+
+Through DIN, taken before the gamma blocks joined the column benches and not run again since, every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. There the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), three crossings are held at an end code, and code_law reads 7.34 to 11.30% at those three (3.12 to 4.31% refitted).
 
 ### What sets the mismatch figures
 
@@ -153,11 +160,12 @@ Both install the Python packages in requirements.txt first (one Makefile step, b
 | `make layout` | writes build/gds/pixel_array.gds and build/gds/pixel_tile.gds from layout/pixel_array.py and layout/pixel_tile.py |
 | `make layout-plot` | draws doc/pixel_array.png from the GDS |
 | `make open-line` | finds the mismatch bench's open-line PRE level at each corner on nominal runs, into benches/open_line_levels.toml (`OPEN_CONFIG=sweeps/crossed.toml OPEN_CORNERS="..."` for the crossings) |
-| `make crossed` | runs the short benches and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (about 25 minutes with `CROSSED_JOBS=5`) |
+| `make crossed` | runs the short benches, the codes and span benches through CODE and the mismatch bench at the crossed corners of sweeps/crossed.toml, outside CI, into build/crossed/ (the two coded benches take about 30 minutes with `CROSSED_JOBS=3`) |
 | `make droop-gmin` | repeats the droop bench at gmin 1e-17 S |
 | `make flow` | runs the sequencer through the stock OpenROAD flow into build/flow (about 1.5 minutes) and prints the seven flow figures |
 | `make model-records` | runs the pixel model's per-code records at the five corners into build/model/ (about 6 minutes with `RECORD_JOBS=3`) and writes doc/model_records.md |
 | `make temperature-curves` | runs mid-gray against temperature at the code trimmed at 25 C at the five corners, with the generator and with VINT held at its 25 C level, into build/temperature/, and draws doc/midgray_temperature.png |
+| `make span-curves` | runs the span bench at the five corners into build/span/ and draws codes 1, 5 and 16 through CODE against temperature, doc/span_temperature.png |
 | `make coded-curves` | runs the codes through CODE at the five corners, each trimmed through CODE at its own temperature, into build/coded/ (about 4 minutes with `TEMPERATURE_JOBS=2`), and draws doc/current_vs_code_coded.png |
 | `make datasheet-plots` | runs the settle, droop, mismatch and 30-sample model benches at tt into build/datasheet/ and draws the datasheet's curves into doc/ from them and from the model records |
 
