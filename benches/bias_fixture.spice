@@ -13,5 +13,5 @@ Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 
 * GAMMA REFERENCE AND STRING
-Xgamma_reference gamma_pivot tap5 vbe gamma_sum gtop tap0 igam vpix 0 gamma_reference
+Xgamma_reference gamma_pivot tap5 gamma_sum gtop tap0 igam vpix 0 gamma_reference
 Xgamma_string gtop gamma_pivot gamma_sum refin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string

@@ -25,7 +25,7 @@ Ridle_dac idac vpix 1k
 .include ../cells/vint_generator.spice
 Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
-Xgamma_reference gamma_pivot amp_fb vbe amp_sum gtop tap0 igam vpix 0 gamma_reference
+Xgamma_reference gamma_pivot amp_fb amp_sum gtop tap0 igam vpix 0 gamma_reference
 Xgamma_string gtop gamma_pivot gamma_sum refin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
 Vprobe_top amp_fb tap5 dc 0 ac 0
 Iinject_top 0 amp_fb dc 0 ac 0

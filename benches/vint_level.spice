@@ -19,8 +19,8 @@ vgenerator VGEN 0 {vdd}
 xgenerator VINT VBE REFIN IVINT VGEN 0 vint_generator
 cwire VINT 0 0.2p  $ estimated VINT line wire
 
-* GAMMA REFERENCE ON VBE
-xgamma_reference PIVOT TAP5 VBE SUM GTOP TAP0 IGAM VPIX 0 gamma_reference
+* GAMMA REFERENCE AND STRING
+xgamma_reference PIVOT TAP5 SUM GTOP TAP0 IGAM VPIX 0 gamma_reference
 xgamma_string GTOP PIVOT SUM REFIN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 0 gamma_string
 
 .control

@@ -36,8 +36,8 @@ xreference VBE FB vint REFIN IVINT vpix 0 vint_reference
 xamplifier VBE AMPN vint IVINT vpix 0 vint_amplifier
 cwire vint 0 50f  $ estimated wire from the generator to the array
 
-* GAMMA REFERENCE ON VBE
-xgamma_reference PIVOT TAP5 VBE SUM GTOP TAP0 IGAM vpix 0 gamma_reference
+* GAMMA REFERENCE AND STRING
+xgamma_reference PIVOT TAP5 SUM GTOP TAP0 IGAM vpix 0 gamma_reference
 xgamma_string GTOP PIVOT SUM REFIN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 0 gamma_string
 
 * LOOP BREAK

@@ -1,4 +1,4 @@
-.subckt gamma_reference PIVOT FB VBE SUM GTOP GLOW IBIAS VPIX VSS
+.subckt gamma_reference PIVOT FB SUM GTOP GLOW IBIAS VPIX VSS
 
 * BIAS, 1 UA IN
 XDIODE IBIAS IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 5.5 at 1 uA, L 8 (table)
@@ -31,19 +31,19 @@ CTAIL TAIL VSS 10f  $ estimated wire load
 CFIRST FIRST VSS 5f  $ estimated wire load
 CMIRROR MIRROR VSS 5f  $ estimated wire load
 CGTOP GTOP VSS 20f  $ estimated wire load
-* VBE FILTER
-* The pair's gate reaches the generator's VBE through 1 Mohm with 2 pF to VSS, because the
-* pair's own gate charge, moved by every kick on GLOW, put 1.4 mV on VINT in the write
-* window at ff_hot when the gate sat on VBE directly. No DC current flows.
-XRVBE VBE VBEF VSS sky130_fd_pr__res_high_po_0p35 l=893  $ 1 Mohm
-XCVBEF VBEF VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+
+* PNP AND ITS FEED
+* The reference has its own PNP at the VINT generator's 0.5 uA, so no kick of ours reaches
+* VINT and none of VINT's reaches the taps. XCVBE holds VBE against the pair's gate charge.
+XFEED VBE IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ half of XDIODE, 0.5 uA
+XQ VSS VSS VBE sky130_fd_pr__pnp_05v5_W3p40L3p40
+XCVBE VBE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 
 * BOTTOM, INPUT PAIR
 * The bottom amplifier holds SUM, the low end's weighted node, on VBE, so GLOW comes out as a
-* weighted sum of VBE and REFIN. PMOS, because VBE sits at 0.67 V. VBE reaches only this gate,
-* so the generator's PNP carries no current of ours.
+* weighted sum of VBE and REFIN. PMOS, because VBE sits at 0.67 V.
 XLTAIL LTAIL IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, a copy of XDIODE
-XLINP LFIRST VBEF LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 640 um2, because GLOW takes 1.73 times its offset
+XLINP LFIRST VBE LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 640 um2, because GLOW takes 1.73 times its offset
 XLINN LMIRROR SUM LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * BOTTOM, MIRROR LOAD
@@ -63,5 +63,5 @@ CLTAIL LTAIL VSS 10f  $ estimated wire load
 CLFIRST LFIRST VSS 5f  $ estimated wire load
 CLMIRROR LMIRROR VSS 5f  $ estimated wire load
 CGLOW GLOW VSS 20f  $ estimated wire load
-CVBEF VBEF VSS 5f  $ estimated wire load
+CVBE VBE VSS 5f  $ estimated wire load
 .ends gamma_reference

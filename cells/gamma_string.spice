@@ -79,8 +79,8 @@ XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 * slope, +0.28 %/K about T5, which holds codes 1 and 16 flat against the driver's falling
 * scale at tt. RA/RB then sets the level. All three are 0.35 um wide, so that ratios track.
 XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444
-XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1221.1
-XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1198.7
+XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1202.6
+XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1217.1
 XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6  $ 2.4 pF, cancels the pole of the network and the pair's gate
 
 * TAP LINES

@@ -228,3 +228,48 @@ With both configurations signed off, the column's tt waveforms were read, a fres
      - `make demo`, the README's first command, failed on a fresh clone, because the column bench simulates the extracted array and demo built only the RTL and the packages.
      - demo depends on the layout, and .ci/run runs `make demo` on its fresh clone before `make test`.
      - `bash .ci/run` on a fresh clone
+
+Review of the column with its VINT generator
+--------------------------------------------
+
+The generator's cells and its settle bench were read at every corner, codes 1 and 16 were read against temperature, and the plan's steps for the gamma string were worked through by hand. Figures below name their run. The array is simulated from its extraction and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R29
+     - medium
+     - vint_settle read VINT at 90% of each falling edge, while the switches open near half swing or lower, where VINT had moved 0.28 to 0.40 mV from CMP to WR. Read where each switch opens, the first design read up to 0.79 mV (ff_hot, code 16).
+     - The bench finds where MCMP and MWR open from diode-connected copies of the switch at the pixel's own G and C, and reads VINT there. The kick that moves VINT comes from the written row's own CMP and REF edges, faster than either loop, so the VINT amplifier's output capacitor went from 2 pF to 12 pF (design note on the generator at the switches' openings). The gamma reference now reads VBE through 1 Mohm and 2 pF, because its pair's gate charge on VBE put 1.4 mV on VINT (design note on the gamma reference on VBE).
+     - vint_settle bench, row vint_settle at codes 0, 5 and 16: 0.134 mV at ff_hot with the gamma reference attached (`signoff sim signoff/numpixcolumn.toml vint_settle --corner ff_hot`); vint_loop bench, row vint_stability
+   * - R30
+     - high
+     - At the 25 C trim code, code 1 rose +0.27 %/K at tt and code 16 fell -0.29 %/K, so the law tilted about mid-gray and the trim's code depended on its temperature.
+     - The gamma string's span grows 0.28 %/K about mid-gray's tap. The top amplifier holds T5 on 0.9692 REFIN, and the bottom one holds T0 at 1.734 VBE - 0.364 REFIN (design note on the gamma span over temperature). At tt codes 1, 5 and 16 now move +0.005, -0.017 and -0.004 %/K and the trim returns 11 at 0, 25 and 70 C (before the window moved). At the other corners every code moves with mid-gray, at most 1.6 times as much, and the trim still drifts 2 to 4 codes at ss_cold, ff_hot and fs_cold. A term taken from a copy of the driver was sized by runs and not built, and no coarse trim was built, so trim_spread and code_law_hot stand in signoff/pending.
+     - span bench, rows code_law_cold, code_law_hot, trim_spread, midgray_tempco_coded and code_tempco (stretch); driver_copy deck; `make crossed` (crossed corners note)
+   * - R31
+     - medium
+     - The res and cap corner alone moved the trim by 10 codes at ss and 14 at ff, and nothing explained it.
+     - Split by runs (design note on the trim code against the res and cap corner). The pixel's CST and CCP carry the whole cap part, through the residual that the 4 us settle leaves on G, which scales with the MIM capacitance on G. The res part is at most two codes, from the PNP's saturation current, which the kit ties to the p+ sheet resistance. Neither lies in a block that can be changed, so the window was placed on them, three codes lower, for the coded path (note on the trim window).
+     - codes bench at the locked corners and the crossings, and the note's block-by-block reruns of the trim deck
+   * - R32
+     - medium
+     - model_agreement rose to 1.67% with the generator, and the model missed code 1 by 2.5 to 3.3%, because its gate steps came from a run in which a bench source held the anode until emission.
+     - The gate steps now come from the column's own deck, with the generator carrying the written row, and VINT is read just before CMP and SEL fall (design note on the model's gate steps with the generator). V(G,S) after compensation matches the column within 0.02 mV at tt. The model's worst code is printed as the stretch row model_code_agreement.
+     - model bench, rows model_agreement 0.40 to 1.25% and model_code_agreement 0.57 to 1.25% (`signoff sim signoff/numpixcolumn.toml model --corner C`, run before the VREF window moved); doc/model_records.md
+   * - R34
+     - high
+     - A resistive sum into the generator's VBE would draw about 0.4 uA from its 51 kohm and move VINT by 30 mV, while the generator's own rows, run without the reference, still passed.
+     - VBE reaches only the gate of the bottom amplifier's PMOS pair, now through 1 Mohm and 2 pF. vint_level, vint_loop, vint_settle and the tempco bench run with the gamma reference and string attached.
+     - vint_level bench at 70 C: 133.5 mV at tt against 132.5 mV without the reference, the difference being REFIN's extra 1.7 uA through the host's 1 kohm; vint_loop bench: 67.7 deg at tt with and without it
+   * - R35
+     - high
+     - Weights that null tt leave the offset moving at ss and ff, and the trim through CODE would need more codes than the window holds.
+     - The pivot sits on mid-gray's tap, so mid-gray keeps what the generator gives it. The drift at the other corners follows the code that the part needs at 25 C, about 0.0265 mV/K a code, because the offset's departure from typical grows with absolute temperature. A driver copy cannot carry that term without hundreds of millivolts of process spread on the taps at 25 C and misses the MIM part, so it was not built. Through CODE the crossings need -3 to 31, 35 codes, and no coarse trim was built.
+     - span bench at the five corners; `python3 -m sweeps.crossed --benches codes_coded,span` (crossed corners note); signoff/pending rows trim_spread, code_law_hot, crossed_trim and crossed_code_law

@@ -43,9 +43,9 @@ A line starts on line_start. The sequencer raises SEL, PRE and REF at cycle 2, s
 
 The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.557 V in steps of 43.9 mV. The host trims VREF once for each part, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns (Temperature and the trim, below).
 
-With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GLOW at T0 (black) through T1 to T16 (codes 1 to 16) to GTOP. Two amplifiers hold it. The top one keeps T5, mid-gray's tap, at PIVOT = 0.9692 REFIN and sources the string's 9.04 uA at GTOP. The bottom one sinks that current at T0 and keeps it at GLOW = 1.734 VBE - 0.364 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt, with VBE taken from the VINT generator's PNP at a MOS gate. Every tap is therefore fixed at 25 C by REFIN and VBE and moves over temperature in proportion to its distance from T5, a span that grows 0.28 %/K about mid-gray, so that codes 1 and 16 keep their currents as the driver's scale falls. The taps are fitted to the table at 25 C at REFIN as the column loads it (1.7876 V at tt, with the VREF string, the VINT generator and the gamma networks drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN, and at every corner it picks the same code through either path.
+With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GLOW at T0 (black) through T1 to T16 (codes 1 to 16) to GTOP. Two amplifiers hold it. The top one keeps T5, mid-gray's tap, at PIVOT = 0.9692 REFIN and sources the string's 9.04 uA at GTOP. The bottom one sinks that current at T0 and keeps it at GLOW = 1.734 VBE - 0.364 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt, with VBE taken from the VINT generator's PNP at a MOS gate. Every tap is therefore fixed at 25 C by REFIN and VBE and moves over temperature in proportion to its distance from T5, a span that grows 0.28 %/K about mid-gray, so that codes 1 and 16 keep their currents as the driver's scale falls. The taps are fitted to the table at 25 C at REFIN as the column loads it (1.7876 V at tt, with the VREF string, the VINT generator and the gamma networks drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN. Because the coded levels follow temperature and the DIN table does not, the two paths pick the same code only near 25 C.
 
-The string and its reference serve up to eight columns. Each column adds one decoder and its buffer's input (about 0.4 pF) to the tap it selects, and the benches load the string with eight of them. When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V, and the reference's 1 MHz loop brings it back. DATA is within 1 mV of its tap 2 us after the line start.
+The string and its references serve up to eight columns. Each column adds one decoder and its buffer's input (about 0.4 pF) to the tap it selects, and the benches load the string with eight of them. When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V, and the top amplifier's 1 MHz loop brings it back. DATA is within 1 mV of its tap 2 us after the line start.
 
 The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_W3p40L3p40 at 0.5 uA, fed from the bias's IVINT mirror of IBIAS) and a res_high_po divider. VINT is 0.301 V at 25 C at tt with REFIN unloaded and 0.306 V in the column, where the VREF string's 10 uA through REFIN's 1 kohm lowers REFIN by 10 mV, and it falls 3.71 mV/K. The slope assumes that IBIAS is flat with temperature; an IBIAS that rises 1000 ppm/K makes it 0.049 mV/K shallower. A flipped voltage follower drives VINT, so it sinks the precharge's charge and the settle's current of the written row without leaving the loop to integrate them.
 

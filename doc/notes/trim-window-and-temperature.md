@@ -57,3 +57,11 @@ The generator (note on the VINT level and slope) holds mid-gray flat with temper
 
 Black with the trim taken at 0 C and run at 70 C is no longer set by the window. At ss_cold the 0 C trim picks code 16 where 70 C needs 35, and black reads 32.6 pA at VPIX 5.5 V (note on black with the trim taken at 0 C).
 
+
+## With the span that follows temperature
+Once the gamma string's span followed temperature (note on the gamma span over temperature), the code that the trim needs through CODE hardly moves with the temperature at which it is taken, so the coded path needs about the codes that DIN needs at 25 C: 24 at ss, 16 at fs, 11 at tt, 5 at sf and 0 at ff, at the corners' process and supply. With the residual drift, ff_hot's trim at 70 C needed -1 and was held at 0, where code_law through CODE read 5.86%. We moved the window three codes down by taking three 792 ohm units off the VREF string's offset resistor and putting them on its top (offset 149.3 kohm, top 5.4 kohm, 10 uA kept). Code c+3 now gives the VREF that code c gave before, within 0.1 mV at tt (dac bench, bottom 1.4902 V against 1.5138 V, step 7.901 mV and window 252.8 mV unchanged). ff_hot through CODE then trims at 2 and reads 5.27%, and the codes bench picks 15 at tt, so every bench that does not trim runs at code 15 (benches/trim_typical.spice).
+
+    signoff sim signoff/numpixcolumn.toml dac --corner tt -j 1
+    signoff sim signoff/numpixcolumn.toml codes_coded --corner ff_hot -j 1
+
+The locked corners through CODE then need codes from about 2 to 29 over 0 to 70 C, two codes clear of each end. The crossings through CODE needed -3 to 31 before the move, 35 codes, so one of them stays outside the window whichever way it is placed.
