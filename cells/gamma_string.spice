@@ -75,7 +75,7 @@ XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 
 * LOW END NETWORK
 * The bottom amplifier holds SUM on VBE, so GLOW = VBE (1 + RA/RB + RA/RG) - REFIN RA/RB,
-* 1.734 VBE - 0.364 REFIN, 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's
+* 1.734 VBE - 0.369 REFIN, 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's
 * slope, +0.28 %/K about T5, which holds codes 1 and 16 flat against the driver's falling
 * scale at tt. RA/RB then sets the level. All three are 0.35 um wide, so that ratios track.
 XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444

@@ -246,12 +246,12 @@ The generator's cells and its settle bench were read at every corner, codes 1 an
    * - R29
      - medium
      - vint_settle read VINT at 90% of each falling edge, while the switches open near half swing or lower, where VINT had moved 0.28 to 0.40 mV from CMP to WR. Read where each switch opens, the first design read up to 0.79 mV (ff_hot, code 16).
-     - The bench finds where MCMP and MWR open from diode-connected copies of the switch at the pixel's own G and C, and reads VINT there. The kick that moves VINT comes from the written row's own CMP and REF edges, faster than either loop, so the VINT amplifier's output capacitor went from 2 pF to 12 pF (design note on the generator at the switches' openings). The gamma reference now reads VBE through 1 Mohm and 2 pF, because its pair's gate charge on VBE put 1.4 mV on VINT (design note on the gamma reference on VBE).
+     - The bench finds where MCMP and MWR open from diode-connected copies of the switch at the pixel's own G and C, and reads VINT there. The kick that moves VINT comes from the written row's own CMP and REF edges, faster than either loop, so the VINT amplifier's output capacitor went from 2 pF to 12 pF (design note on the generator at the switches' openings). The gamma reference has a PNP of its own, because its pair's gate charge on the generator's VBE put 1.4 mV on VINT (design note on the gamma reference on VBE).
      - vint_settle bench, row vint_settle at codes 0, 5 and 16: 0.134 mV at ff_hot with the gamma reference attached (`signoff sim signoff/numpixcolumn.toml vint_settle --corner ff_hot`); vint_loop bench, row vint_stability
    * - R30
      - high
      - At the 25 C trim code, code 1 rose +0.27 %/K at tt and code 16 fell -0.29 %/K, so the law tilted about mid-gray and the trim's code depended on its temperature.
-     - The gamma string's span grows 0.28 %/K about mid-gray's tap. The top amplifier holds T5 on 0.9692 REFIN, and the bottom one holds T0 at 1.734 VBE - 0.364 REFIN (design note on the gamma span over temperature). At tt codes 1, 5 and 16 now move +0.005, -0.017 and -0.004 %/K and the trim returns 11 at 0, 25 and 70 C (before the window moved). At the other corners every code moves with mid-gray, at most 1.6 times as much, and the trim still drifts 2 to 4 codes at ss_cold, ff_hot and fs_cold. A term taken from a copy of the driver was sized by runs and not built, and no coarse trim was built, so trim_spread and code_law_hot stand in signoff/pending.
+     - The gamma string's span grows 0.28 %/K about mid-gray's tap. The top amplifier holds T5 on 0.9692 REFIN, and the bottom one holds T0 at 1.734 VBE - 0.369 REFIN, with VBE from a PNP of the reference's own (design note on the gamma span over temperature). At tt codes 1, 5 and 16 now move +0.005, -0.017 and -0.004 %/K and the trim returns 11 at 0, 25 and 70 C (before the window moved). At the other corners every code moves with mid-gray, at most 1.6 times as much, and the trim still drifts 2 to 4 codes at ss_cold, ff_hot and fs_cold. A term taken from a copy of the driver was sized by runs and not built, and no coarse trim was built, so trim_spread and code_law_hot stand in signoff/pending.
      - span bench, rows code_law_cold, code_law_hot, trim_spread, midgray_tempco_coded and code_tempco (stretch); driver_copy deck; `make crossed` (crossed corners note)
    * - R31
      - medium
@@ -266,8 +266,8 @@ The generator's cells and its settle bench were read at every corner, codes 1 an
    * - R34
      - high
      - A resistive sum into the generator's VBE would draw about 0.4 uA from its 51 kohm and move VINT by 30 mV, while the generator's own rows, run without the reference, still passed.
-     - VBE reaches only the gate of the bottom amplifier's PMOS pair, now through 1 Mohm and 2 pF. vint_level, vint_loop, vint_settle and the tempco bench run with the gamma reference and string attached.
-     - vint_level bench at 70 C: 133.5 mV at tt against 132.5 mV without the reference, the difference being REFIN's extra 1.7 uA through the host's 1 kohm; vint_loop bench: 67.7 deg at tt with and without it
+     - A first cut took the generator's VBE at the gate of the bottom amplifier's PMOS pair, and its gate charge then moved VINT by 1.4 mV in the write window at ff_hot (vint_settle), so the gamma reference now has a PNP of its own and shares no node with the generator but REFIN. vint_level, vint_loop, vint_settle and the tempco bench run with the gamma reference and string attached.
+     - vint_settle bench with the reference attached (design note on the gamma reference on VBE); vint_level, vint_loop and tempco benches with the reference attached
    * - R35
      - high
      - Weights that null tt leave the offset moving at ss and ff, and the trim through CODE would need more codes than the window holds.

@@ -2,10 +2,10 @@
 
 numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. Sixteen pixels share one data line. Each pixel holds an NMOS driver whose threshold is sampled onto a gate-to-source storage capacitor by a diode-connected settle, and the data step is coupled onto the gate through a second capacitor, so the driver's threshold mismatch cancels. A two-stage Miller buffer drives the data line, a trimmed resistor string sets the coupling reference VREF, an on-chip generator sets the anode reset level VINT, which falls 3.72 mV/K so that a part trimmed once keeps its mid-gray current from 0 to 70 C, 1.8 V to 5 V level shifters drive the row lines, and a SystemVerilog sequencer steps each row through reset, compensation, write and emission in a 7.7 us line.
 
-The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. Two amplifiers hold the string: one keeps mid-gray's tap at a fixed fraction of REFIN, and the other sets its bottom end from REFIN and the VINT generator's VBE, so that the span grows 0.28 %/K about mid-gray and the whole law, not only mid-gray, keeps its currents over temperature. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
+The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. Two amplifiers hold the string: one keeps mid-gray's tap at a fixed fraction of REFIN, and the other sets its bottom end from REFIN and the VBE of a PNP of its own, so that the span grows 0.28 %/K about mid-gray and the whole law, not only mid-gray, keeps its currents over temperature. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
 
 ```
- REFIN, VBE ─► gamma_reference ─► gamma_string ─► T0..T16 ─┐
+ REFIN ─► gamma_reference (own PNP) ─► gamma_string ─► T0..T16 ┐
  DIN ──────────────────────────────────────────────────────┼─► code_decoder ─► column_buffer ─► DATA (3 pF, 5 kohm line)
  CODE[4:0], SRC ─► pixel_sequencer ─► level_shifter x6 ────┘   (SRC picks DIN or a tap)            │
                                                 ┌──────────────────────────────────────────────────┴── ... ──┐
@@ -13,7 +13,6 @@ The column takes its data either as an analog level on DIN or as a 5-bit CODE. A
  TRIM[4:0]   TG tree, 5 V follower)                 ANODE[n] ─► OLED ─► VCAT
  IBIAS ─► bias ─► IBUF, IDAC, IVINT, IGAM
  REFIN, IVINT ─► vint_generator (PNP VBE x 1.886 less a REFIN share) ─► VINT ─► every pixel's MRS
-                              └─► VBE (to the gamma reference's gate)
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
 ```
 
@@ -82,7 +81,7 @@ The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) comp
 
 ### On-chip data levels
 
-The gamma string holds 9.04 uA through 200 kohm of res_high_po_1p41 strips, 40 units of 20 um (one 43.9 mV step each) and one part strip of fitted length between black and code 1. Its top amplifier holds T5, mid-gray's tap, on PIVOT = 0.9692 REFIN from a res_high_po divider, and sources the string's current at GTOP, two steps above code 16. Its bottom amplifier sinks the current at T0 and holds black there at GLOW = 1.734 VBE - 0.364 REFIN, 0.500 V at 25 C, through a res_high_po network whose middle node it keeps on VBE. The generator's VBE reaches only that amplifier's PMOS gate, so the generator's PNP carries none of its current. Each tap moves with GLOW in proportion to its distance from T5, which makes the span grow 0.28 %/K about mid-gray and codes 1 and 16 move -0.49 and +1.35 mV/K at tt. Both amplifiers are two-stage Miller designs with their crossings near 1 MHz, the top one with a 3 pF lead capacitor from GTOP to T5. The taps are fitted at 25 C at REFIN as the column loads it (1.7876 V at tt), and each lies within 0.022 mV of the table there (gamma_taps, at most 1 mV).
+The gamma string holds 9.04 uA through 200 kohm of res_high_po_1p41 strips, 40 units of 20 um (one 43.9 mV step each) and one part strip of fitted length between black and code 1. Its top amplifier holds T5, mid-gray's tap, on PIVOT = 0.9692 REFIN from a res_high_po divider, and sources the string's current at GTOP, two steps above code 16. Its bottom amplifier sinks the current at T0 and holds black there at GLOW = 1.734 VBE - 0.369 REFIN, 0.500 V at 25 C, through a res_high_po network whose middle node it keeps on VBE. VBE comes from a PNP of the reference's own at the VINT generator's 0.5 uA, because the generator's VBE, even at a gate, let the two blocks kick each other (design note on the gamma reference on VBE). Each tap moves with GLOW in proportion to its distance from T5, which makes the span grow 0.28 %/K about mid-gray and codes 1 and 16 move -0.49 and +1.35 mV/K at tt. Both amplifiers are two-stage Miller designs with their crossings near 1 MHz, the top one with a 3 pF lead capacitor from GTOP to T5. The taps are fitted at 25 C at REFIN as the column loads it (1.7876 V at tt), and each lies within 0.022 mV of the table there (gamma_taps, at most 1 mV).
 
 Each column's decoder is a five-level tree of 5 V transmission gates (NMOS w=1, PMOS w=2, l=0.5) with 11 to 16.5 kohm from any tap to its output, and a sixth gate chooses DIN or the tap. Its select lines come from six level shifters on the sequencer's latched CODE and SRC. Codes 17 to 31 are latched as 16, and a CODE4 that reached the tree high would select T16 whatever the lower bits.
 

@@ -43,7 +43,7 @@ A line starts on line_start. The sequencer raises SEL, PRE and REF at cycle 2, s
 
 The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.557 V in steps of 43.9 mV. The host trims VREF once for each part, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns (Temperature and the trim, below).
 
-With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GLOW at T0 (black) through T1 to T16 (codes 1 to 16) to GTOP. Two amplifiers hold it. The top one keeps T5, mid-gray's tap, at PIVOT = 0.9692 REFIN and sources the string's 9.04 uA at GTOP. The bottom one sinks that current at T0 and keeps it at GLOW = 1.734 VBE - 0.364 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt, with VBE taken from the VINT generator's PNP at a MOS gate. Every tap is therefore fixed at 25 C by REFIN and VBE and moves over temperature in proportion to its distance from T5, a span that grows 0.28 %/K about mid-gray, so that codes 1 and 16 keep their currents as the driver's scale falls. The taps are fitted to the table at 25 C at REFIN as the column loads it (1.7876 V at tt, with the VREF string, the VINT generator and the gamma networks drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN. Because the coded levels follow temperature and the DIN table does not, the two paths pick the same code only near 25 C.
+With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GLOW at T0 (black) through T1 to T16 (codes 1 to 16) to GTOP. Two amplifiers hold it. The top one keeps T5, mid-gray's tap, at PIVOT = 0.9692 REFIN and sources the string's 9.04 uA at GTOP. The bottom one sinks that current at T0 and keeps it at GLOW = 1.734 VBE - 0.369 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt, with VBE from a PNP of the reference's own at 0.5 uA. Every tap is therefore fixed at 25 C by REFIN and VBE and moves over temperature in proportion to its distance from T5, a span that grows 0.28 %/K about mid-gray, so that codes 1 and 16 keep their currents as the driver's scale falls. The taps are fitted to the table at 25 C at REFIN as the column loads it (1.7876 V at tt, with the VREF string, the VINT generator and the gamma networks drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN. Because the coded levels follow temperature and the DIN table does not, the two paths pick the same code only near 25 C.
 
 The string and its references serve up to eight columns. Each column adds one decoder and its buffer's input (about 0.4 pF) to the tap it selects, and the benches load the string with eight of them. When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V, and the top amplifier's 1 MHz loop brings it back. DATA is within 1 mV of its tap 2 us after the line start.
 

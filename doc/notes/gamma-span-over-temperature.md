@@ -7,11 +7,11 @@ The VINT generator holds mid-gray flat from 0 to 70 C, but the driver's scale st
 The string runs from GLOW at T0 to GTOP, 9.04 uA through res_high_po_1p41 strips, and two amplifiers hold it.
 
 - The top amplifier holds T5, mid-gray's tap, on PIVOT = 0.9692 REFIN from a res_high_po_0p35 divider. T5 does not move with temperature.
-- The bottom amplifier holds SUM on VBE, and the network around SUM makes GLOW = 1.734 VBE - 0.364 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt. Its PMOS pair reads the VINT generator's VBE at a gate, so the generator's PNP carries no current of ours.
+- The bottom amplifier holds SUM on VBE, and the network around SUM makes GLOW = 1.734 VBE - 0.369 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt. VBE comes from a PNP of the reference's own, at the VINT generator's current density (note on the gamma reference on VBE).
 
 Every tap then moves as GLOW does, scaled by its distance from T5, which is a span slope of +0.28 %/K about T5. The VBE weight was chosen so that codes 1 and 16 move -0.49 and +1.35 mV/K at tt. These are the slopes that hold their currents at the 25 C trim code, taken from a first cut with the pivot 29 mV below T5, where code 1 still rose 0.053 %/K and code 16 rose 0.004 %/K. Putting the pivot on T5 keeps mid-gray's tap flat, and mid-gray at the fixed trim code keeps what the generator gives it.
 
-The VINT rows run with the reference on VBE. vint_headroom at tt reads 133.5 mV against 132.5 mV before, because the new networks draw 1.7 uA more from REFIN through the host's 1 kohm (vint_level bench at 70 C). vint_stability at tt reads 67.7 deg with and without the reference (vint_loop bench).
+The VINT rows run with the reference and string attached. With the first cut, which read the generator's VBE at a gate, vint_headroom at tt read 133.5 mV against 132.5 mV without the reference, because the new networks draw 1.7 uA more from REFIN through the host's 1 kohm (vint_level bench at 70 C), and vint_stability at tt read 67.7 deg with and without it (vint_loop bench).
 
 ## Attempt 1, span set at tt
 
