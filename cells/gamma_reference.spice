@@ -56,7 +56,7 @@ XLMO LFIRST LMIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58
 XLOUT GLOW LFIRST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * BOTTOM, COMPENSATION
-XLRZ LFIRST LZERO VSS sky130_fd_pr__res_high_po_0p35 l=134  $ 150 kohm
+XLRZ LFIRST LZERO VSS sky130_fd_pr__res_high_po_0p35 l=27  $ 30 kohm, so that the first stage alone has a gain well under one above the crossing
 XLCC LZERO GLOW sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pF
 
 CLTAIL LTAIL VSS 10f  $ estimated wire load
