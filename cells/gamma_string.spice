@@ -81,7 +81,7 @@ XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444
 XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1202.6
 XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1217.1
-XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6  $ 2.4 pF, cancels the pole of the network and the pair's gate
+XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4  $ 1.3 pF, RA CFF = (RA|RB|RG)(CFF + 0.95 pF of the pair's gate), so no slow doublet
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.
