@@ -89,7 +89,7 @@ The trim reads codes 1 and 16 through CODE and picks the same code as through DI
 
 ### The whole law over temperature
 
-The span bench trims through CODE at 25 C at each corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C. At tt codes 1, 5 and 16 move +0.005, -0.017 and -0.004 %/K, where through DIN at a fixed data table they moved +0.27, -0.02 and -0.29 %/K, and the trim returns code 11 at 0, 25 and 70 C. At the other corners every code now moves the same way as mid-gray, by at most 1.6 times as much (code 1 +0.269 %/K at ss_cold, -0.209 %/K at ff_hot), and code_law at 0 and 70 C at the 25 C code reads 3.83 to 4.90% except at ff_hot at 70 C (6.43%). The code that the trim needs still drifts from 0 to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, against the one code of trim_spread. The drift follows the code that the part needs at 25 C, about 0.0265 mV/K for each code above 11, because the offset's departure from typical grows with absolute temperature. A copy of the driver cannot carry that term, because it misses the pixel's MIM capacitors and puts hundreds of millivolts of process spread on the taps at 25 C, and no coarse trim has been built. trim_spread and code_law_hot stand in signoff/pending after these two attempts (design note on the gamma span over temperature). A host that drives DIN must scale its levels about mid-gray with temperature as the string does.
+The span bench trims through CODE at 25 C at each corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C. At tt codes 1, 5 and 16 move +0.003, -0.013 and -0.005 %/K, where through DIN at a fixed data table they moved +0.27, -0.02 and -0.29 %/K, and the trim returns code 14 at 0, 25 and 70 C. At the other corners every code now moves the same way as mid-gray, by at most 1.6 times as much (code 1 +0.246 %/K at ss_cold, -0.203 %/K at ff_hot), and code_law at 0 and 70 C at the 25 C code reads 3.31 to 5.25% except at ff_hot at 70 C (6.36%). The code that the trim needs still drifts from 0 to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, against the one code of trim_spread. The drift follows the code that the part needs at 25 C, about 0.026 mV/K for each code above tt's, because the offset's departure from typical grows with absolute temperature. A copy of the driver cannot carry that term, because it misses the pixel's MIM capacitors and puts hundreds of millivolts of process spread on the taps at 25 C, and no coarse trim has been built. trim_spread and code_law_hot stand in signoff/pending after these two attempts (design note on the gamma span over temperature, span runs one corner at a time before the sign-off run). A host that drives DIN must scale its levels about mid-gray with temperature as the string does.
 
 ### Crossed corners
 

@@ -202,6 +202,20 @@ The slow corners still rise and the fast ones fall by about the same amount, whi
 
 Mid-gray against temperature at the code trimmed at 25 C, with the generator (solid) and with VINT held at the generator's own 25 C level (dashed), at each corner (`make temperature-curves`, extracted array). From 0 to 70 C mid-gray spans 1.1% of its 25 C value at tt and 12.4% at worst (ss_cold) with the generator, and 67 to 78% with VINT held. The held curves are a comparison only, with a bench source in place of the generator.
 
+Through CODE the gamma string's span grows 0.28 %/K about mid-gray's tap, so the whole law, not only mid-gray, holds its currents over temperature at tt. The span bench trims through CODE at 25 C at the corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C (`signoff sim signoff/numpixcolumn.toml span --corner CORNER`, extracted array, schematic gamma blocks, one corner at a time before the sign-off run):
+
+| corner | trim code needed at 0 / 25 / 70 C | error against the square law at 0 / 70 C (%) | codes 1 / 5 / 16 (%/K) |
+|---|---|---|---|
+| tt | 14 / 14 / 14 | 3.58 / 3.83 | +0.003 / -0.013 / -0.005 |
+| ss_cold | 25 / 26 / 29 | 4.10 / 5.25 | +0.246 / +0.174 / +0.097 |
+| ff_hot | 4 / 3 / 1 | 4.19 / 6.36 | -0.203 / -0.165 / -0.092 |
+| fs_cold | 18 / 18 / 20 | 3.31 / 4.35 | +0.101 / +0.063 / +0.036 |
+| sf_hot | 9 / 8 / 8 | 4.28 / 4.79 | -0.101 / -0.084 / -0.044 |
+
+![codes 1, 5 and 16 against temperature through CODE](span_temperature.png)
+
+Codes 1, 5 and 16 through CODE against temperature at the code trimmed at 25 C at each corner (`make span-curves`, extracted array). Away from tt the codes still move together with mid-gray, and the code that the trim needs drifts by up to 4 codes from 0 to 70 C (rows trim_spread and code_law_hot, unmet, see below). A host that drives DIN must scale its levels about mid-gray with temperature as the string does, by 0.28 %/K of their distance from mid-gray's level.
+
 The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns depends on the temperature at which it is taken. At the corners' own temperatures the trim picks codes 8 to 16. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
 
 ## Power-up

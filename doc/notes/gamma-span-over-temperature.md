@@ -15,19 +15,21 @@ The VINT rows run with the reference and string attached. With the first cut, wh
 
 ## Attempt 1, span set at tt
 
-Runs: `signoff sim signoff/numpixcolumn.toml span --corner C -j 1`, one corner at a time, extracted array, schematic blocks. The trim is read through CODE 1 and 16 at the corner's process and supply. The offset drift is the two-point offset from codes 1 and 16 at the 25 C trim code, fitted over 0 and 70 C.
+Runs: `signoff sim signoff/numpixcolumn.toml span --corner C -j 1`, one corner at a time, extracted array, schematic blocks, on the design with the reference's own PNP, the bottom loop's fixes and the VREF window three codes lower (notes on the gamma reference on VBE, on the bottom loop's ringing and on the trim window). The trim is read through CODE 1 and 16 at the corner's process and supply. The offset drift is the two-point offset from codes 1 and 16 at the 25 C trim code, taken between 0 and 70 C.
 
-| corner | trim code at 0 / 25 / 70 C (needed) | code_law at 0 / 70 C | codes 1 / 5 / 16 (%/K) | offset drift (mV/K) |
+| corner | trim code needed at 0 / 25 / 70 C | code_law at 0 / 70 C | codes 1 / 5 / 16 (%/K) | offset drift (mV/K) |
 |---|---|---|---|---|
-| tt | 11 / 11 / 11 | 3.42 / 3.89% | +0.005 / -0.017 / -0.004 | -0.02 |
-| ss_cold | 22 / 24 / 26 | 4.90 / 4.86% | +0.269 / +0.191 / +0.109 | -0.35 |
-| ff_hot | 1 / 0 / -2 | 4.17 / 6.43% | -0.209 / -0.182 / -0.090 | +0.27 |
-| fs_cold | 15 / 16 / 17 | 4.22 / 3.83% | +0.114 / +0.073 / +0.040 | -0.16 |
-| sf_hot | 6 / 5 / 5 | 4.28 / 4.82% | -0.103 / -0.085 / -0.044 | +0.13 |
+| tt | 14 / 14 / 14 | 3.58 / 3.83% | +0.003 / -0.013 / -0.005 | -0.02 |
+| ss_cold | 25 / 26 / 29 | 4.10 / 5.25% | +0.246 / +0.174 / +0.097 | -0.33 |
+| ff_hot | 4 / 3 / 1 | 4.19 / 6.36% | -0.203 / -0.165 / -0.092 | +0.25 |
+| fs_cold | 18 / 18 / 20 | 3.31 / 4.35% | +0.101 / +0.063 / +0.036 | -0.15 |
+| sf_hot | 9 / 8 / 8 | 4.28 / 4.79% | -0.101 / -0.084 / -0.044 | +0.13 |
 
-At tt the whole law is flat and the trim returns code 11 at every temperature. At the other corners every code moves the same way as mid-gray, and codes 1 and 16 now move no more than 1.6 times as much as mid-gray does, where they moved in opposite directions before. The trim still drifts by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold from 0 to 70 C, and at ff_hot, trimmed at code 0 at 25 C, code_law reads 6.43% at 70 C.
+The first cut, which read the generator's VBE and sat three codes higher in the window, gave the same picture within 0.02 %/K and one code (ss_cold 22 / 24 / 26, ff_hot 1 / 0 / -2 with code_law 6.43% at 70 C).
 
-The drift follows the code. Over the five corners it is close to -0.0265 mV/K for each code above 11. One code is 7.9 mV, so the offset's departure from typical grows 0.34 %/K, which is its own value divided by the absolute temperature. Both the process and the pixel's MIM capacitors move that departure (note on the trim code against the res and cap corner), through the residual that the settle leaves on G.
+At tt the whole law is flat and the trim returns the same code at every temperature. At the other corners every code moves the same way as mid-gray, and codes 1 and 16 now move no more than 1.6 times as much as mid-gray does, where they moved in opposite directions before. The trim still drifts by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold from 0 to 70 C, and at ff_hot code_law reads 6.36% at 70 C.
+
+The drift follows the code. Over the five corners it is close to -0.026 mV/K for each code above tt's. One code is 7.9 mV, so the offset's departure from typical grows about 0.34 %/K, which is its own value divided by the absolute temperature. Both the process and the pixel's MIM capacitors move that departure (note on the trim code against the res and cap corner), through the residual that the settle leaves on G.
 
 ## Attempt 2, a process-aware term from a copy of the driver
 
