@@ -113,7 +113,7 @@ Current against code at the five corners, at trim code 11. The lines are the pix
 
 ![current against code](current_vs_code.png)
 
-Current against CODE at the five corners, written through the gamma string and the decoder, each corner trimmed through CODE at its own temperature (`make coded-curves`, which runs `signoff sim signoff/numpixcolumn.toml codes_coded_curve --corner CORNER`, extracted array). The trim picks the same code through CODE as through DIN at every corner.
+Current against CODE at the five corners, written through the gamma string and the decoder, each corner trimmed through CODE at its own temperature (`make coded-curves`, which runs `signoff sim signoff/numpixcolumn.toml codes_coded_curve --corner CORNER`, extracted array). Through CODE the trim picks codes 14 (tt), 25 (ss_cold), 1 (ff_hot), 18 (fs_cold) and 8 (sf_hot), about the codes that DIN needs at 25 C, because the coded levels follow temperature.
 
 ![current against CODE](current_vs_code_coded.png)
 
@@ -147,7 +147,7 @@ The gate-source voltage in emission is what the compensation left, moved by the 
 
 The term s Veff is the channel charge that the gate takes back when the supply switch pinches the drain end off. With it the gate's step at that edge is 50 mV at code 1 and 104 mV at code 16 at tt (the model bench's block run, extrapolated to VINT), so a constant step would miss by several percent. Droop is the gate's drift over the hold carried through the same operating point. Noise is an estimate, as ngspice has no periodic noise analysis: the driver's current noise from 1 Hz to 1 kHz from .noise with the gate held and the OLED in place, and the kT/C that each of the gate's two samplings leaves on it.
 
-Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16, with its anode held by a source. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss, and the same run gives VREF and VINT during the compensation and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 11) with the OLED in place.
+Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16 in the column bench's own deck, with its OLED in place and the VINT generator carrying the row, and in emission the cathode is stepped by -0.2 to +0.2 V. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss against the anode as measured, and the same run gives VREF during the compensation, VINT just before CMP and SEL fall, and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 11) with the OLED in place.
 
 | corner | VINT (V) | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -224,11 +224,16 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification and every project row is met at the five locked corners. signoff/pending holds three items of the project's own. The first is the decoded level's timing at the buffer's input:
-- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input reaches 1 mV of its tap 1.31 us (tt) to 1.62 us (fs_cold) after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.10 mV of its tap 2 us after the line start at every corner, which the gamma_settle row holds.
+Every row of the specification is met at the five locked corners. signoff/pending holds five items of the project's own. Two are rows of the coded path over temperature (span bench, extracted array, schematic gamma blocks):
+- trim_spread: the trim through CODE drifts from 0 C to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, against one code. At tt and sf_hot it holds.
+- code_law_hot: at ff_hot the sixteen codes through CODE at 70 C, at the code trimmed at 25 C, read 6.36% against 6%.
 
-The other two come from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through DIN, run before the gamma blocks joined the column benches and not run again since):
-- crossed_trim: the trim needs codes outside 0 to 31 at three crossings (ss_hot_high 38, ss_hot 35, ff_cold -3). The trim holds them at the end code, with the offset left 27 to 56 mV off.
-- crossed_code_law: code_law, taken against the trim's target offset, reads 7.34% (ss_hot), 7.95% (ff_cold) and 11.30% (ss_hot_high) at those crossings. Against an offset fitted again it reads 3.12 to 4.31%. Every other row holds at every crossing.
+Both come from the same drift, which follows the code that the part needs at 25 C. The design note on the gamma span over temperature records the span set at tt and a term from a copy of the driver, which was sized by runs and not built. No coarse trim has been built.
 
-The design note on the offset against temperature records three attempts to cut the offset's slope, of which the third is now the VINT generator, and the design note on crossed corners gives every figure.
+The third is the decoded level's timing at the buffer's input:
+- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input is still 25.7 to 28.3 mV from its tap 1 us after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.72 mV of its tap 2 us after the line start at tt, ss_cold and fs_cold, which the gamma_settle row holds.
+
+The last two come from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through CODE, run before the VREF window moved three codes down and before the gamma reference's last changes):
+- crossed_trim: the trim needs a code outside 0 to 31 at ff_hot_low (-3), and ss_hot_high needs 31. Over 0 to 70 C the crossings need 35 codes.
+- crossed_code_law: code_law reads 8.31% at ff_hot_low, where the trim is held at 0. Every other crossing reads 3.68 to 4.52%.
+
