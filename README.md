@@ -20,7 +20,7 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml`, as `make test` runs them, on commit dd85b7a of the design (a fresh clone, `bash .ci/run`), at the five locked corners (black and droop at 70 C), the worst corner shown. All three ended SIGNOFF PASS. The commits after it change only documents, the coded curve's make target and plot, and a bench of the configuration that no row uses. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml`, as `make test` runs them, on commit dd85b7a of the design (a fresh clone, `bash .ci/run`), at the five locked corners (black and droop at 70 C), the worst corner shown, except the rows that the span over temperature added (code_law_cold to model_code_agreement). Those come from single-bench runs on the design as committed (`signoff sim signoff/numpixcolumn.toml span --corner CORNER -j 1`, and the model bench for model_code_agreement, run before the VREF window moved). The design has changed since dd85b7a: the gamma string and its references, the VINT amplifier's output capacitor, the model bench and the VREF window, which moved three codes down so that every trim code reads three higher for the same VREF. The design notes name the single-bench runs behind each change. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff ru
 | buffer_stability, phase margin | at least 60 deg | 70.8 deg | sf_hot | extracted |
 | follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
 | vint_stability, generator phase margin with the array | at least 60 deg | 64.9 deg | sf_hot | extracted |
-| vint_settle, VINT at WR fall less VINT at CMP fall, codes 0, 5 and 16 | at most 0.2 mV | 0.101 mV | sf_hot | extracted |
+| vint_settle, VINT where MWR opens less VINT where MCMP opens, codes 0, 5 and 16 | at most 0.2 mV | 0.101 mV | sf_hot | extracted |
 | vint_headroom, VINT at 70 C | at least 64.5 mV | 120.2 mV | sf_hot | schematic |
 | vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.010 mV | fs_cold | schematic |
 | logic_bench, sequencer against its step-table model on every cycle | at most 0 | 0 failures | RTL in Icarus | RTL |
@@ -70,6 +70,12 @@ The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff ru
 | midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.0081 | fs_cold | extracted |
 | column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 24.16 nA | tt | extracted |
 | column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.187% | tt | extracted |
+| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset | at most 6% | 4.28% | sf_hot | extracted |
+| code_law_hot, the same at 70 C (unmet at ff_hot, signoff/pending) | at most 6% | 6.36% | ff_hot | extracted |
+| trim_spread, trim through CODE at 0 C against 70 C, codes as needed (unmet, signoff/pending) | at most 1 code | 4 codes | ss_cold | extracted |
+| midgray_tempco_coded, CODE 5 at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.174 %/K | ss_cold | extracted |
+| code_tempco (stretch), worst of CODE 1, 5 and 16 at the code trimmed at 25 C | goal 0.2 %/K | 0.246 %/K | ss_cold | extracted |
+| model_code_agreement (stretch), pixel model against transistors, worst of the sixteen codes | at most 3% | 1.25% | ff_hot | model against extracted |
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
 | neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 

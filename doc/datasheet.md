@@ -51,7 +51,7 @@ The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit dd85b7a in a fresh clone (`bash .ci/run`), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. The rows through CODE over temperature and the model's worst code come from single-bench runs on the design as committed (span bench, one corner at a time, and the model bench before the VREF window moved three codes down), not from the sign-off run named below. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit dd85b7a in a fresh clone (`bash .ci/run`), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | VINT at 70 C | no pixel load | 120.2 (sf_hot) | 132.5 | 141.5 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
 | VINT offset | sigma of 30 samples at 70 C | 0.996 (sf_hot) | 1.005 | 1.010 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
 | VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.9 (sf_hot) | 68.2 | 71.7 (fs_cold) | at least 60 | deg | vint_loop | extracted |
-| VINT from CMP fall to WR fall | written row at codes 0, 5 and 16, at the start of each edge | 0.085 (ss_cold) | 0.098 | 0.101 (sf_hot) | at most 0.2 | mV | vint_settle | extracted |
+| VINT where the switches open | written row at codes 0, 5 and 16, VINT where MWR opens less VINT where MCMP opens | 0.085 (ss_cold) | 0.098 | 0.101 (sf_hot) | at most 0.2 | mV | vint_settle | extracted |
 | static power | OLED current excluded, gamma reference and string included | | 0.301 | | at most 0.5 | mW | power | extracted |
 | VREF trim step | largest of 31 | 7.894 (ff_hot) | 7.901 | 7.907 (fs_cold) | at most 8 | mV | dac | schematic |
 | VREF trim window | 32 codes | 252.6 (ff_hot) | 252.8 | 253.0 (ss_cold) | at least 250 | mV | dac | schematic |
@@ -96,6 +96,12 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.0075 (sf_hot) | 0.0078 | 0.0081 (fs_cold) | at most 0.04 | | mismatch_coded | extracted |
 | mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 11, at tt | | 24.16 | | 22.5 to 27.5 | nA | column_coded | extracted |
 | mid-gray after white against after black through CODE | whole column at tt | | 0.187 | | at most 1 | % | column_coded | extracted |
+| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset | 3.31 (fs_cold) | 3.58 | 4.28 (sf_hot) | at most 6 | % | span | extracted |
+| error against the square law through CODE at 70 C | as above, at 70 C | 3.83 (tt) | 3.83 | 6.36 (ff_hot) | at most 6, unmet at ff_hot (signoff/pending) | % | span | extracted |
+| trim through CODE at 0 C against 70 C | codes that the trim needs | 0 (tt) | 0 | 4 (ss_cold) | at most 1, unmet (signoff/pending) | codes | span | extracted |
+| CODE 5 against temperature | code trimmed through CODE at 25 C, 0, 25 and 70 C, magnitude | 0.013 (tt) | 0.013 | 0.174 (ss_cold) | at most 0.2 | %/K | span | extracted |
+| CODE 1, 5 and 16 against temperature, worst | as above | 0.013 (tt) | 0.013 | 0.246 (ss_cold) | goal 0.2 (stretch) | %/K | span | extracted |
+| pixel model against transistors, worst code | all sixteen codes | 0.57 (tt) | 0.57 | 1.25 (ff_hot) | at most 3 (stretch) | % | model | model against extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
 | sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.64 (slow) | | 79.05 (fast) | at least 0 | ns | flow | routed |
