@@ -1,6 +1,7 @@
 * TRIM AT THE TT CODE
-* Code 15, the code that the codes bench's trim picks at tt. Benches at other corners run
-* untrimmed at it, as a part trimmed at one temperature and process would.
+* Code 15, which the codes bench's trim picked at tt when the VREF window moved. With the
+* gamma reference on a PNP of its own it picks 14, one step away. Benches at other corners run
+* untrimmed at this code, as a part trimmed at one temperature and process would.
 Vtrim3 trim3_source 0 {vlogic}
 Rtrim3 trim3_source trim3 1k
 Vtrim2 trim2_source 0 {vlogic}
