@@ -111,7 +111,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 
 With an offset fitted again through codes 1 and 16, the error against the square law reads 2.73 (ss_cold), 3.50 and 5.20% (sf_hot). The generator takes 14.66 uW at tt and 25 C, REFIN's share included (`signoff sim signoff/numpixcolumn.toml vint_level --corner tt --samples 0 --at temp=25`), and 16.2 to 16.4 uW at 70 C over the corners in the sign-off run.
 
-The trim picks codes 11 (tt), 16 (ss_cold), 8 (ff_hot), 9 (fs_cold) and 16 (sf_hot), each at the corner's own temperature, and every bench that does not trim runs at code 11.
+Through DIN the trim picks codes 14 (tt), 19 (ss_cold), 12 (ff_hot), 12 (fs_cold) and 19 (sf_hot), each at the corner's own temperature (codes bench in the sign-off run), and every bench that does not trim runs at code 15, which the trim picked at tt when the VREF window moved.
 
 ## Curves
 
@@ -196,13 +196,13 @@ With VINT held at a fixed level, the mid-gray current at a fixed trim code rose 
 
 | corner | 0 C (nA) | 25 C (nA) | 70 C (nA) | slope (%/K) | trim code at 25 C |
 |---|---|---|---|---|---|
-| tt | 24.02 | 23.82 | 23.74 | -0.015 | 11 |
-| ss_cold | 20.81 | 21.72 | 23.51 | +0.179 | 23 |
-| ff_hot | 26.34 | 25.09 | 23.30 | -0.172 | 0 |
-| fs_cold | 24.26 | 24.58 | 25.37 | +0.066 | 15 |
-| sf_hot | 23.05 | 22.55 | 21.81 | -0.078 | 6 |
+| tt | 24.16 | 23.94 | 23.93 | -0.012 | 14 |
+| ss_cold | 20.88 | 21.88 | 23.56 | +0.174 | 26 |
+| ff_hot | 26.54 | 25.31 | 23.53 | -0.168 | 3 |
+| fs_cold | 24.33 | 24.75 | 25.43 | +0.063 | 18 |
+| sf_hot | 23.23 | 22.78 | 21.96 | -0.080 | 9 |
 
-The slow corners still rise and the fast ones fall by about the same amount, which is why the slope was set at -3.72 mV/K (design note on the VINT level and slope). ff_hot's trim at 25 C asks for a code below 0 and is held at 0.
+The slow corners still rise and the fast ones fall by about the same amount, which is why the slope was set at -3.72 mV/K (design note on the VINT level and slope). These are the tempco bench's runs in the sign-off run that was still going when this was written, on the design as committed (the VREF window three codes lower than before, so that ff_hot's trim at 25 C is no longer held at 0).
 
 ![mid-gray against temperature](midgray_temperature.png)
 
@@ -222,7 +222,7 @@ Through CODE the gamma string's span grows 0.28 %/K about mid-gray's tap, so the
 
 Codes 1, 5 and 16 through CODE against temperature at the code trimmed at 25 C at each corner (`make span-curves`, extracted array). Away from tt the codes still move together with mid-gray, and the code that the trim needs drifts by up to 4 codes from 0 to 70 C (rows trim_spread and code_law_hot, unmet, see below). A host that drives DIN must scale its levels about mid-gray with temperature as the string does, by 0.28 %/K of their distance from mid-gray's level.
 
-The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns depends on the temperature at which it is taken. At the corners' own temperatures the trim picks codes 8 to 16. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
+The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns depends on the temperature at which it is taken. At the corners' own temperatures the trim picks codes 12 to 19 through DIN. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
 
 ## Power-up
 
