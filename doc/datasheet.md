@@ -155,27 +155,27 @@ The term s Veff is the channel charge that the gate takes back when the supply s
 
 Every parameter comes from block runs that the model bench (`python3 -m benches.model_bench`) makes at the corner through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Row 0 of the extracted array is written through the column's own buffer and DAC at codes 1 and 16 in the column bench's own deck, with its OLED in place and the VINT generator carrying the row, and in emission the cathode is stepped by -0.2 to +0.2 V. Its gate's steps give VGS_comp, k, q_write, q_emit, s and the bootstrap loss against the anode as measured, and the same run gives VREF during the compensation, VINT just before CMP and SEL fall, and DATA during the write, from which the data level of every code follows. The driver's I-V in place, with its gate held by a source and its anode at 0.2 to 1.0 V, gives the driver law, and the bench OLED's I-V gives its law. The model never sees the current that it is held against, a separate run of the column at mid-gray (code 5, trim code 11) with the OLED in place.
 
-| corner | VINT (V) | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
+| corner | VINT before SEL falls (V) | VREF in the compensation (V) | k | VGS_comp (V) | bootstrap loss | driver fit, worst (%) | anode (V) | model (nA) | transistors (nA) | error (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.3063 | 1.5999 | 0.656 | 1.178 | 0.159 | 2.35 | 0.597 | 23.42 | 23.66 | 1.03 |
-| ss_cold | 0.4037 | 1.6009 | 0.666 | 1.295 | 0.149 | 2.70 | 0.661 | 30.39 | 30.82 | 1.42 |
-| ff_hot | 0.1289 | 1.5984 | 0.638 | 1.027 | 0.169 | 3.28 | 0.483 | 16.27 | 16.33 | 0.35 |
-| fs_cold | 0.4041 | 1.6011 | 0.666 | 1.307 | 0.148 | 2.97 | 0.655 | 27.27 | 27.73 | 1.67 |
-| sf_hot | 0.1262 | 1.5982 | 0.637 | 1.014 | 0.169 | 3.23 | 0.490 | 18.45 | 18.60 | 0.81 |
+| tt | 0.3071 | 1.6061 | 0.656 | 1.181 | 0.159 | 2.35 | 0.596 | 23.15 | 22.99 | 0.67 |
+| ss_cold | 0.4044 | 1.6074 | 0.666 | 1.298 | 0.148 | 2.70 | 0.660 | 30.13 | 29.97 | 0.55 |
+| ff_hot | 0.1298 | 1.6044 | 0.637 | 1.030 | 0.172 | 3.28 | 0.482 | 16.17 | 15.94 | 1.44 |
+| fs_cold | 0.4049 | 1.6076 | 0.666 | 1.310 | 0.148 | 2.97 | 0.654 | 26.96 | 26.82 | 0.52 |
+| sf_hot | 0.1272 | 1.6041 | 0.637 | 1.018 | 0.173 | 3.23 | 0.490 | 18.37 | 18.17 | 1.09 |
 
-These are the model bench's figures (row model_agreement, at most 3%), from `signoff sim signoff/numpixcolumn.toml model --corner CORNER` on the design as committed. The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%. VINT is read at CMP fall in the same run as the gate's steps, where the anode follows the generator's output until emission through a bench source, so the generator does not carry the written row's own load there. In the column the written row loads it, and VINT swings between 0.25 and 0.38 V during the precharge at tt before it settles again in the compensation. The model reads 0.35 to 1.67% low against the column. With the host's fixed 0.2 V VINT the same bench read 0.20 to 0.31%. We take VINT's movement through the line to be the cause, but the difference was not split further.
+These are the model bench's figures (row model_agreement, at most 3%) in the sign-off run. The driver fit's worst point lies at 0.5 nA. Over the emission range it is within 0.5%. The model reads 0.52 to 1.44% high against the column, and its worst code against the codes run on the transistors reads 0.37 to 1.09% (stretch row model_code_agreement). At the hot corners the per-code error is a hump in the middle codes, because the gate's step at EM rise is taken at codes 1 and 16 and interpolated between them (design note on the model's gate steps with the generator).
 
 `make model-records` runs the model per code at each corner (`signoff sim signoff/numpixcolumn.toml model_records --corner CORNER`, parameters from the extracted array) and writes every figure to doc/model_records.md. The transistor points there are the extracted array with all sixteen rows written through the buffer and DAC at trim code 11. Square-law error is each code's current against a (VDATA - V0)^2 through codes 1 and 16, which is what the trim leaves. Droop is taken with the parameters found again at 70 C and the gate's drift from a 1.1 ms hold of row 0 at codes 1, 5 and 16 with its anode held at its emission level, interpolated between them.
 
 | corner | model against transistors, worst code (%) | square-law error, worst code (%) | droop at 70 C, code 5 (%) | droop at 70 C, worst code (%) | noise 1 Hz to 1 kHz, code 5 (%) | sampled kT/C, code 5 (%) |
 |---|---|---|---|---|---|---|
-| tt | 2.88 | 3.70 | 0.874 | 1.100 | 0.0078 | 0.156 |
-| ss_cold | 2.47 | 2.22 | 0.684 | 0.858 | 0.0071 | 0.132 |
-| ff_hot | 2.82 | 5.88 | 1.133 | 1.380 | 0.0091 | 0.182 |
-| fs_cold | 3.30 | 3.21 | 0.753 | 0.951 | 0.0073 | 0.145 |
-| sf_hot | 3.25 | 4.34 | 1.124 | 1.383 | 0.0086 | 0.169 |
+| tt | 0.57 | 3.60 | 0.862 | 1.079 | 0.0077 | 0.155 |
+| ss_cold | 0.73 | 2.15 | 0.681 | 0.849 | 0.0070 | 0.131 |
+| ff_hot | 1.25 | 5.70 | 1.121 | 1.365 | 0.0090 | 0.180 |
+| fs_cold | 0.59 | 3.11 | 0.744 | 0.939 | 0.0072 | 0.144 |
+| sf_hot | 1.09 | 4.17 | 1.109 | 1.363 | 0.0085 | 0.167 |
 
-The model's worst code is code 1, where it reads 2.5 to 3.3% low. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.767% at tt, 1.000% at sf_hot). Its drift is taken from the first 1.1 ms of a hold with the anode held by a source and carried over the whole frame. Where the difference arises was not traced further. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% for the driver at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. It leaves out VINT's own sampled noise, which the noise bench adds (0.099% at tt). The gate's capacitance from a 1 fC step in the hold is 141 fF at tt (131 to 152 fF over the corners).
+The records were taken with the gate steps from the column's own deck, before the VREF window moved, at trim code 11, which gives the VREF that code 14 gives now. Its droop at mid-gray is 12 to 14% above the droop bench's on the transistors (0.767% at tt, 1.000% at sf_hot). Its drift is taken from the first 1.1 ms of a hold with the anode held by a source and carried over the whole frame. Where the difference arises was not traced further. The model's band noise holds the gate with an ideal source, and the noise bench, which holds it through the precharge switch as a follower, reads 0.060% for the driver at tt. Both are estimates. The sampled kT/C is frozen for a frame and changes from one frame to the next, so it appears as temporal noise at the frame rate. It leaves out VINT's own sampled noise, which the noise bench adds (0.099% at tt). The gate's capacitance from a 1 fC step in the hold is 141 fF at tt (131 to 152 fF over the corners).
 
 ## Mismatch budget
 
