@@ -108,7 +108,7 @@ Through DIN, taken before the gamma blocks joined the column benches and not run
 The mismatch bench writes row 0 mid-gray twice in each sample, once compensated and once with the compensation phase left out. The open line's PRE level comes from a per-corner table that `make open-line` finds on nominal runs, so both lines carry the same nominal current, and the open line's 30-sample mean lies within 1.6% of the compensated mean at every locked corner (1.53% at sf_hot, the sign-off run). Where PRE at its 2.5 V floor still leaves the open line above the compensated one, the search lowers the open line's DIN from 0.82 V to 0.6 V (sf_hot). Each entry also holds the VINT it was found at, read at CMP fall of the compensated line, and the bench refuses an entry whose VINT lies more than 7.5 mV from its own run's. That is 5 sigma of the 1.5 mV that a sample's own VINT offset may reach, and far less than the tens of mV that VINT moves when its source or its temperature law changes.
 
 Both figures are the driver's d ln(I)/dV(G), 5.3 to 7.0 /V, times a spread of the gate voltage. The spreads come from the kit's coefficients (nfet_g5v0d10v5 vth0 8.2 mV um, pfet_g5v0d10v5 12 mV um, cap_mim_m3_1 0.47% um, res_high_po 2.06% um).
-- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The VINT generator's offset (1.02 mV at 70 C, row vint_offset) reaches the current through the compensation. The model bench's 30 samples at tt put 1.47 mV at G from the column (VREF 1.59 mV, DATA 1.40 mV) and 0.28% from the pixel and VINT after compensation, 0.99% in all, against 1.04% for the same samples on the transistors (mismatch budget in the datasheet, taken before the gamma blocks joined every sample and not taken again since). The mismatch bench's own 30 samples read 0.92% at tt in the sign-off run, where the gamma blocks in every sample changed the draws (0.98% before). Written through CODE 5 the same column reads 0.78% at tt, with the gamma reference's offset spreading code 5's tap by 0.97 mV.
+- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The VINT generator's offset (1.02 mV at 70 C, row vint_offset) reaches the current through the compensation. The model bench's 30 samples at tt put 1.47 mV at G from the column (VREF 1.59 mV, DATA 1.40 mV) and 0.28% from the pixel and VINT after compensation, 0.99% in all, against 1.04% for the same samples on the transistors (mismatch budget in the datasheet, taken before the gamma blocks joined every sample and not taken again since). The mismatch bench's own 30 samples read 0.92% at tt in the sign-off run, where the gamma blocks in every sample changed the draws (0.98% before). Written through CODE 5 the same column reads 1.09 to 1.19% over the corners in the sign-off run, with the top amplifier's offset spreading code 5's tap by 0.85 to 0.89 mV. Over the same samples at tt, tap 5 explains only part of the extra spread against DIN (correlation 0.36 in a run before the reference's own PNP), and the rest was not traced.
 - uncompensated_sigma is set by the precharge switch MRG (0.42 by 0.5 um), whose 17.9 mV threshold sigma reaches G through the follower. The driver's 1.63 mV and the column's 1.45 mV add about 18.0 mV at G in all.
 - The ratio of the two is therefore near 12 by hand and 8.0 to 9.0 measured corner by corner. It compares the precharge switch with the column's amplifiers. The driver's own threshold, if left uncancelled, would give only 1.63 mV against the column's 1.45 mV.
 
