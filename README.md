@@ -79,7 +79,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff ru
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
 | neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 
-The eight planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.86 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.23 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (308 failures), tests/faults/code_every_cycle.patch (CODE loaded on every cycle rather than at line start) fails logic_bench (22758 failures), tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability (-52.4 to -81.7 deg at every corner), tests/faults/gamma_tap_swap.patch (taps 9 and 10 of the gamma string swapped) fails gamma_taps (43.91 mV at tt), tests/faults/gamma_low_end_swap.patch (the lengths of RB and RG in the string's low end network swapped, so that GLOW's weight on REFIN is wrong) fails gamma_taps (12.13 mV at tt), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. The three-column tile has no planted fault (design note on a neighbour's DATA).
+The eight planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.86 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.23 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (308 failures), tests/faults/code_every_cycle.patch (CODE loaded on every cycle rather than at line start) fails logic_bench (22758 failures), tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability (-52.4 to -81.7 deg at every corner), tests/faults/gamma_tap_swap.patch (taps 9 and 10 of the gamma string swapped) fails gamma_taps (43.91 mV at tt), tests/faults/gamma_low_end_swap.patch (the lengths of RB and RG in the string's low end network swapped, so that GLOW's weight on REFIN is wrong) fails gamma_taps (7.82 mV at tt on a patched copy, `signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. The three-column tile has no planted fault (design note on a neighbour's DATA).
 
 VINT is made on chip, as VINT = 1.886 VBE - 0.5275 REFIN from one PNP and a res_high_po divider, 0.301 V at 25 C at tt and falling 3.71 mV/K, so a part trimmed once keeps its mid-gray current within 0.18 %/K from 0 to 70 C at every corner, where the host's fixed VINT gave 1.03 %/K at tt. Through DIN the trim picks codes 14 at tt, 19 at ss_cold, 12 at ff_hot, 12 at fs_cold and 19 at sf_hot, each at the corner's own temperature (codes bench of the sign-off run begun at the design as committed), and every bench that does not trim runs at code 15, which the trim picked at tt when the VREF window moved three codes down. The data table sits 71 mV below the one laid out for the host's VINT (design notes on the VINT level and slope and on the trim window). The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened and before the generator.
 
