@@ -91,7 +91,7 @@ The gamma string holds 9.04 uA through 200 kohm of res_high_po_1p41 strips, 40 u
 
 Each column's decoder is a five-level tree of 5 V transmission gates (NMOS w=1, PMOS w=2, l=0.5) with 11 to 16.5 kohm from any tap to its output, and a sixth gate chooses DIN or the tap. Its select lines come from six level shifters on the sequencer's latched CODE and SRC. Codes 17 to 31 are latched as 16, and a CODE4 that reached the tree high would select T16 whatever the lower bits.
 
-The trim reads codes 1 and 16 through CODE. At the corners' own temperatures it picks codes 14 (tt), 25 (ss_cold), 1 (ff_hot), 18 (fs_cold) and 8 (sf_hot) (`make coded-curves`), about the codes that DIN needs at 25 C, because the coded levels follow temperature and the DIN table does not. Through CODE the sixteen codes read 3.25% (ss_cold) to 4.96% (ff_hot) against the square law at the trim's target offset, and code 1 and code 16 read 10.25 and 103.7 nA at tt (the same runs). When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V. DATA is then within 0.72 mV of its tap 2 us after the line start at tt, ss_cold and fs_cold (gamma_settle, single-bench runs), but the buffer's input is still 25.7 to 28.3 mV from its tap 1 us after the line start. The architecture's budget asks for 1 us, and this stands in signoff/pending as gamma_input_1us (design note on the gamma taps' kick at the line start).
+The trim reads codes 1 and 16 through CODE. At the corners' own temperatures it picks codes 14 (tt), 25 (ss_cold), 1 (ff_hot), 18 (fs_cold) and 8 (sf_hot) (`make coded-curves`), about the codes that DIN needs at 25 C, because the coded levels follow temperature and the DIN table does not. Through CODE the sixteen codes read 3.25% (ss_cold) to 4.96% (ff_hot) against the square law at the trim's target offset, and code 1 and code 16 read 10.25 and 103.7 nA at tt (the same runs). When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V. DATA is then within 0.72 mV of its tap 2 us after the line start at every corner (gamma_settle), but the buffer's input is still 25.7 to 35.7 mV from its tap 1 us after the line start. The architecture's budget asks for 1 us, and this stands in signoff/pending as gamma_input_1us (design note on the gamma taps' kick at the line start).
 
 ### The whole law over temperature
 

@@ -237,7 +237,7 @@ Every row of the specification is met at the five locked corners. signoff/pendin
 Both come from the same drift, which follows the code that the part needs at 25 C. The design note on the gamma span over temperature records the span set at tt and a term from a copy of the driver, which was sized by runs and not built. No coarse trim has been built.
 
 The third is the decoded level's timing at the buffer's input:
-- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input is still 25.7 to 28.3 mV from its tap 1 us after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.72 mV of its tap 2 us after the line start at tt, ss_cold and fs_cold, which the gamma_settle row holds.
+- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input is still 25.7 to 35.7 mV from its tap 1 us after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.72 mV of its tap 2 us after the line start at every corner, which the gamma_settle row holds.
 
 The last two come from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through CODE, run before the VREF window moved three codes down and before the gamma reference's last changes):
 - crossed_trim: the trim needs a code outside 0 to 31 at ff_hot_low (-3), and ss_hot_high needs 31. Over 0 to 70 C the crossings need 35 codes.
