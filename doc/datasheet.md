@@ -88,7 +88,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | gamma tap error | worst of T0 to T16 against the table, eight decoders and buffer inputs on the string | | 0.045 | | at most 1 | mV | gamma_taps | schematic |
 | gamma reference and string power | from VPIX | | 60.5 | | at most 80 | uW | gamma_taps | schematic |
 | DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.031 (ff_hot) | 0.069 | 0.099 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
-| buffer input through CODE, 1 us after the line start | as above, against its tap | 15.6 (ff_hot) | 25.4 | 38.8 (ss_cold) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
+| buffer input through CODE, 1 us after the line start | as above, against its tap | 25.67 (fs_cold) | 26.29 | 35.75 (sf_hot) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
 | gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.0 (sf_hot) | 73.6 | 81.7 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
 | error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 2.92 (ss_cold) | 3.88 | 5.57 (sf_hot) | at most 6 | % | codes_coded | extracted |
 | CODE 1 current | after a trim through CODE | | 10.21 | | 9 to 11 | nA | codes_coded | extracted |
