@@ -20,62 +20,62 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml`, as `make test` runs them, on commit dd85b7a of the design (a fresh clone, `bash .ci/run`), at the five locked corners (black and droop at 70 C), the worst corner shown, except the rows that the span over temperature added (code_law_cold to model_code_agreement). Those come from single-bench runs on the design as committed (`signoff sim signoff/numpixcolumn.toml span --corner CORNER -j 1`, and the model bench for model_code_agreement, run before the VREF window moved). The design has changed since dd85b7a: the gamma string and its references, the VINT amplifier's output capacitor, the model bench and the VREF window, which moved three codes down so that every trim code reads three higher for the same VREF. The design notes name the single-bench runs behind each change. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit a14453b, at the five locked corners (black and droop at 70 C), the worst corner shown. That run ended SIGNOFF FAIL on its faults check alone, because the patch of the planted fault gamma_low_end_swap no longer applied once the feed-forward capacitor's line had changed, and make test stopped there. The patch was brought up to date at 7fd5800, and on a fresh clone of that commit `signoff run signoff/numpixcolumn.toml --only faults,lock`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml` were run; the coupling rows below come from those runs. The other commits after it change only documents, plots and a comment in the tt trim's bench file. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.0098 | fs_cold | extracted |
-| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.48% (5.20% refitted) | sf_hot | extracted |
-| code_first, code 1 after trim | 9 to 11 nA | 10.20 nA | tt | extracted |
-| code_last, code 16 after trim | 90 to 110 nA | 103.4 nA | tt | extracted |
-| black_current, black at 70 C with the corner's trim code | at most 50 pA | 24.97 pA | ss_cold at 70 C | extracted |
-| black_trim_range, black at 70 C, trim at 0 C and at 70 C, run at VPIX 4.5 and 5.5 V | at most 50 pA | 32.60 pA | ss_cold, 0 C trim, 5.5 V | extracted |
-| midgray_tempco, mid-gray at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.179 %/K | ss_cold | extracted |
-| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 1.000% | sf_hot at 70 C | extracted |
-| buffer_settle, full-scale step to 1 mV | at most 2 us | 0.895 us | fs_cold | extracted |
-| static_power, OLED current excluded, gamma reference and string included | at most 0.5 mW | 0.301 mW | tt | extracted |
-| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.67% | fs_cold | model against extracted |
-| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 24.15 nA | tt | extracted |
-| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.67 to 30.93 nA | ff_hot, ss_cold | extracted |
-| column_history, mid-gray after white against after black | at most 1% | 0.270% | fs_cold | extracted |
-| buffer_stability, phase margin | at least 60 deg | 70.8 deg | sf_hot | extracted |
-| follower_stability, phase margin | at least 60 deg | 74.7 deg | ff_hot | schematic |
-| vint_stability, generator phase margin with the array | at least 60 deg | 64.9 deg | sf_hot | extracted |
-| vint_settle, VINT where MWR opens less VINT where MCMP opens, codes 0, 5 and 16 | at most 0.2 mV | 0.101 mV | sf_hot | extracted |
-| vint_headroom, VINT at 70 C | at least 64.5 mV | 120.2 mV | sf_hot | schematic |
-| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.010 mV | fs_cold | schematic |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.01036 | ff_hot | extracted |
+| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.592% | ff_hot | extracted |
+| code_first, code 1 after trim | 9 to 11 nA | 10.25 nA | tt | extracted |
+| code_last, code 16 after trim | 90 to 110 nA | 103.6 nA | tt | extracted |
+| black_current, black at 70 C with the corner's trim code | at most 50 pA | 25.11 pA | ss_cold temp=70 | extracted |
+| black_trim_range, black at 70 C, trim at 0 C and at 70 C, run at VPIX 4.5 and 5.5 V | at most 50 pA | 32.49 pA | ss_cold temp=70 vdd=5.5 | extracted |
+| midgray_tempco, mid-gray at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.1739 %/K | ss_cold | extracted |
+| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 0.9997% | ff_hot temp=70 | extracted |
+| buffer_settle, full-scale step to 1 mV | at most 2 us | 0.8953 us | fs_cold | extracted |
+| static_power, OLED current excluded, gamma reference and string included | at most 0.5 mW | 0.3125 mW | tt | extracted |
+| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.443% | ff_hot | model against extracted |
+| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 23.65 nA | tt | extracted |
+| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.35 to 30.25 nA | ff_hot, ss_cold | extracted |
+| column_history, mid-gray after white against after black | at most 1% | 0.03442% | fs_cold | extracted |
+| buffer_stability, phase margin | at least 60 deg | 70.81 deg | sf_hot | extracted |
+| follower_stability, phase margin | at least 60 deg | 74.69 deg | ff_hot | schematic |
+| vint_stability, generator phase margin with the array | at least 60 deg | 64.57 deg | sf_hot | extracted |
+| vint_settle, VINT where MWR opens less VINT where MCMP opens, codes 0, 5 and 16 | at most 0.2 mV | 0.1328 mV | ff_hot | extracted |
+| vint_headroom, VINT at 70 C | at least 64.5 mV | 121.4 mV | sf_hot temp=70 | schematic |
+| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.009 mV | fs_cold temp=70 | schematic |
 | logic_bench, sequencer against its step-table model on every cycle | at most 0 | 0 failures | RTL in Icarus | RTL |
 | logic_reset, unknown outputs from the first clock edge after reset | at most 0 | 0 | RTL in Icarus | RTL |
 | flow_route, routing violations of the stock OpenROAD flow (sky130hd) | at most 0 | 0 | routed | routed layout |
 | flow_period, flow_derate | at most 100 ns, at least 5% | 100 ns, 5.000% | slow and fast | routed layout |
 | flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.64 ns, 79.05 ns | | routed layout, OpenRCX parasitics |
 | flow hold slack, slow and fast | at least 0 | 0.538 ns, 0.142 ns | | routed layout, OpenRCX parasitics |
-| uncompensated_sigma (stretch) | no limit | 0.0835 at tt, 0.0767 to 0.0872 | ss_cold, ff_hot | extracted |
+| uncompensated_sigma (stretch) | no limit | 0.08864 | ff_hot | extracted |
 | compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.48 | tt over fs_cold | extracted |
-| current_noise (stretch), estimate from .noise, driver and VINT's two samples | at most 0.5% | 0.146% | fs_cold | extracted |
-| level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.11 ns | fs_cold, 5.5 V, 1.62 V | schematic |
-| powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 3.4 mV | ss_cold | extracted |
-| powerup_dark, highest OLED current of row 0 during and after the ramps | at most 50 pA | 35.9 pA | sf_hot | extracted |
-| sequencer_write_start, WR rise after line start | 49.9 to 50.2 cycles | 50.07 | fs_cold | schematic |
-| sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | every corner | schematic |
-| vref_step, largest trim step | at most 8 mV | 7.91 mV | fs_cold | schematic |
+| current_noise (stretch), estimate from .noise, driver and VINT's two samples | at most 0.5% | 0.09064% | fs_cold | extracted |
+| level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.106 ns | fs_cold vdd=5.5 vlogic=1.62 | schematic |
+| powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 0.0034 V | ss_cold | extracted |
+| powerup_dark, highest OLED current of row 0 during and after the ramps | at most 50 pA | 35.83 pA | sf_hot | extracted |
+| sequencer_write_start, WR rise after line start | 49.9 to 50.2 cycles | 50.05 to 50.07 cycles | sf_hot, fs_cold | schematic |
+| sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | tt | schematic |
+| vref_step, largest trim step | at most 8 mV | 7.906 mV | ss_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
-| gamma_taps, worst gamma tap against the table, eight decoders and buffer inputs on the string | at most 1 mV | 0.045 mV | tt | schematic |
-| gamma_power, gamma reference and string | at most 80 uW | 60.5 uW | tt | schematic |
-| gamma_settle, DATA against its tap 2 us after eight columns change between codes 0 and 16 | at most 1 mV | 0.099 mV | fs_cold | extracted |
-| gamma_stability, gamma reference phase margin with eight decoders on its worst tap | at least 60 deg | 66.0 deg | sf_hot | schematic |
-| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset | at most 6% | 5.57% (5.23% refitted) | sf_hot | extracted |
-| code_first_coded, CODE 1 after trim | 9 to 11 nA | 10.21 nA | tt | extracted |
-| code_last_coded, CODE 16 after trim | 90 to 110 nA | 103.5 nA | tt | extracted |
-| midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.0081 | fs_cold | extracted |
-| column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 24.16 nA | tt | extracted |
-| column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.187% | tt | extracted |
-| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset | at most 6% | 4.28% | sf_hot | extracted |
-| code_law_hot, the same at 70 C (unmet at ff_hot, signoff/pending) | at most 6% | 6.36% | ff_hot | extracted |
+| gamma_taps, worst gamma tap against the table, eight decoders and buffer inputs on the string | at most 1 mV | 0.03732 mV | tt | schematic |
+| gamma_power, gamma reference and string | at most 80 uW | 68.60 uW | tt | schematic |
+| gamma_settle, DATA against its tap 2 us after eight columns change between codes 0 and 16 | at most 1 mV | 0.7133 mV | fs_cold | extracted |
+| gamma_stability, gamma reference phase margin with eight decoders on its worst tap | at least 60 deg | 66.25 deg | sf_hot | schematic |
+| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset | at most 6% | 4.960% | ff_hot | extracted |
+| code_first_coded, CODE 1 after trim | 9 to 11 nA | 10.25 nA | tt | extracted |
+| code_last_coded, CODE 16 after trim | 90 to 110 nA | 103.7 nA | tt | extracted |
+| midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.0119 | ff_hot | extracted |
+| column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 23.65 nA | tt | extracted |
+| column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.005919% | tt | extracted |
+| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset | at most 6% | 4.278% | sf_hot | extracted |
+| code_law_hot, the same at 70 C (unmet at ff_hot, signoff/pending) | at most 6% | 6.364% | ff_hot | extracted |
 | trim_spread, trim through CODE at 0 C against 70 C, codes as needed (unmet, signoff/pending) | at most 1 code | 4 codes | ss_cold | extracted |
-| midgray_tempco_coded, CODE 5 at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.174 %/K | ss_cold | extracted |
-| code_tempco (stretch), worst of CODE 1, 5 and 16 at the code trimmed at 25 C | goal 0.2 %/K | 0.246 %/K | ss_cold | extracted |
-| model_code_agreement (stretch), pixel model against transistors, worst of the sixteen codes | at most 3% | 1.25% | ff_hot | model against extracted |
+| midgray_tempco_coded, CODE 5 at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.1742 %/K | ss_cold | extracted |
+| code_tempco (stretch), worst of CODE 1, 5 and 16 at the code trimmed at 25 C | goal 0.2 %/K | 0.2459 %/K | ss_cold | extracted |
+| model_code_agreement (stretch), pixel model against transistors, worst of the sixteen codes | at most 3% | 1.093% | ff_hot | model against extracted |
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
 | neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 

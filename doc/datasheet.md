@@ -51,57 +51,57 @@ The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. The rows through CODE over temperature and the model's worst code come from single-bench runs on the design as committed (span bench, one corner at a time, and the model bench before the VREF window moved three codes down), not from the sign-off run named below. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit dd85b7a in a fresh clone (`bash .ci/run`), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit a14453b in a fresh clone (`bash .ci/run`, whose faults check failed on a stale fault patch, since brought up to date), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
-| mid-gray current, whole column | code 5, trim code 11, sequencer and level shifters | 16.67 (ff_hot) | 24.15 | 30.93 (ss_cold) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
-| code 1 current | after trim | | 10.20 | | 9 to 11 | nA | codes | extracted |
-| code 16 current | after trim | | 103.37 | | 90 to 110 | nA | codes | extracted |
-| error against the square law | sixteen codes after trim, at the trim's target offset | 2.73 (ss_cold) | 3.81 | 5.48 (sf_hot) | at most 6 | % | codes | extracted |
-| mid-gray relative sigma | 30 mismatch samples, before trim, generator and gamma blocks in every sample | 0.0084 (sf_hot) | 0.0092 | 0.0098 (fs_cold) | at most 0.04 | | mismatch | extracted |
-| mid-gray relative sigma without the compensation phase | 30 samples | 0.0767 (ss_cold) | 0.0835 | 0.0872 (ff_hot) | none | | mismatch | extracted |
-| black current | 70 C, the corner's own trim code | 10.90 (sf_hot) | 16.98 | 24.97 (ss_cold) | at most 50 | pA | black | extracted |
-| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 15.25 (ff_hot) | 25.29 | 32.60 (ss_cold) | at most 50 | pA | black_trim | extracted |
-| mid-gray against temperature | code trimmed at 25 C, 0, 25 and 70 C, magnitude | 0.015 (tt) | 0.015 | 0.179 (ss_cold) | at most 0.2 | %/K | tempco | extracted |
-| droop | mid-gray over 8.3 ms, 70 C | 0.599 (ss_cold) | 0.767 | 1.000 (sf_hot) | at most 3 | % | droop | extracted |
-| current noise, estimate | mid-gray, driver 1 Hz to 1 kHz and VINT's two samples, from .noise | 0.075 (sf_hot) | 0.116 | 0.146 (fs_cold) | at most 0.5 | % | noise | extracted |
-| mid-gray after white against after black | whole column | 0.065 (sf_hot) | 0.187 | 0.270 (fs_cold) | at most 1 | % | column | extracted |
-| buffer settling | full-scale step to 1 mV | 0.716 (tt) | 0.716 | 0.895 (fs_cold) | at most 2 | us | settle | extracted |
-| buffer phase margin | unity gain, with its load | 70.8 (sf_hot) | 80.2 | 88.3 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
-| VREF follower phase margin | unity gain, with its load | 74.7 (ff_hot) | 75.7 | 76.4 (ss_cold) | at least 60 | deg | follower_loop | schematic |
-| VINT at 70 C | no pixel load | 120.2 (sf_hot) | 132.5 | 141.5 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
-| VINT offset | sigma of 30 samples at 70 C | 0.996 (sf_hot) | 1.005 | 1.010 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
-| VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.9 (sf_hot) | 68.2 | 71.7 (fs_cold) | at least 60 | deg | vint_loop | extracted |
-| VINT where the switches open | written row at codes 0, 5 and 16, VINT where MWR opens less VINT where MCMP opens | 0.085 (ss_cold) | 0.098 | 0.101 (sf_hot) | at most 0.2 | mV | vint_settle | extracted |
-| static power | OLED current excluded, gamma reference and string included | | 0.301 | | at most 0.5 | mW | power | extracted |
-| VREF trim step | largest of 31 | 7.894 (ff_hot) | 7.901 | 7.907 (fs_cold) | at most 8 | mV | dac | schematic |
+| mid-gray current, whole column | code 5, trim code 11, sequencer and level shifters | 16.35 (ff_hot) | 23.65 | 30.25 (ss_cold) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
+| code 1 current | after trim | | 10.25 | | 9 to 11 | nA | codes | extracted |
+| code 16 current | after trim | | 103.6 | | 90 to 110 | nA | codes | extracted |
+| error against the square law | sixteen codes after trim, at the trim's target offset | 2.730 (fs_cold) | 3.754 | 5.592 (ff_hot) | at most 6 | % | codes | extracted |
+| mid-gray relative sigma | 30 mismatch samples, before trim, generator and gamma blocks in every sample | 0.009424 (ss_cold) | 0.009733 | 0.01036 (ff_hot) | at most 0.04 | | mismatch | extracted |
+| mid-gray relative sigma without the compensation phase | 30 samples | 0.07816 (ss_cold) | 0.08503 | 0.08864 (ff_hot) | none | | mismatch | extracted |
+| black current | 70 C, the corner's own trim code | 10.79 (ff_hot) | 17.22 | 25.11 (ss_cold) | at most 50 | pA | black | extracted |
+| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 18.05 (ff_hot) | 20.56 | 32.49 (ss_cold) | at most 50 | pA | black_trim | extracted |
+| mid-gray against temperature | code trimmed at 25 C, 0, 25 and 70 C, magnitude | 0.0119 (tt) | 0.0119 | 0.1739 (ss_cold) | at most 0.2 | %/K | tempco | extracted |
+| droop | mid-gray over 8.3 ms, 70 C | 0.6003 (ss_cold) | 0.7672 | 0.9997 (ff_hot) | at most 3 | % | droop | extracted |
+| current noise, estimate | mid-gray, driver 1 Hz to 1 kHz and VINT's two samples, from .noise | 0.06584 (sf_hot) | 0.0855 | 0.09064 (fs_cold) | at most 0.5 | % | noise | extracted |
+| mid-gray after white against after black | whole column | 0.005962 (tt) | 0.005962 | 0.03442 (fs_cold) | at most 1 | % | column | extracted |
+| buffer settling | full-scale step to 1 mV | 0.7157 (tt) | 0.7157 | 0.8953 (fs_cold) | at most 2 | us | settle | extracted |
+| buffer phase margin | unity gain, with its load | 70.81 (sf_hot) | 80.25 | 88.30 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
+| VREF follower phase margin | unity gain, with its load | 74.69 (ff_hot) | 75.67 | 76.39 (ss_cold) | at least 60 | deg | follower_loop | schematic |
+| VINT at 70 C | no pixel load | 121.4 (sf_hot) | 133.5 | 142.4 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
+| VINT offset | sigma of 30 samples at 70 C | 0.9953 (sf_hot) | 1.004 | 1.009 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
+| VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.57 (sf_hot) | 67.70 | 71.18 (fs_cold) | at least 60 | deg | vint_loop | extracted |
+| VINT where the switches open | written row at codes 0, 5 and 16, VINT where MWR opens less VINT where MCMP opens | 0.0771 (ss_cold) | 0.1044 | 0.1328 (ff_hot) | at most 0.2 | mV | vint_settle | extracted |
+| static power | OLED current excluded, gamma reference and string included | | 0.3125 | | at most 0.5 | mW | power | extracted |
+| VREF trim step | largest of 31 | 7.894 (ff_hot) | 7.901 | 7.906 (ss_cold) | at most 8 | mV | dac | schematic |
 | VREF trim window | 32 codes | 252.6 (ff_hot) | 252.8 | 253.0 (ss_cold) | at least 250 | mV | dac | schematic |
-| level shifter, worse edge | 1 pF of row wire, VPIX 4.5 and 5.5 V, VDDL 1.62 and 1.98 V | 3.53 (tt) | 4.19 | 5.11 (fs_cold) | at most 50 | ns | levelshift | schematic |
+| level shifter, worse edge | 1 pF of row wire, VPIX 4.5 and 5.5 V, VDDL 1.62 and 1.98 V | 3.534 (tt) | 4.181 | 5.106 (fs_cold) | at most 50 | ns | levelshift | schematic |
 | WR rise after line start | at the 5 V row line | 50.05 (sf_hot) | 50.06 | 50.07 (fs_cold) | 49.9 to 50.2 | cycles | rowdrive | schematic |
 | overlap of switches that share a node | at the 5 V row lines | 0 | 0 | 0 | at most 0 | ns | rowdrive | schematic |
-| row lines at power-up | VPIX and VDDL in either order, rst_n low | 1.9 (sf_hot) | 2.8 | 3.4 (ss_cold) | at most 200 | mV | powerup | extracted |
-| OLED current at power-up | row 0, during and after the ramps | 0.04 (fs_cold) | 0.79 | 35.9 (sf_hot) | at most 50 | pA | powerup | extracted |
+| row lines at power-up | VPIX and VDDL in either order, rst_n low | 0.00189 (sf_hot) | 0.002822 | 0.0034 (ss_cold) | at most 200 | mV | powerup | extracted |
+| OLED current at power-up | row 0, during and after the ramps | 0.04253 (fs_cold) | 0.7809 | 35.83 (sf_hot) | at most 50 | pA | powerup | extracted |
 | DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 (ss_cold) | 0.0068 | 0.0071 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
 | neighbour's DATA coupling to G and C | three columns tiled at the 15 um pitch | 0.0074 (sf_hot) | 0.0075 | 0.0078 (ss_cold) | at most 0.03 | fF | tile_coupling (pixel_tile) | extracted |
-| pixel model against transistors | mid-gray | 0.35 (ff_hot) | 1.03 | 1.67 (fs_cold) | at most 3 | % | model | model against extracted |
-| gamma tap error | worst of T0 to T16 against the table, eight decoders and buffer inputs on the string | | 0.045 | | at most 1 | mV | gamma_taps | schematic |
-| gamma reference and string power | from VPIX | | 60.5 | | at most 80 | uW | gamma_taps | schematic |
-| DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.031 (ff_hot) | 0.069 | 0.099 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
+| pixel model against transistors | mid-gray | 0.5154 (fs_cold) | 0.6729 | 1.443 (ff_hot) | at most 3 | % | model | model against extracted |
+| gamma tap error | worst of T0 to T16 against the table, eight decoders and buffer inputs on the string | | 0.03732 | | at most 1 | mV | gamma_taps | schematic |
+| gamma reference and string power | from VPIX | | 68.60 | | at most 80 | uW | gamma_taps | schematic |
+| DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.3316 (ff_hot) | 0.5244 | 0.7133 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
 | buffer input through CODE, 1 us after the line start | as above, against its tap | 25.67 (fs_cold) | 26.29 | 35.75 (sf_hot) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
-| gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.0 (sf_hot) | 73.6 | 81.7 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
-| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 2.92 (ss_cold) | 3.88 | 5.57 (sf_hot) | at most 6 | % | codes_coded | extracted |
-| CODE 1 current | after a trim through CODE | | 10.21 | | 9 to 11 | nA | codes_coded | extracted |
-| CODE 16 current | after a trim through CODE | | 103.53 | | 90 to 110 | nA | codes_coded | extracted |
-| mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.0075 (sf_hot) | 0.0078 | 0.0081 (fs_cold) | at most 0.04 | | mismatch_coded | extracted |
-| mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 11, at tt | | 24.16 | | 22.5 to 27.5 | nA | column_coded | extracted |
-| mid-gray after white against after black through CODE | whole column at tt | | 0.187 | | at most 1 | % | column_coded | extracted |
-| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset | 3.31 (fs_cold) | 3.58 | 4.28 (sf_hot) | at most 6 | % | span | extracted |
-| error against the square law through CODE at 70 C | as above, at 70 C | 3.83 (tt) | 3.83 | 6.36 (ff_hot) | at most 6, unmet at ff_hot (signoff/pending) | % | span | extracted |
-| trim through CODE at 0 C against 70 C | codes that the trim needs | 0 (tt) | 0 | 4 (ss_cold) | at most 1, unmet (signoff/pending) | codes | span | extracted |
-| CODE 5 against temperature | code trimmed through CODE at 25 C, 0, 25 and 70 C, magnitude | 0.013 (tt) | 0.013 | 0.174 (ss_cold) | at most 0.2 | %/K | span | extracted |
-| CODE 1, 5 and 16 against temperature, worst | as above | 0.013 (tt) | 0.013 | 0.246 (ss_cold) | goal 0.2 (stretch) | %/K | span | extracted |
-| pixel model against transistors, worst code | all sixteen codes | 0.57 (tt) | 0.57 | 1.25 (ff_hot) | at most 3 (stretch) | % | model | model against extracted |
+| gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.25 (sf_hot) | 72.93 | 79.46 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
+| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 3.246 (ss_cold) | 3.760 | 4.960 (ff_hot) | at most 6 | % | codes_coded | extracted |
+| CODE 1 current | after a trim through CODE | | 10.25 | | 9 to 11 | nA | codes_coded | extracted |
+| CODE 16 current | after a trim through CODE | | 103.7 | | 90 to 110 | nA | codes_coded | extracted |
+| mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.01088 (ss_cold) | 0.01128 | 0.0119 (ff_hot) | at most 0.04 | | mismatch_coded | extracted |
+| mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 11, at tt | | 23.65 | | 22.5 to 27.5 | nA | column_coded | extracted |
+| mid-gray after white against after black through CODE | whole column at tt | | 0.005919 | | at most 1 | % | column_coded | extracted |
+| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset | 3.354 (fs_cold) | 3.516 | 4.278 (sf_hot) | at most 6 | % | span | extracted |
+| error against the square law through CODE at 70 C | as above, at 70 C | 3.832 (tt) | 3.832 | 6.364 (ff_hot) | at most 6, unmet at ff_hot (signoff/pending) | % | span | extracted |
+| trim through CODE at 0 C against 70 C | codes that the trim needs | 0 (tt) | 0 | 4.000 (ss_cold) | at most 1, unmet (signoff/pending) | codes | span | extracted |
+| CODE 5 against temperature | code trimmed through CODE at 25 C, 0, 25 and 70 C, magnitude | 0.0125 (tt) | 0.0125 | 0.1742 (ss_cold) | at most 0.2 | %/K | span | extracted |
+| CODE 1, 5 and 16 against temperature, worst | as above | 0.0125 (tt) | 0.0125 | 0.2459 (ss_cold) | goal 0.2 (stretch) | %/K | span | extracted |
+| pixel model against transistors, worst code | all sixteen codes | 0.3667 (ss_cold) | 0.3816 | 1.093 (ff_hot) | at most 3 (stretch) | % | model | model against extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
 | sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.64 (slow) | | 79.05 (fast) | at least 0 | ns | flow | routed |
@@ -202,7 +202,7 @@ With VINT held at a fixed level, the mid-gray current at a fixed trim code rose 
 | fs_cold | 24.33 | 24.75 | 25.43 | +0.063 | 18 |
 | sf_hot | 23.23 | 22.78 | 21.96 | -0.080 | 9 |
 
-The slow corners still rise and the fast ones fall by about the same amount, which is why the slope was set at -3.72 mV/K (design note on the VINT level and slope). These are the tempco bench's runs in the sign-off run that was still going when this was written, on the design as committed (the VREF window three codes lower than before, so that ff_hot's trim at 25 C is no longer held at 0).
+The slow corners still rise and the fast ones fall by about the same amount, which is why the slope was set at -3.72 mV/K (design note on the VINT level and slope). These are the tempco bench's runs in the sign-off run (the VREF window three codes lower than before, so that ff_hot's trim at 25 C is no longer held at 0).
 
 ![mid-gray against temperature](midgray_temperature.png)
 
