@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` as `make tes
 | flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.64 ns, 79.05 ns | | routed layout, OpenRCX parasitics |
 | flow hold slack, slow and fast | at least 0 | 0.538 ns, 0.142 ns | | routed layout, OpenRCX parasitics |
 | uncompensated_sigma (stretch) | no limit | 0.08864 | ff_hot | extracted |
-| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.48 | tt over fs_cold | extracted |
+| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.21 | tt over ff_hot | extracted |
 | current_noise (stretch), estimate from .noise, driver and VINT's two samples | at most 0.5% | 0.09064% | fs_cold | extracted |
 | level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.106 ns | fs_cold vdd=5.5 vlogic=1.62 | schematic |
 | powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 0.0034 V | ss_cold | extracted |
