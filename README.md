@@ -20,7 +20,7 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit a14453b, at the five locked corners (black and droop at 70 C), the worst corner shown. That run ended SIGNOFF FAIL on its faults check alone, because the patch of the planted fault gamma_low_end_swap no longer applied once the feed-forward capacitor's line had changed, and make test stopped there. The patch was brought up to date at 7fd5800, and on a fresh clone of that commit `signoff run signoff/numpixcolumn.toml --only faults,lock`, `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml` were run; the coupling rows below come from those runs. The other commits after it change only documents, plots and a comment in the tt trim's bench file. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit a14453b, at the five locked corners (black and droop at 70 C), the worst corner shown. That run ended SIGNOFF FAIL on its faults check alone, because the patch of the planted fault gamma_low_end_swap no longer applied once the feed-forward capacitor's line had changed, and make test stopped there. The patch was brought up to date at 7fd5800, where it applies and fails gamma_taps (7.82 mV at tt on a patched copy), and on a fresh clone of that commit `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml` ended SIGNOFF PASS; the coupling rows below come from those two runs. A whole `bash .ci/run` on the current commit has not been run. The other commits after it change only documents, plots and a comment in the tt trim's bench file. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|

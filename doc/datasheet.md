@@ -51,7 +51,7 @@ The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit a14453b in a fresh clone (`bash .ci/run`, whose faults check failed on a stale fault patch, since brought up to date), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit a14453b in a fresh clone (`bash .ci/run`, whose faults check failed on a stale fault patch, since brought up to date; the coupling rows from signoff/pixel_array.toml and signoff/pixel_tile.toml on a fresh clone of 7fd5800), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
