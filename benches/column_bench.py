@@ -493,8 +493,7 @@ def vint_level(temp=None):
 
 def vint_held(text, level):
     """The deck with the generator's output moved off VINT and a source at the given level
-    there instead. The generator stays, because the gamma reference reads its VBE. The bias
-    fixture, which holds the generator, is written into the deck first."""
+    there instead. The bias fixture, which holds the generator, is written into the deck first."""
     included = re.search(r"(?m)^\.include \S*bias_fixture\.spice$", text)
     if included:
         text = text.replace(included[0], bench_text("bias_fixture.spice"))
