@@ -13,5 +13,5 @@ Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
 
 * GAMMA REFERENCE AND STRING
-Xgamma_reference gamma_pivot tap5 gamma_sum gtop tap0 igam vpix 0 gamma_reference
-Xgamma_string gtop gamma_pivot gamma_sum refin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
+Xgamma_reference gamma_pivot tap5 gamma_sum gamma_vp gamma_n gtop tap0 gamma_vc igam vpix 0 gamma_reference
+Xgamma_string gtop gamma_pivot gamma_sum gamma_vp gamma_n gamma_vc refin trim4 trim3 trim2 trim1 trim0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vddl 0 gamma_string

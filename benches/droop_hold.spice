@@ -1,5 +1,6 @@
 .include array_fixture.spice
 .include bias_fixture.spice
+.include trim_typical.spice
 Ridle_buf ibuf vpix 1k
 Ridle_dac idac vpix 1k
 .include rows_held.spice

@@ -5,6 +5,7 @@ gamma reference loop gains, string and eight columns' decoders and buffer inputs
 .include data_load.spice
 .include ../cells/column_buffer.spice
 .csparam vdd={vdd}
+.csparam vlogic={vlogic}
 
 * SUPPLIES AND HOST LEVELS
 Vpix vpix 0 {vdd}
@@ -13,24 +14,39 @@ Rrefin refin_source refin 1k
 Vdin din_source 0 {vmid}
 Rdin din_source din 1k
 
+* TRIM
+* The string's code network reads the trim's bits on VDDL. The top and bottom loops are read at
+* the typical code, 15, and the code term's loop at 31 and 0, the ends of its feedback factor.
+Vddl vddl 0 {vlogic}
+Vtrim4 trim4 0 0
+Vtrim3 trim3 0 {vlogic}
+Vtrim2 trim2 0 {vlogic}
+Vtrim1 trim1 0 {vlogic}
+Vtrim0 trim0 0 {vlogic}
+
 * HOST BIAS
 Ihost vpix ibias 1u
 Xbias ibias ibuf idac ivint igam vpix 0 bias
 Ridle_buf ibuf vpix 1k
 Ridle_dac idac vpix 1k
 
-* REFERENCE AND STRING, LOOPS BROKEN AT FB (TAP 5) AND AT SUM
+* REFERENCE AND STRING, LOOPS BROKEN AT FB (TAP 5), AT SUM AND AT VC
+* VC is broken at the code term's output, which carries both of its feedback paths: through N,
+* and through PIVOT, T5 and GLOW back to VP. There the string's side takes the probe's +
+* terminal, as the amplifiers' inputs do at FB and SUM.
 * Voltage and current injection at each feedback wire, combined after both runs, so the
 * DC paths stay closed and the input gates keep loading the string and its network.
 .include ../cells/vint_generator.spice
 Xvint vint vbe refin ivint vpix 0 vint_generator
 Cwire_vint vint 0 0.2p  $ estimated VINT line wire
-Xgamma_reference gamma_pivot amp_fb amp_sum gtop tap0 igam vpix 0 gamma_reference
-Xgamma_string gtop gamma_pivot gamma_sum refin tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 0 gamma_string
+Xgamma_reference gamma_pivot amp_fb amp_sum gamma_vp gamma_n gtop tap0 amp_vc igam vpix 0 gamma_reference
+Xgamma_string gtop gamma_pivot gamma_sum gamma_vp gamma_n gamma_vc refin trim4 trim3 trim2 trim1 trim0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16 vddl 0 gamma_string
 Vprobe_top amp_fb tap5 dc 0 ac 0
 Iinject_top 0 amp_fb dc 0 ac 0
 Vprobe_bottom amp_sum gamma_sum dc 0 ac 0
 Iinject_bottom 0 amp_sum dc 0 ac 0
+Vprobe_code gamma_vc amp_vc dc 0 ac 0
+Iinject_code 0 gamma_vc dc 0 ac 0
 
 * SELECT LINES
 Vcode4 code4_source 0 0
@@ -172,13 +188,28 @@ Xline7 near7 data7 0 data_load
 set num_threads=1
 set cases = 0
 
-foreach code 0 4 5 16
+* Cases: the top and bottom loops with the decoders on codes 0, 4, 5 and 16 at trim code 15,
+* then the code term's loop with the decoders on code 0 at trim codes 31 and 0 (cases 131, 100).
+foreach case 0 4 5 16 131 100
+  if $case >= 100
+    let trim_number = $case - 100
+    set trim = $&trim_number
+    set code = 0
+    set loops = 3
+  else
+    set code = $case
+    set trim = 15
+    set loops = ( 1 2 )
+  end
   let bit = 0
   while bit < 5
     let level = vdd*(floor($code/2^bit) % 2)
     set level = $&level
+    let trim_level = vlogic*(floor($trim/2^bit) % 2)
+    set trim_level = $&trim_level
     set bit = $&bit
     alter vcode$bit dc = $level
+    alter vtrim$bit dc = $trim_level
     let bit = bit + 1
   end
 
@@ -190,34 +221,54 @@ foreach code 0 4 5 16
     continue
   end
 
-  foreach loop_index 1 2
+  foreach loop_index $loops
     if $loop_index = 1
       set side = top
       set amp = amp_fb
       set wire = tap5
-      alter @vprobe_top[acmag] = 1
-    else
+    end
+    if $loop_index = 2
       set side = bottom
       set amp = amp_sum
       set wire = gamma_sum
+    end
+    if $loop_index = 3
+      set side = code
+      set amp = gamma_vc
+      set wire = amp_vc
+    end
+    if $loop_index = 1
+      alter @vprobe_top[acmag] = 1
+    end
+    if $loop_index = 2
       alter @vprobe_bottom[acmag] = 1
+    end
+    if $loop_index = 3
+      alter @vprobe_code[acmag] = 1
     end
     ac dec 40 10 1g
     let tv = -v($wire)/v($amp)
     set voltage_plot = $curplot
-
     if $loop_index = 1
       alter @vprobe_top[acmag] = 0
       alter @iinject_top[acmag] = 1
       ac dec 40 10 1g
       let ip = i(vprobe_top)
       alter @iinject_top[acmag] = 0
-    else
+    end
+    if $loop_index = 2
       alter @vprobe_bottom[acmag] = 0
       alter @iinject_bottom[acmag] = 1
       ac dec 40 10 1g
       let ip = i(vprobe_bottom)
       alter @iinject_bottom[acmag] = 0
+    end
+    if $loop_index = 3
+      alter @vprobe_code[acmag] = 0
+      alter @iinject_code[acmag] = 1
+      ac dec 40 10 1g
+      let ip = i(vprobe_code)
+      alter @iinject_code[acmag] = 0
     end
     let ti = ip/(1 - ip)
     let tv = {$voltage_plot}.tv
@@ -235,7 +286,7 @@ foreach code 0 4 5 16
       let margin = 180 + phase_at_unity
       let gain = db(loop_mag[0])
       let unity_mhz = unity/1e6
-      echo "$side loop, code $code: margin $&margin deg at $&unity_mhz MHz, low-frequency loop gain $&gain dB"
+      echo "$side loop, code $code, trim $trim: margin $&margin deg at $&unity_mhz MHz, low-frequency loop gain $&gain dB"
       if $cases = 0
         set worst_margin = $&margin
         set worst_unity = $&unity_mhz
@@ -252,12 +303,12 @@ foreach code 0 4 5 16
       let cases = $cases + 1
       set cases = $&cases
     else
-      echo "error: the $side loop gain has no unity crossing with the decoders on code $code"
+      echo "error: the $side loop gain has no unity crossing with the decoders on code $code at trim $trim"
     end
   end
 end
 
-if $cases = 8
+if $cases = 10
   echo "phase_margin_deg = $worst_margin"
   echo "unity_gain_mhz = $worst_unity"
   echo "loop_gain_db = $lowest_gain"

@@ -6,6 +6,7 @@ driver current noise at mid-gray, 1 Hz to 1 kHz
 * an estimate.
 .include array_fixture.spice
 .include bias_fixture.spice
+.include trim_typical.spice
 Ridle_buf ibuf vpix 1k
 Ridle_dac idac vpix 1k
 .include rows_held.spice

@@ -20,8 +20,11 @@ xgenerator VINT VBE REFIN IVINT VGEN 0 vint_generator
 cwire VINT 0 0.2p  $ estimated VINT line wire
 
 * GAMMA REFERENCE AND STRING
-xgamma_reference PIVOT TAP5 SUM GTOP TAP0 IGAM VPIX 0 gamma_reference
-xgamma_string GTOP PIVOT SUM REFIN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 0 gamma_string
+* The string's code network reads the trim's bits, at the typical code, on VDDL.
+vddl VDDL 0 {vlogic}
+.include trim_typical.spice
+xgamma_reference PIVOT TAP5 SUM VP N GTOP TAP0 VC IGAM VPIX 0 gamma_reference
+xgamma_string GTOP PIVOT SUM VP N VC REFIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDDL 0 gamma_string
 
 .control
 set num_threads=1

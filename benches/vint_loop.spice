@@ -37,8 +37,11 @@ xamplifier VBE AMPN vint IVINT vpix 0 vint_amplifier
 cwire vint 0 50f  $ estimated wire from the generator to the array
 
 * GAMMA REFERENCE AND STRING
-xgamma_reference PIVOT TAP5 SUM GTOP TAP0 IGAM vpix 0 gamma_reference
-xgamma_string GTOP PIVOT SUM REFIN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 0 gamma_string
+* The string's code network reads the trim's bits, at the typical code, on VDDL.
+vddl VDDL 0 {vlogic}
+.include trim_typical.spice
+xgamma_reference PIVOT TAP5 SUM VP N GTOP TAP0 VC IGAM vpix 0 gamma_reference
+xgamma_string GTOP PIVOT SUM VP N VC REFIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15 TAP16 VDDL 0 gamma_string
 
 * LOOP BREAK
 * Voltage and current injection at the inverting input, combined after both runs.

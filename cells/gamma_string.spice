@@ -1,4 +1,4 @@
-.subckt gamma_string GTOP PIVOT SUM REFIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VSS
+.subckt gamma_string GTOP PIVOT SUM VP N VC REFIN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 VDDL VSS
 
 * STRIPS
 * Every strip is 1.41 um wide, as in vref_divider, so a corner's width bias moves the
@@ -70,18 +70,80 @@ XRT2 H1 GTOP VSS sky130_fd_pr__res_high_po_1p41 l=20
 * PIVOT DIVIDER
 * PIVOT = 0.9692 REFIN puts mid-gray's tap on the table at the column's REFIN of 1.7876 V,
 * which every load on the host's 1 kohm pulls down. Refit XRP1 if REFIN's loads change.
-XRP1 REFIN PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=53.0
+* XRP1 is shorter than the ratio alone asks by the 0.106 uA that the reference's VBEP divider
+* takes from PIVOT. 47 kohm seen from PIVOT keeps the top pair's gate kick short.
+XRP1 REFIN PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=47.45
 XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 
 * LOW END NETWORK
-* The bottom amplifier holds SUM on VBE, so GLOW = VBE (1 + RA/RB + RA/RG) - REFIN RA/RB,
-* 1.734 VBE - 0.369 REFIN, 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's
-* slope, +0.28 %/K about T5, which holds codes 1 and 16 flat against the driver's falling
-* scale at tt. RA/RB then sets the level. All three are 0.35 um wide, so that ratios track.
-XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=444
-XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=1202.6
-XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=1217.1
-XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=25.4 l=25.4  $ 1.3 pF, RA CFF = (RA|RB|RG)(CFF + 0.95 pF of the pair's gate), so no slow doublet
+* The bottom amplifier holds SUM on VBEP = 0.634 VBE + 0.366 T5, so GLOW = VBEP (1 + RA/RB +
+* RA/RG) - REFIN RA/RB = 2.734 VBEP - 1.338 REFIN: T5 with a weight of one, and 1.734 VBE,
+* 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's slope, +0.28 %/K about T5,
+* which holds codes 1 and 16 flat against the driver's falling scale at tt. RA/RB then sets
+* the level. All three are 0.35 um wide, so that ratios track.
+XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=889.5  $ 886 kohm
+XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=651.26  $ 649 kohm
+XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=2193.5  $ 2.18 Mohm
+XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3  $ 0.55 pF, RA CFF = (RA|RB|RG)(CFF + 0.95 pF of the pair's gate), so no slow doublet
+
+* CODE NETWORK
+* The offset that the trim removes grows with absolute temperature, so a part that needs a code
+* far from tt's needs it to move with temperature. The reference's code term holds N on VP, so
+* VC = VP (1 + RN1/RN0) + (VP - GLOW) GON RN1, with VP a weighted sum of REFIN and T0 and GON
+* the legs that the trim's bits leave on. At 25 C, where T0 is VP, the legs carry nothing and
+* VC is 1.733 V at any code; PIVOT, and with it every tap, then moves -29 uV/K for each code
+* above 14, and not at all at code 14.
+
+* CODE NETWORK, REFERENCE DIVIDER
+* VP = 0.1427 REFIN + 0.49 GLOW, 0.5 V at 25 C. Its T0 weight cancels, at code 14, the slope
+* that the 17 legs then on give VC. No capacitor on VP: GLOW's kick at a line start then
+* reaches VP and N alike, and VC hardly moves.
+XRPR REFIN VP VSS sky130_fd_pr__res_xhigh_po_0p35 l=950  $ 7.01 Mohm
+XRPG VP T0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=277  $ 2.04 Mohm
+XRP0 VP VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=369  $ 2.72 Mohm
+
+* CODE NETWORK, FEEDBACK AND LEGS
+* N is held on VP. RN1/RN0 = 2.466 puts VC on PIVOT at 25 C, so RCP carries nothing then.
+* A leg is on while its bit is low: 31 - code units of 15.3 Mohm to GLOW, 0.196 of RN1's
+* conductance a unit, so that VC moves 0.1 of GLOW's slope for each code.
+XRN1 VC N VSS sky130_fd_pr__res_xhigh_po_0p35 l=407  $ 3 Mohm
+XRN0 N VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=165  $ 1.217 Mohm
+XRLEG0 N LEG0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2074  $ 15.3 Mohm, one unit
+XRLEG1 N LEG1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1037  $ two units
+XRLEG2 N LEG2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=518.6  $ four units
+XRLEG3 N LEG3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=259.3  $ eight units
+XRLEG4 N LEG4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=129.7  $ sixteen units
+XSW0 LEG0 TRIMB0 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5  $ under 10 kohm on, against 0.96 Mohm in the largest leg
+XSW1 LEG1 TRIMB1 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XSW2 LEG2 TRIMB2 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XSW3 LEG3 TRIMB3 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XSW4 LEG4 TRIMB4 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+XIP0 TRIMB0 TRIM0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIN0 TRIMB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIP1 TRIMB1 TRIM1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIN1 TRIMB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIP2 TRIMB2 TRIM2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIN2 TRIMB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIP3 TRIMB3 TRIM3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIN3 TRIMB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XIP4 TRIMB4 TRIM4 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XIN4 TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+
+* CODE NETWORK, TO PIVOT
+* PIVOT moves 0.084 of VC: with VC's 0.1 of GLOW's -3.45 mV/K a code, 29 uV/K a code. The
+* same strips as the pivot divider's, so that the weight holds over temperature. VC moves a
+* few mV at each line start, as GLOW's kick reaches N at once and VP late, so XCPF holds the
+* leg's middle for 1.5 us and PIVOT sees little of it.
+XRCP1 VC PF VSS sky130_fd_pr__res_high_po_0p35 l=255.8  $ 256 kohm
+XRCP2 PF PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=255.8  $ 256 kohm
+XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
+
+CN N VSS 5f  $ estimated wire load
+CVP VP VSS 5f  $ estimated wire load
+* The xhigh_po strips' voltage coefficient makes a strip's resistance grow with the square of
+* its voltage, so an operating-point search that starts at zero can settle at kilovolts on these
+* high-impedance nodes. The search starts from their design levels.
+.nodeset v(N)=0.5 v(VP)=0.5 v(VC)=1.73
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.

@@ -47,6 +47,41 @@ Between ss and ff the step's slope differs by 0.108 mV/K and its level by 51 mV.
 
 What the drift follows is the trim's own code, so the next attempt takes the term from the code itself, for example a PIVOT that moves with temperature in proportion to the code less 11.
 
-## Attempt 3, a coarse offset trim
+## Attempt 3, a term taken from the trim code
 
-Not built. Through CODE the crossings need codes -3 (ff_hot_low) to 31 (ss_hot_high), 35 codes against the 28 that keep two codes at each end (crossed corners note).
+### With an ideal source
+
+First we checked that such a term would do. Two behavioural sources in a scratch copy of the bias fixture, not committed, moved PIVOT by delta = -26.5 uV/K x (code - 14) x (T - 25 C) and the bottom amplifier's VBE by delta / 1.734, so that every tap moved by delta. Runs: `signoff sim signoff/numpixcolumn.toml span --corner C -j 1` at the five corners.
+
+| corner | trim code needed at 0 / 25 / 70 C | code_law at 0 / 70 C | codes 1 / 5 / 16 (%/K) |
+|---|---|---|---|
+| tt | 14 / 14 / 14 | 3.52 / 3.83% | +0.003 / -0.013 / -0.004 |
+| ss_cold | 26 / 26 / 27 | 3.24 / 4.23% | +0.077 / +0.048 / +0.029 |
+| ff_hot | 3 / 3 / 2 | 4.45 / 5.22% | -0.056 / -0.052 / -0.030 |
+| fs_cold | 18 / 18 / 19 | 3.16 / 4.02% | +0.045 / +0.021 / +0.012 |
+| sf_hot | 8 / 8 / 8 | 3.94 / 4.20% | -0.021 / -0.023 / -0.011 |
+
+Every row held, and the slopes left kept the sign of attempt 1's, so the term could be a little stronger than 26.5 uV/K a code.
+
+### Built
+
+The reference has a third amplifier, the code term, and the string a code network around it (cells/gamma_reference.spice, cells/gamma_string.spice).
+
+- The code term holds N on VP. VP = 0.1427 REFIN + 0.49 GLOW, and N sits among VC (3 Mohm), VSS (1.217 Mohm) and 31 - code units of 15.3 Mohm to GLOW, which the trim's bits switch (a leg is on while its bit is low). At 25 C GLOW and VP are both 0.500 V, so the legs carry nothing and VC is 1.733 V at every code. Over temperature VC moves 0.1 of GLOW's slope for each code away from 14, and not at all at 14, where VP's GLOW weight cancels the 17 legs then on.
+- PIVOT takes 0.084 of VC through 511 kohm, with 10 pF in the middle of that leg, which is about -29 uV/K a code on T5.
+- The bottom amplifier's reference is VBEP = 0.634 VBE + 0.366 PIVOT instead of VBE, and the low end network's gain is 2.734, so GLOW = 2.734 VBEP - 1.365 REFIN moves one for one with PIVOT and still 1.734 times with VBE. Every tap therefore moves by the same amount as T5, which is the ideal source's shift, and the span's slope at tt is as before.
+- All of it adds 8.1 uW (gamma_power 76.7 uW at tt in `signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`, against 68.6 uW in the sign-off run at a14453b) and, by hand from the networks' levels, about 0.5 uA on REFIN.
+
+The term is not quite linear in the code: a scratch operating-point run at tt gave -25.6 uV/K a code from 14 down to 0 and -34.2 uV/K a code from 14 up to 31, because VC's move reaches VP again through GLOW.
+
+Runs: `signoff sim signoff/numpixcolumn.toml span --corner C -j 1` at the five corners on the design as committed, but for the code term's Miller capacitor, which moves no DC level.
+
+| corner | trim code needed at 0 / 25 / 70 C | code_law at 0 / 70 C | codes 1 / 5 / 16 (%/K) |
+|---|---|---|---|
+| tt | 14 / 14 / 14 | 3.48 / 3.82% | -0.004 / -0.018 / -0.008 |
+| ss_cold | 26 / 27 / 27 | 3.69 / 3.60% | +0.032 / +0.012 / +0.010 |
+| ff_hot | 3 / 3 / 3 | 4.26 / 5.15% | -0.066 / -0.059 / -0.034 |
+| fs_cold | 18 / 18 / 19 | 3.23 / 3.97% | +0.032 / +0.011 / +0.006 |
+| sf_hot | 9 / 9 / 8 | 4.39 / 4.86% | -0.027 / -0.028 / -0.014 |
+
+trim_spread holds at every corner (at most one code), code_law_hot reads at most 5.15% (ff_hot), and code_tempco, the stretch row, reads at most 0.066 %/K. The failures met while building the term, and their fixes, are in the design note on the gamma reference's code term.
