@@ -41,13 +41,13 @@ XCVBE VBE VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF
 
 * BOTTOM, REFERENCE
 * The bottom amplifier's reference VBEP is 0.634 VBE + 0.366 PIVOT. Through the low end
-* network's gain of 2.734, GLOW then moves one for one with PIVOT, and so with T5, so that
-* the code term moves every tap alike, and 1.734 times with VBE, which sets the span's slope.
+* network's gain of 2.771, GLOW then moves 1.01 times with PIVOT, and so with T5, so that
+* the code term moves every tap alike, and 1.76 times with VBE, which sets the span's slope.
 * PIVOT and not T5, so that the taps' kick at a line start stays out of VBE and GLOW. The
 * capacitors divide as the resistors do, so that a kick on the pair's gate goes to PIVOT and
 * VBE and not into a slow tail.
-XRV1 VBE VBEP VSS sky130_fd_pr__res_xhigh_po_0p35 l=496  $ 3.66 Mohm, 0.1 uA from PIVOT into the PNP
-XRV2 VBEP PIVOT VSS sky130_fd_pr__res_xhigh_po_0p35 l=860  $ 6.34 Mohm
+XRV1 VBE VBEP VSS sky130_fd_pr__res_high_po_0p35 l=3675.9  $ 3.66 Mohm, 0.1 uA from PIVOT into the PNP
+XRV2 VBEP PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=6374.4  $ 6.34 Mohm
 XCV1 VBEP VBE sky130_fd_pr__cap_mim_m3_1 w=43.6 l=43.6  $ 3.8 pF
 XCV2 VBEP PIVOT sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2  $ 2.2 pF
 
@@ -55,7 +55,7 @@ XCV2 VBEP PIVOT sky130_fd_pr__cap_mim_m3_1 w=33.2 l=33.2  $ 2.2 pF
 * The bottom amplifier holds SUM, the low end's weighted node, on VBEP, so GLOW comes out as a
 * weighted sum of VBE, PIVOT and REFIN. PMOS, because VBEP sits at 1.06 V.
 XLTAIL LTAIL IBIAS VPIX VPIX sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, a copy of XDIODE
-XLINP LFIRST VBEP LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 640 um2, because GLOW takes 2.73 times its offset
+XLINP LFIRST VBEP LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 640 um2, because GLOW takes 2.77 times its offset
 XLINN LMIRROR SUM LTAIL LTAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=16 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * BOTTOM, MIRROR LOAD
@@ -99,7 +99,4 @@ XCCC CZERO VC sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 4 pF, a slow loop, so 
 
 CVC VC VSS 10f  $ estimated wire load
 CVBEP VBEP VSS 5f  $ estimated wire load
-* VBEP hangs from xhigh_po strips, whose voltage coefficient can hold a search that starts at
-* zero at kilovolts, so it starts from its design level.
-.nodeset v(VBEP)=1.06
 .ends gamma_reference

@@ -77,13 +77,13 @@ XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 
 * LOW END NETWORK
 * The bottom amplifier holds SUM on VBEP = 0.634 VBE + 0.366 T5, so GLOW = VBEP (1 + RA/RB +
-* RA/RG) - REFIN RA/RB = 2.734 VBEP - 1.338 REFIN: T5 with a weight of one, and 1.734 VBE,
+* RA/RG) - REFIN RA/RB = 2.771 VBEP - 1.365 REFIN: PIVOT with a weight of 1.01, and 1.757 VBE,
 * 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's slope, +0.28 %/K about T5,
 * which holds codes 1 and 16 flat against the driver's falling scale at tt. RA/RB then sets
 * the level. All three are 0.35 um wide, so that ratios track.
 XRA T0 SUM VSS sky130_fd_pr__res_high_po_0p35 l=889.5  $ 886 kohm
-XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=651.26  $ 649 kohm
-XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=2193.5  $ 2.18 Mohm
+XRB REFIN SUM VSS sky130_fd_pr__res_high_po_0p35 l=651.36  $ 649 kohm
+XRG SUM VSS VSS sky130_fd_pr__res_high_po_0p35 l=2193.0  $ 2.18 Mohm
 XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3  $ 0.55 pF, RA CFF = (RA|RB|RG)(CFF + 0.95 pF of the pair's gate), so no slow doublet
 
 * CODE NETWORK
@@ -98,21 +98,21 @@ XCFF T0 SUM sky130_fd_pr__cap_mim_m3_1 w=16.3 l=16.3  $ 0.55 pF, RA CFF = (RA|RB
 * VP = 0.1427 REFIN + 0.49 GLOW, 0.5 V at 25 C. Its T0 weight cancels, at code 14, the slope
 * that the 17 legs then on give VC. No capacitor on VP: GLOW's kick at a line start then
 * reaches VP and N alike, and VC hardly moves.
-XRPR REFIN VP VSS sky130_fd_pr__res_xhigh_po_0p35 l=950  $ 7.01 Mohm
-XRPG VP T0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=277  $ 2.04 Mohm
-XRP0 VP VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=369  $ 2.72 Mohm
+XRPR REFIN VP VSS sky130_fd_pr__res_high_po_0p35 l=7041.6  $ 7.01 Mohm
+XRPG VP T0 VSS sky130_fd_pr__res_high_po_0p35 l=2052.3  $ 2.04 Mohm
+XRP0 VP VSS VSS sky130_fd_pr__res_high_po_0p35 l=2734.4  $ 2.72 Mohm
 
 * CODE NETWORK, FEEDBACK AND LEGS
 * N is held on VP. RN1/RN0 = 2.466 puts VC on PIVOT at 25 C, so RCP carries nothing then.
 * A leg is on while its bit is low: 31 - code units of 15.3 Mohm to GLOW, 0.196 of RN1's
 * conductance a unit, so that VC moves 0.1 of GLOW's slope for each code.
-XRN1 VC N VSS sky130_fd_pr__res_xhigh_po_0p35 l=407  $ 3 Mohm
-XRN0 N VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=165  $ 1.217 Mohm
-XRLEG0 N LEG0 VSS sky130_fd_pr__res_xhigh_po_0p35 l=2074  $ 15.3 Mohm, one unit
-XRLEG1 N LEG1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=1037  $ two units
-XRLEG2 N LEG2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=518.6  $ four units
-XRLEG3 N LEG3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=259.3  $ eight units
-XRLEG4 N LEG4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=129.7  $ sixteen units
+XRN1 VC N VSS sky130_fd_pr__res_high_po_0p35 l=3016.1  $ 3 Mohm
+XRN0 N VSS VSS sky130_fd_pr__res_high_po_0p35 l=1222.0  $ 1.217 Mohm
+XRLEG0 N LEG0 VSS sky130_fd_pr__res_high_po_0p35 l=15374.3  $ 15.3 Mohm, one unit
+XRLEG1 N LEG1 VSS sky130_fd_pr__res_high_po_0p35 l=7686.6  $ two units
+XRLEG2 N LEG2 VSS sky130_fd_pr__res_high_po_0p35 l=3843.4  $ four units
+XRLEG3 N LEG3 VSS sky130_fd_pr__res_high_po_0p35 l=1921.1  $ eight units
+XRLEG4 N LEG4 VSS sky130_fd_pr__res_high_po_0p35 l=960.3  $ sixteen units
 XSW0 LEG0 TRIMB0 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5  $ under 10 kohm on, against 0.96 Mohm in the largest leg
 XSW1 LEG1 TRIMB1 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 XSW2 LEG2 TRIMB2 T0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
@@ -140,10 +140,6 @@ XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
 
 CN N VSS 5f  $ estimated wire load
 CVP VP VSS 5f  $ estimated wire load
-* The xhigh_po strips' voltage coefficient makes a strip's resistance grow with the square of
-* its voltage, so an operating-point search that starts at zero can settle at kilovolts on these
-* high-impedance nodes. The search starts from their design levels.
-.nodeset v(N)=0.5 v(VP)=0.5 v(VC)=1.73
 
 * TAP LINES
 * Estimated wire load of each tap's line across the eight columns' decoders.

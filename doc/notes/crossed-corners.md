@@ -52,21 +52,39 @@ The mid-gray mean is that of the mismatch bench's 30 samples, untrimmed at code 
 
     python3 -m sweeps.crossed --benches codes_coded,span --jobs 3
 
-Each crossing also runs the codes through CODE (trim through CODE 1 and 16 at the crossing's own temperature) and the span bench (trim through CODE at 25 C at the crossing's process and supply, the sixteen codes at that code at 0 and 70 C, and the trim again at 0 and 70 C). These figures are of the design with the span that follows temperature, on the extracted array with the gamma blocks on their schematics, from the runs in build/crossed/ before the reference's input pairs were enlarged (which moves no nominal level). A crossing that differs from a locked corner only in temperature gives that corner's span figures, because the span bench sets its own temperatures.
+Each crossing also runs the codes through CODE (trim through CODE 1 and 16 at the crossing's own temperature) and the span bench (trim through CODE at 25 C at the crossing's process and supply, the sixteen codes at that code at 0 and 70 C, and the trim again at 0 and 70 C). A crossing that differs from a locked corner only in temperature gives that corner's span figures, because the span bench sets its own temperatures. code_law is against the trim's target offset, with the figure against an offset fitted again in brackets. Both runs are on the extracted array with the gamma blocks on their schematics.
+
+With the gamma reference's code term, which moves every tap with temperature in proportion to the trim code less 14 (design note on the gamma span over temperature, attempt 3), on the design as committed but for the code term's Miller capacitor (0.5 pF then, 4 pF now), which moves no DC level, and for the code network's strips, then res_xhigh_po and now res_high_po of the same resistance:
 
 | crossing | trim needed at its own temperature | code_law there % | trim needed at 0 / 25 / 70 C | code_law at 0 / 70 C, at the 25 C code % | codes 1 / 5 / 16 (%/K) |
 |---|---|---|---|---|---|
-| ss_hot | 26 | 3.68 (3.51) | 22 / 23 / 26 | 4.04 / 5.27 | +0.244 / +0.173 / +0.097 |
-| fs_hot | 17 | 3.68 (3.54) | 15 / 16 / 17 | 4.22 / 3.83 | +0.114 / +0.073 / +0.040 |
-| ff_cold | 1 | 4.52 (4.11) | 1 / 0 / -2 | 4.19 / 6.41 | -0.205 / -0.166 / -0.092 |
-| sf_cold | 6 | 4.21 (3.97) | 6 / 5 / 5 | 4.28 / 4.82 | -0.103 / -0.085 / -0.044 |
-| ff_hot_low | -3 | 8.31 (4.70) | -1 / -2 / -3 | 4.32 / 8.31 | -0.251 / -0.207 / -0.111 |
-| ss_cold_rclow | 11 | 3.69 (3.47) | 11 / 11 / 10 | 3.69 / 4.45 | -0.032 / -0.035 / -0.014 |
-| ff_hot_rchigh | 13 | 4.16 (3.92) | 12 / 12 / 13 | 3.99 / 4.10 | +0.043 / +0.024 / +0.009 |
-| ss_hot_high | 31 | 3.98 (3.79) | 25 / 27 / 31 | 4.65 / 6.12 | +0.332 / +0.234 / +0.129 |
-| fs_hot_high | 21 | 3.76 (3.69) | 18 / 19 / 21 | 4.26 / 4.57 | +0.168 / +0.109 / +0.060 |
+| ss_hot | 27 | 3.60 (3.55) | 26 / 27 / 27 | 3.69 / 3.60 | +0.032 / +0.012 / +0.010 |
+| fs_hot | 19 | 3.61 (3.53) | 18 / 18 / 19 | 3.23 / 3.97 | +0.032 / +0.011 / +0.006 |
+| ff_cold | 3 | 4.26 (4.06) | 3 / 3 / 3 | 4.26 / 5.15 | -0.066 / -0.059 / -0.034 |
+| sf_cold | 9 | 4.39 (4.01) | 9 / 9 / 8 | 4.39 / 4.86 | -0.027 / -0.028 / -0.014 |
+| ff_hot_low | 0 | 4.05 (3.78) | 2 / 1 / 0 | 3.38 / 4.81 | -0.098 / -0.089 / -0.049 |
+| ss_cold_rclow | 14 | 3.58 (3.45) | 14 / 14 / 14 | 3.58 / 4.38 | -0.038 / -0.040 / -0.018 |
+| ff_hot_rchigh | 16 | 4.38 (3.97) | 15 / 15 / 16 | 3.75 / 4.01 | +0.015 / +0.002 / -0.000 |
+| ss_hot_high | 31 | 3.98 (3.83) | 30 / 31 / 31 | 3.76 / 3.98 | +0.041 / +0.012 / +0.010 |
+| fs_hot_high | 22 | 3.92 (3.61) | 22 / 22 / 22 | 3.38 / 3.92 | +0.036 / +0.006 / +0.004 |
 
-Through CODE one crossing runs out of the window, where three did through DIN. ff_hot_low needs code -3 and reads 8.31% with the trim held at 0, and ss_hot_high needs 31, the end code. Over 0 to 70 C at the crossings' process and supply the needed codes span -3 to 31, 35 codes against the 28 that keep two codes free at each end. The drift from 0 to 70 C follows the code that the part needs at 25 C: 6 codes at ss_hot_high (27 at 25 C), 2 at ff_hot_low (-2), and at most one code at the two crossings with res and cap swapped (11 and 12), whose process and passives pull against each other (note on the gamma span over temperature). code_law at 70 C with the 25 C code misses at ff_cold and ff_hot_low, where the trim sat at 0, and at ss_hot_high (6.12%).
+Every crossing now needs a code inside the window, from 0 (ff_hot_low at 70 C) to 31 (ss_hot_high at 25 and 70 C), code_law through CODE reads 3.60 to 4.39% at the crossings' own temperatures, and 3.23 to 5.15% at 0 and 70 C at the 25 C code. The trim drifts by at most one code from 0 to 70 C at every crossing but ff_hot_low, which needs 2, 1 and 0. The code term moves the taps 26 uV/K a code below code 14 and 34 uV/K a code above, and ff_hot_low, at 4.5 V and 13 codes below 14, needs more than that. This stands in signoff/pending as crossed_trim_spread.
+
+Before the code term, with the span set at tt alone and the VREF window already three codes lower:
+
+| crossing | trim needed at its own temperature | code_law there % | trim needed at 0 / 25 / 70 C | code_law at 0 / 70 C, at the 25 C code % | codes 1 / 5 / 16 (%/K) |
+|---|---|---|---|---|---|
+| ss_hot | 29 | 3.67 (3.51) | 25 / 26 / 29 | 4.10 / 5.25 | +0.246 / +0.174 / +0.097 |
+| fs_hot | 20 | 3.70 (3.55) | 18 / 18 / 20 | 3.35 / 4.35 | +0.101 / +0.063 / +0.035 |
+| ff_cold | 4 | 4.53 (4.11) | 4 / 3 / 1 | 4.19 / 6.36 | -0.203 / -0.165 / -0.092 |
+| sf_cold | 9 | 4.21 (3.97) | 9 / 8 / 8 | 4.28 / 4.79 | -0.101 / -0.084 / -0.044 |
+| ff_hot_low | -1 | 5.66 (4.13) | 2 / 1 / -1 | 3.77 / 6.32 | -0.260 / -0.213 / -0.119 |
+| ss_cold_rclow | 14 | 3.75 (3.47) | 14 / 14 / 13 | 3.75 / 4.47 | -0.030 / -0.035 / -0.014 |
+| ff_hot_rchigh | 16 | 4.11 (3.91) | 15 / 15 / 16 | 3.76 / 4.15 | +0.037 / +0.018 / +0.008 |
+| ss_hot_high | 33 | 5.53 (3.36) | 28 / 30 / 33 | 4.68 / 6.14 | +0.333 / +0.234 / +0.129 |
+| fs_hot_high | 24 | 3.75 (3.68) | 21 / 22 / 24 | 4.28 / 4.60 | +0.169 / +0.112 / +0.059 |
+
+There ff_hot_low needed -1 at 70 C and ss_hot_high 33, 35 codes over 0 to 70 C, and the drift from 0 to 70 C followed the code that the part needs at 25 C: 5 codes at ss_hot_high (30 at 25 C), 3 at ff_hot_low (1), and at most one code at the two crossings with res and cap swapped (14 and 15), whose process and passives pull against each other. code_law at 70 C with the 25 C code missed at ff_cold (6.36%), ff_hot_low (6.32%) and ss_hot_high (6.14%).
 
 ## Failures through DIN
 
@@ -77,6 +95,7 @@ Through CODE one crossing runs out of the window, where three did through DIN. f
 Every other row holds at every crossing. Black with the trim at either end of the range reads at most 32.6 pA (ss_hot at 5.5 V, which is ss_cold's trim at 70 C).
 
 ## Earlier passes
+Through CODE, before the VREF window moved three codes down and before the gamma reference's own PNP and loop fixes, the crossings needed -3 (ff_hot_low) to 31 (ss_hot_high) at their own temperatures, code_law read 8.31% at ff_hot_low with the trim held at 0, and over 0 to 70 C the needed codes spanned -3 to 31.
 With the host's fixed 0.2 V VINT, on the extracted array, seven crossings needed codes 44 (ss_hot), 37 (fs_hot), -10 (ff_cold), -6 (sf_cold), 20 (ff_hot_low), -2 (ss_cold_rclow) and 34 (ff_hot_rchigh), and code_law at ff_cold read 6.55% with the offset fitted again. Taken against the trim's target offset, the same runs and the two crossings at 5.5 V read 6.72 to 22.07% at seven crossings. Before the array was drawn, the same runs on the schematic, with one trim read and the first string, needed codes 46 (ss_hot), 38 (fs_hot), 1 (ff_cold), 5 (sf_cold), 23 (ff_hot_low), 8 (ss_cold_rclow) and 35 (ff_hot_rchigh). The res and cap corner alone moves the ss trim by 10 codes (ss_cold 16 against ss_cold_rclow 6 with the generator), which the note on the trim code against the res and cap corner splits by runs.
 
 ## All figures

@@ -19,13 +19,15 @@ VBEP divides VBE and PIVOT, not T5 (cells/gamma_reference.spice). PIVOT is T5's 
 ## The xhigh_po strips found kilovolt operating points
 
 ### Failure
-gamma_loop at tt reported that the decoders did not pass tap 0 in its first case, with N at 2648 V and PIVOT at 1676 V after an operating point that ngspice called converged. gamma_taps once printed 'Error: 1.9e224 out of range for ^' from the body of the largest leg, and did not print it when run again.
+The code network and VBEP's divider were first drawn in res_xhigh_po_0p35, 7.4 kohm a micron. gamma_loop at tt reported that the decoders did not pass tap 0 in its first case, with N at 2648 V and PIVOT at 1676 V after an operating point that ngspice called converged, and gamma_taps once printed 'Error: 1.9e224 out of range for ^' from the body of the largest leg. With the search started from the design levels (.nodeset in both cells) those benches found the intended point, but vint_level's 30 samples at ss_cold and 70 C read vint_offset 80.2 mV against 1.5 mV: sample 5 held VINT at 581 mV, with REFIN at -1.34 V and VP at -5.3 kV. Run by hand, without signoff's ngspice settings (ngbehavior=hsa among them), the same deck found 143 mV. With gmin at 1e-15 S, as the column benches have it, ss_cold held, and ff_hot and fs_cold read 57.7 and 71.7 mV instead.
+
+    signoff sim signoff/numpixcolumn.toml vint_level --corner ss_cold -j 1
 
 ### Cause
-The kit's res_xhigh_po model makes a strip's resistance grow with the square of its voltage. A search that starts at zero on nodes held only through megohms can wander to kilovolts, where the strips carry almost no current and a second solution exists.
+The kit's res_xhigh_po model makes a strip's resistance grow with the square of its voltage, so far from the intended point a strip carries less current the more voltage it holds, and the circuit has other solutions at kilovolts. Which one a search finds depends on its path.
 
 ### Fix
-The string's code network and the reference's VBEP start from their design levels (.nodeset in cells/gamma_string.spice and cells/gamma_reference.spice). Every bench that holds the gamma blocks then found the intended point in the runs named in the design note.
+Every strip of the code network and of VBEP's divider is res_high_po_0p35, whose model has no voltage term, 7.4 times as long for the same resistance: 55.9 mm of 0.35 um strip in all (cells/gamma_string.spice, cells/gamma_reference.spice). The .nodeset lines went with them. vint_offset then read 0.99 to 1.01 mV at the five corners, and every bench in the design note on the gamma span over temperature found the intended point.
 
 ## A capacitor on VP left VC a slow tail
 
@@ -47,4 +49,12 @@ Broken at N, the code term's loop read 16.8 dB of gain, flat from 0.1 Hz to 10 k
 VC has two feedback paths: through N, and through PIVOT, T5, GLOW and VP back to the other input. A break at N leaves the second path closed, so the reading mixes the amplifier with a positive loop of its own.
 
 ### Fix
-benches/gamma_loop.spice breaks the code term at VC, which carries both paths, with the string's side on the probe's + terminal. There it reads 48 to 56 dB at low frequency at tt, crossing at 46 to 101 kHz with more than 80 degrees.
+benches/gamma_loop.spice breaks the code term at VC, which carries both paths, with the string's side on the probe's + terminal. There, with the Miller capacitor at 4 pF, it crosses at 7.8 to 22.8 kHz with 78.1 to 86.7 degrees over the five corners and trim codes 31 and 0 (`signoff sim signoff/numpixcolumn.toml gamma_loop --corner C -j 1`), where the top and bottom loops read 66.7 to 90.2 and 90.2 to 95.0 degrees.
+
+## The code term's offset spreads the taps
+
+Not a failure of a row, but the references' share of the coded path's mismatch grew with the code term (signoff/pending, gamma_end_offset). In `signoff sim signoff/numpixcolumn.toml mismatch_coded --corner tt` on the design as committed, taps 1, 5 and 16 spread by 2.6, 1.97 and 2.83 mV sigma over 30 samples, where the design before the code term read 0.86 to 0.94, 0.85 to 0.89 and 2.11 to 2.15 mV over the corners. midgray_sigma_coded read 0.0144 against 0.04.
+
+A scratch operating-point run of the gamma blocks alone with the kit's mismatch (tt_mm, 30 draws, not committed) split it. Its seed was set in the control block, after the draws, so the draws were not fixed and the two sets below differ. VC spreads by 22 mV, because the code term's 80 um2 pair and 8 um2 mirror reach VC through a noise gain of 3.5 to 9.5, and PIVOT takes 0.084 of that, 1.84 mV of tap 5's 2.02 mV. GLOW spreads by 6.9 mV, as the bottom pair's offset now reaches it 2.77 times. With the code term's pair at 640 um2 and its mirror at 32 um2 a side, 30 other draws gave 1.32, 1.24 and 2.54 mV at taps 1, 5 and 16 and 12.7 mV on VC. That was not built; code 16's tap needs GLOW's own spread lowered as well. The shift that the code term's offset gives is the same at every tap and in every column, and the trim takes it out with the VREF follower's own.
+
+In these scratch runs a few draws found operating points at kilovolts or below ground, as in the failure above, with ngspice's default gmin and once also with gmin at 1e-15 S and a transient operating point first, as the column benches run. The figures above come from a second pass of 30 draws each, in which every draw found the intended point. The mismatch_coded bench's own run found the intended point in all 30 samples.

@@ -69,12 +69,12 @@ The reference has a third amplifier, the code term, and the string a code networ
 
 - The code term holds N on VP. VP = 0.1427 REFIN + 0.49 GLOW, and N sits among VC (3 Mohm), VSS (1.217 Mohm) and 31 - code units of 15.3 Mohm to GLOW, which the trim's bits switch (a leg is on while its bit is low). At 25 C GLOW and VP are both 0.500 V, so the legs carry nothing and VC is 1.733 V at every code. Over temperature VC moves 0.1 of GLOW's slope for each code away from 14, and not at all at 14, where VP's GLOW weight cancels the 17 legs then on.
 - PIVOT takes 0.084 of VC through 511 kohm, with 10 pF in the middle of that leg, which is about -29 uV/K a code on T5.
-- The bottom amplifier's reference is VBEP = 0.634 VBE + 0.366 PIVOT instead of VBE, and the low end network's gain is 2.734, so GLOW = 2.734 VBEP - 1.365 REFIN moves one for one with PIVOT and still 1.734 times with VBE. Every tap therefore moves by the same amount as T5, which is the ideal source's shift, and the span's slope at tt is as before.
+- The bottom amplifier's reference is VBEP = 0.634 VBE + 0.366 PIVOT instead of VBE, and the low end network's gain is 2.771, so GLOW = 2.771 VBEP - 1.365 REFIN moves 1.01 times with PIVOT and 1.76 times with VBE, which keeps the span's slope at tt at -3.45 mV/K on GLOW. Every tap therefore moves by the same amount as T5, which is the ideal source's shift, and the span's slope at tt is as before.
 - All of it adds 8.1 uW (gamma_power 76.7 uW at tt in `signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`, against 68.6 uW in the sign-off run at a14453b) and, by hand from the networks' levels, about 0.5 uA on REFIN.
 
 The term is not quite linear in the code: a scratch operating-point run at tt gave -25.6 uV/K a code from 14 down to 0 and -34.2 uV/K a code from 14 up to 31, because VC's move reaches VP again through GLOW.
 
-Runs: `signoff sim signoff/numpixcolumn.toml span --corner C -j 1` at the five corners on the design as committed, but for the code term's Miller capacitor, which moves no DC level.
+Runs: `signoff sim signoff/numpixcolumn.toml span --corner C -j 1` at the five corners, on the design as committed but for two things: the code term's Miller capacitor (0.5 pF then, 4 pF now), which moves no DC level, and the code network's strips, then res_xhigh_po and now res_high_po of the same resistance (design note on the gamma reference's code term). The same bench at ss_cold on the design as committed read the same codes, 3.69 / 3.60% and 0.0325 %/K.
 
 | corner | trim code needed at 0 / 25 / 70 C | code_law at 0 / 70 C | codes 1 / 5 / 16 (%/K) |
 |---|---|---|---|
