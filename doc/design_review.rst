@@ -251,7 +251,7 @@ The generator's cells and its settle bench were read at every corner, codes 1 an
    * - R30
      - high
      - At the 25 C trim code, code 1 rose +0.27 %/K at tt and code 16 fell -0.29 %/K, so the law tilted about mid-gray and the trim's code depended on its temperature.
-     - The gamma string's span grows 0.28 %/K about mid-gray's tap. The top amplifier holds T5 on 0.9692 REFIN, and the bottom one holds T0 at 1.734 VBE - 0.369 REFIN, with VBE from a PNP of the reference's own (design note on the gamma span over temperature). At tt codes 1, 5 and 16 now move +0.005, -0.017 and -0.004 %/K and the trim returns 11 at 0, 25 and 70 C (before the window moved). At the other corners every code moves with mid-gray, at most 1.6 times as much, and the trim still drifts 2 to 4 codes at ss_cold, ff_hot and fs_cold. A term taken from a copy of the driver was sized by runs and not built, and no coarse trim was built, so trim_spread and code_law_hot stand in signoff/pending.
+     - The gamma string's span grows 0.28 %/K about mid-gray's tap. The top amplifier holds T5 on 0.969 REFIN, and the bottom one holds T0 at 2.771 VBEP - 1.365 REFIN with VBEP = 0.634 VBE + 0.366 PIVOT, VBE from a PNP of the reference's own (design note on the gamma span over temperature). That left the trim drifting 2 to 4 codes at ss_cold, ff_hot and fs_cold, in proportion to the code that the part needs at 25 C. A third amplifier, the code term, now moves PIVOT, and GLOW with it, by about -29 uV/K for each trim code above 14, from legs that the trim's bits switch (attempt 3 in that note, and the design note on the gamma reference's code term). In the sign-off run at bf83a7d the trim needs at most one code more or less from 0 to 70 C at every corner, code_law at 0 and 70 C at the 25 C code reads 3.23 to 5.15%, and codes 1, 5 and 16 move at most 0.064 %/K; trim_spread and code_law_hot have left signoff/pending.
      - span bench, rows code_law_cold, code_law_hot, trim_spread, midgray_tempco_coded and code_tempco (stretch); driver_copy deck; `make crossed` (crossed corners note)
    * - R31
      - medium
@@ -271,5 +271,5 @@ The generator's cells and its settle bench were read at every corner, codes 1 an
    * - R35
      - high
      - Weights that null tt leave the offset moving at ss and ff, and the trim through CODE would need more codes than the window holds.
-     - The pivot sits on mid-gray's tap, so mid-gray keeps what the generator gives it. The drift at the other corners follows the code that the part needs at 25 C, about 0.0265 mV/K a code, because the offset's departure from typical grows with absolute temperature. A driver copy cannot carry that term without hundreds of millivolts of process spread on the taps at 25 C and misses the MIM part, so it was not built. Through CODE the crossings need -3 to 31, 35 codes, and no coarse trim was built.
-     - span bench at the five corners; `python3 -m sweeps.crossed --benches codes_coded,span` (crossed corners note); signoff/pending rows trim_spread, code_law_hot, crossed_trim and crossed_code_law
+     - The pivot sits on mid-gray's tap, so mid-gray keeps what the generator gives it. The drift at the other corners followed the code that the part needs at 25 C, about 0.0265 mV/K a code, because the offset's departure from typical grows with absolute temperature. A driver copy could not carry that term without hundreds of millivolts of process spread on the taps at 25 C, and was not built. The term is taken from the trim code itself: the code term moves every tap by about -29 uV/K a code above 14, which an ideal source of -26.5 uV/K a code showed to be enough at the five corners before it was built. Through CODE with the code term every crossing needs a code inside the window, 0 (ff_hot_low at 70 C) to 31 (ss_hot_high), against -1 to 33 before it, and code_law reads 3.60 to 4.39% at the crossings' own temperatures; the trim still drifts 2 codes at ff_hot_low, which stands in signoff/pending as crossed_trim_spread (crossed corners note; runs on the design with the code term before its strips became res_high_po and its Miller capacitor 4 pF, neither of which moves a DC level).
+     - span bench at the five corners, rows trim_spread and code_law_hot; `python3 -m sweeps.crossed --benches codes_coded,span` (crossed corners note); signoff/pending item crossed_trim_spread

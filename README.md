@@ -2,10 +2,10 @@
 
 numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display driver in SKY130. Sixteen pixels share one data line. Each pixel holds an NMOS driver whose threshold is sampled onto a gate-to-source storage capacitor by a diode-connected settle, and the data step is coupled onto the gate through a second capacitor, so the driver's threshold mismatch cancels. A two-stage Miller buffer drives the data line, a trimmed resistor string sets the coupling reference VREF, an on-chip generator sets the anode reset level VINT, which falls 3.72 mV/K so that a part trimmed once keeps its mid-gray current from 0 to 70 C, 1.8 V to 5 V level shifters drive the row lines, and a SystemVerilog sequencer steps each row through reset, compensation, write and emission in a 7.7 us line.
 
-The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. Two amplifiers hold the string: one keeps mid-gray's tap at a fixed fraction of REFIN, and the other sets its bottom end from REFIN and the VBE of a PNP of its own, so that the span grows 0.28 %/K about mid-gray and the whole law, not only mid-gray, keeps its currents over temperature. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
+The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. Three amplifiers hold the string. One keeps mid-gray's tap at a fixed fraction of REFIN, and another sets its bottom end from REFIN and the VBE of a PNP of its own, so that the span grows 0.28 %/K about mid-gray. The third, the code term, moves the whole string with temperature in proportion to the trim code's distance from 14, tt's code, because the offset that the trim removes grows with absolute temperature. The whole law, not only mid-gray, then keeps its currents over temperature, and a part needs the same trim code from 0 to 70 C. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
 
 ```
- REFIN ─► gamma_reference (own PNP) ─► gamma_string ─► T0..T16 ┐
+ REFIN, TRIM ─► gamma_reference, gamma_string ───────► T0..T16 ┐
  DIN ──────────────────────────────────────────────────────┼─► code_decoder ─► column_buffer ─► DATA (3 pF, 5 kohm line)
  CODE[4:0], SRC ─► pixel_sequencer ─► level_shifter x6 ────┘   (SRC picks DIN or a tap)            │
                                                 ┌──────────────────────────────────────────────────┴── ... ──┐
@@ -20,38 +20,38 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit a14453b, at the five locked corners (black and droop at 70 C), the worst corner shown. That run ended SIGNOFF FAIL on its faults check alone, because the patch of the planted fault gamma_low_end_swap no longer applied once the feed-forward capacitor's line had changed, and make test stopped there. The patch was brought up to date at 7fd5800, where it applies and fails gamma_taps (7.82 mV at tt on a patched copy), and on a fresh clone of that commit `signoff run signoff/pixel_array.toml` and `signoff run signoff/pixel_tile.toml` ended SIGNOFF PASS; the coupling rows below come from those two runs. A whole `bash .ci/run` on the current commit has not been run. The other commits after it change only documents, plots and a comment in the tt trim's bench file. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit bf83a7d, at the five locked corners (black and droop at 70 C), the worst corner shown, and the coupling rows from signoff/pixel_array.toml and signoff/pixel_tile.toml in the same run. All three configurations ended SIGNOFF PASS there (numpixcolumn: spec 50 of 50 in 3509 s, faults 8 of 8, lock), and the run took 5478 s (91 min) on 8 cores. The commits after bf83a7d change only documents, two plots and the text of signoff/pending. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
-| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.01036 | ff_hot | extracted |
-| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.592% | ff_hot | extracted |
-| code_first, code 1 after trim | 9 to 11 nA | 10.25 nA | tt | extracted |
-| code_last, code 16 after trim | 90 to 110 nA | 103.6 nA | tt | extracted |
-| black_current, black at 70 C with the corner's trim code | at most 50 pA | 25.11 pA | ss_cold temp=70 | extracted |
-| black_trim_range, black at 70 C, trim at 0 C and at 70 C, run at VPIX 4.5 and 5.5 V | at most 50 pA | 32.49 pA | ss_cold temp=70 vdd=5.5 | extracted |
-| midgray_tempco, mid-gray at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.1739 %/K | ss_cold | extracted |
-| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 0.9997% | ff_hot temp=70 | extracted |
+| midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.008414 | ff_hot | extracted |
+| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.535% | ff_hot | extracted |
+| code_first, code 1 after trim | 9 to 11 nA | 10.28 nA | tt | extracted |
+| code_last, code 16 after trim | 90 to 110 nA | 103.8 nA | tt | extracted |
+| black_current, black at 70 C with the corner's trim code | at most 50 pA | 25.24 pA | ss_cold temp=70 | extracted |
+| black_trim_range, black at 70 C, trim at 0 C and at 70 C, run at VPIX 4.5 and 5.5 V | at most 50 pA | 32.67 pA | ss_cold temp=70 vdd=5.5 | extracted |
+| midgray_tempco, mid-gray at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.1771 %/K | ss_cold | extracted |
+| droop, mid-gray over 8.3 ms at 70 C | at most 3% | 0.9994% | ff_hot temp=70 | extracted |
 | buffer_settle, full-scale step to 1 mV | at most 2 us | 0.8953 us | fs_cold | extracted |
-| static_power, OLED current excluded, gamma reference and string included | at most 0.5 mW | 0.3125 mW | tt | extracted |
-| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.443% | ff_hot | model against extracted |
-| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 23.65 nA | tt | extracted |
-| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.35 to 30.25 nA | ff_hot, ss_cold | extracted |
-| column_history, mid-gray after white against after black | at most 1% | 0.03442% | fs_cold | extracted |
+| static_power, OLED current excluded, gamma reference and string included | at most 0.5 mW | 0.3214 mW | tt | extracted |
+| model_agreement, pixel model against the column on transistors, mid-gray | at most 3% | 1.444% | ff_hot | model against extracted |
+| column_midgray_typical, whole column at tt | 22.5 to 27.5 nA | 23.71 nA | tt | extracted |
+| column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.41 to 30.31 nA | ff_hot, ss_cold | extracted |
+| column_history, mid-gray after white against after black | at most 1% | 0.03435% | fs_cold | extracted |
 | buffer_stability, phase margin | at least 60 deg | 70.81 deg | sf_hot | extracted |
 | follower_stability, phase margin | at least 60 deg | 74.69 deg | ff_hot | schematic |
 | vint_stability, generator phase margin with the array | at least 60 deg | 64.57 deg | sf_hot | extracted |
-| vint_settle, VINT where MWR opens less VINT where MCMP opens, codes 0, 5 and 16 | at most 0.2 mV | 0.1328 mV | ff_hot | extracted |
-| vint_headroom, VINT at 70 C | at least 64.5 mV | 121.4 mV | sf_hot temp=70 | schematic |
-| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.009 mV | fs_cold temp=70 | schematic |
+| vint_settle, VINT where MWR opens less VINT where MCMP opens, codes 0, 5 and 16 | at most 0.2 mV | 0.1334 mV | ff_hot | extracted |
+| vint_headroom, VINT at 70 C | at least 64.5 mV | 121.7 mV | sf_hot temp=70 | schematic |
+| vint_offset, VINT's sigma at 70 C, 30 samples | at most 1.5 mV | 1.008 mV | fs_cold temp=70 | schematic |
 | logic_bench, sequencer against its step-table model on every cycle | at most 0 | 0 failures | RTL in Icarus | RTL |
 | logic_reset, unknown outputs from the first clock edge after reset | at most 0 | 0 | RTL in Icarus | RTL |
 | flow_route, routing violations of the stock OpenROAD flow (sky130hd) | at most 0 | 0 | routed | routed layout |
 | flow_period, flow_derate | at most 100 ns, at least 5% | 100 ns, 5.000% | slow and fast | routed layout |
 | flow setup slack, slow and fast (ss_100C_1v60, ff_n40C_1v95, 5% derate) | at least 0 | 77.64 ns, 79.05 ns | | routed layout, OpenRCX parasitics |
 | flow hold slack, slow and fast | at least 0 | 0.538 ns, 0.142 ns | | routed layout, OpenRCX parasitics |
-| uncompensated_sigma (stretch) | no limit | 0.08864 | ff_hot | extracted |
-| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 8.21 | tt over ff_hot | extracted |
+| uncompensated_sigma (stretch) | no limit | 0.08442 | ff_hot | extracted |
+| compensation_gain (goal 5), uncompensated_sigma at tt over the worst midgray_sigma | | 9.61 | tt over ff_hot | extracted |
 | current_noise (stretch), estimate from .noise, driver and VINT's two samples | at most 0.5% | 0.09064% | fs_cold | extracted |
 | level_shifter_flip, worse edge into 1 pF | at most 50 ns | 5.106 ns | fs_cold vdd=5.5 vlogic=1.62 | schematic |
 | powerup_row_line, highest row line while VPIX and VDDL ramp in either order, sequencer in reset | at most 0.2 V | 0.0034 V | ss_cold | extracted |
@@ -60,26 +60,26 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` as `make tes
 | sequencer_overlap, switches sharing a node on together | at most 0 ns | 0 ns | tt | schematic |
 | vref_step, largest trim step | at most 8 mV | 7.906 mV | ss_cold | schematic |
 | vref_window, 32 steps | at least 250 mV | 252.6 mV | ff_hot | schematic |
-| gamma_taps, worst gamma tap against the table, eight decoders and buffer inputs on the string | at most 1 mV | 0.03732 mV | tt | schematic |
-| gamma_power, gamma reference and string | at most 80 uW | 68.60 uW | tt | schematic |
-| gamma_settle, DATA against its tap 2 us after eight columns change between codes 0 and 16 | at most 1 mV | 0.7133 mV | fs_cold | extracted |
-| gamma_stability, gamma reference phase margin with eight decoders on its worst tap | at least 60 deg | 66.25 deg | sf_hot | schematic |
-| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset | at most 6% | 4.960% | ff_hot | extracted |
-| code_first_coded, CODE 1 after trim | 9 to 11 nA | 10.25 nA | tt | extracted |
-| code_last_coded, CODE 16 after trim | 90 to 110 nA | 103.7 nA | tt | extracted |
-| midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.0119 | ff_hot | extracted |
-| column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 23.65 nA | tt | extracted |
-| column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.005919% | tt | extracted |
-| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset | at most 6% | 4.278% | sf_hot | extracted |
-| code_law_hot, the same at 70 C (unmet at ff_hot, signoff/pending) | at most 6% | 6.364% | ff_hot | extracted |
-| trim_spread, trim through CODE at 0 C against 70 C, codes as needed (unmet, signoff/pending) | at most 1 code | 4 codes | ss_cold | extracted |
-| midgray_tempco_coded, CODE 5 at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.1742 %/K | ss_cold | extracted |
-| code_tempco (stretch), worst of CODE 1, 5 and 16 at the code trimmed at 25 C | goal 0.2 %/K | 0.2459 %/K | ss_cold | extracted |
-| model_code_agreement (stretch), pixel model against transistors, worst of the sixteen codes | at most 3% | 1.093% | ff_hot | model against extracted |
+| gamma_taps, worst gamma tap against the table, eight decoders and buffer inputs on the string | at most 1 mV | 0.04225 mV | tt | schematic |
+| gamma_power, gamma reference and string | at most 80 uW | 76.68 uW | tt | schematic |
+| gamma_settle, DATA against its tap 2 us after eight columns change between codes 0 and 16 | at most 1 mV | 0.5150 mV | fs_cold | extracted |
+| gamma_stability, gamma reference phase margin with eight decoders on its worst tap | at least 60 deg | 66.75 deg | sf_hot | schematic |
+| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset | at most 6% | 5.149% | ff_hot | extracted |
+| code_first_coded, CODE 1 after trim | 9 to 11 nA | 10.28 nA | tt | extracted |
+| code_last_coded, CODE 16 after trim | 90 to 110 nA | 103.8 nA | tt | extracted |
+| midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.01203 | ff_hot | extracted |
+| column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 23.71 nA | tt | extracted |
+| column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.005946% | tt | extracted |
+| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset | at most 6% | 4.387% | sf_hot | extracted |
+| code_law_hot, the same at 70 C | at most 6% | 5.149% | ff_hot | extracted |
+| trim_spread, trim through CODE at 0 C against 70 C, codes as needed | at most 1 code | 1 code | ss_cold, fs_cold, sf_hot | extracted |
+| midgray_tempco_coded, CODE 5 at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.05780 %/K | ff_hot | extracted |
+| code_tempco (stretch), worst of CODE 1, 5 and 16 at the code trimmed at 25 C | goal 0.2 %/K | 0.06430 %/K | ff_hot | extracted |
+| model_code_agreement (stretch), pixel model against transistors, worst of the sixteen codes | at most 3% | 1.094% | ff_hot | model against extracted |
 | data_coupling (signoff/pixel_array.toml), DATA to G and C of a held pixel | at most 0.03 fF | 0.0071 fF | ff_hot | extracted |
 | neighbour_coupling (signoff/pixel_tile.toml), any column's DATA to another column's G or C | at most 0.03 fF | 0.0078 fF | ss_cold | extracted |
 
-The eight planted faults are caught: tests/faults/buffer_compensation.patch fails buffer_stability (1.86 deg at sf_hot), tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last (80.23 nA at tt), tests/faults/write_before_compare_ends.patch fails logic_bench (308 failures), tests/faults/code_every_cycle.patch (CODE loaded on every cycle rather than at line start) fails logic_bench (22758 failures), tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability (-52.4 to -81.7 deg at every corner), tests/faults/gamma_tap_swap.patch (taps 9 and 10 of the gamma string swapped) fails gamma_taps (43.91 mV at tt), tests/faults/gamma_low_end_swap.patch (the lengths of RB and RG in the string's low end network swapped, so that GLOW's weight on REFIN is wrong) fails gamma_taps (7.82 mV at tt on a patched copy, `signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`), and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. The three-column tile has no planted fault (design note on a neighbour's DATA).
+The nine planted faults are caught in the same run: tests/faults/buffer_compensation.patch fails buffer_stability, tests/faults/coupling_capacitor_short.patch (CCP drawn short, built with `make layout`) fails code_last, tests/faults/write_before_compare_ends.patch fails logic_bench, tests/faults/code_every_cycle.patch (CODE loaded on every cycle rather than at line start) fails logic_bench, tests/faults/vint_compensation.patch (the VINT amplifier's dominant-pole capacitor left out) fails vint_stability, tests/faults/gamma_tap_swap.patch (taps 9 and 10 of the gamma string swapped) fails gamma_taps, tests/faults/gamma_low_end_swap.patch (RA and RB of the string's low end network swapped, so that GLOW sits about 350 mV high) fails gamma_taps, tests/faults/gamma_code_term_compensation.patch (the code term's Miller capacitor left out) fails gamma_stability, and tests/faults/data_guard.patch fails data_coupling in signoff/pixel_array.toml. On patched copies before the run, gamma_low_end_swap read 346.6 mV and gamma_tap_swap 43.9 mV on gamma_taps at tt, and gamma_code_term_compensation -20.3 deg on gamma_stability at tt (`signoff sim signoff/numpixcolumn.toml gamma_taps --corner tt`, and gamma_loop). The three-column tile has no planted fault (design note on a neighbour's DATA).
 
 VINT is made on chip, as VINT = 1.886 VBE - 0.5275 REFIN from one PNP and a res_high_po divider, 0.301 V at 25 C at tt and falling 3.71 mV/K, so a part trimmed once keeps its mid-gray current within 0.18 %/K from 0 to 70 C at every corner, where the host's fixed VINT gave 1.03 %/K at tt. Through DIN the trim picks codes 14 at tt, 19 at ss_cold, 12 at ff_hot, 12 at fs_cold and 19 at sf_hot, each at the corner's own temperature (codes bench of the sign-off run begun at the design as committed), and every bench that does not trim runs at code 15, which the trim picked at tt when the VREF window moved three codes down. The data table sits 71 mV below the one laid out for the host's VINT (design notes on the VINT level and slope and on the trim window). The droop_gmin run (`make droop-gmin`, tt at 70 C) read 0.649% at gmin 1e-17 S against 0.667% for the droop bench at 1e-16 S, before MRS was lengthened and before the generator.
 
@@ -87,19 +87,19 @@ The logic bench (`signoff sim signoff/numpixcolumn.toml logic --corner tt`) comp
 
 ### On-chip data levels
 
-The gamma string holds 9.04 uA through 200 kohm of res_high_po_1p41 strips, 40 units of 20 um (one 43.9 mV step each) and one part strip of fitted length between black and code 1. Its top amplifier holds T5, mid-gray's tap, on PIVOT = 0.9692 REFIN from a res_high_po divider, and sources the string's current at GTOP, two steps above code 16. Its bottom amplifier sinks the current at T0 and holds black there at GLOW = 1.734 VBE - 0.369 REFIN, 0.500 V at 25 C, through a res_high_po network whose middle node it keeps on VBE. VBE comes from a PNP of the reference's own at the VINT generator's 0.5 uA, because the generator's VBE, even at a gate, let the two blocks kick each other (design note on the gamma reference on VBE). Each tap moves with GLOW in proportion to its distance from T5, which makes the span grow 0.28 %/K about mid-gray and codes 1 and 16 move -0.49 and +1.35 mV/K at tt. Both amplifiers are two-stage Miller designs with their crossings near 1 MHz, the top one with a 3 pF lead capacitor from GTOP to T5. The taps are fitted at 25 C at REFIN as the column loads it (1.7876 V at tt), and each lies within 0.022 mV of the table there (gamma_taps, at most 1 mV).
+The gamma string holds 9.04 uA through 200 kohm of res_high_po_1p41 strips, 40 units of 20 um (one 43.9 mV step each) and one part strip of fitted length between black and code 1. Its top amplifier holds T5, mid-gray's tap, on PIVOT, 0.969 REFIN from a res_high_po divider, and sources the string's current at GTOP, two steps above code 16. Its bottom amplifier sinks the current at T0 and holds black there at GLOW = 2.771 VBEP - 1.365 REFIN, through a res_high_po network whose middle node it keeps on VBEP = 0.634 VBE + 0.366 PIVOT: 0.500 V at 25 C, moving 1.01 times with PIVOT and 1.76 times with VBE. VBE comes from a PNP of the reference's own at the VINT generator's 0.5 uA, because the generator's VBE, even at a gate, let the two blocks kick each other (design note on the gamma reference on VBE). Each tap moves with GLOW in proportion to its distance from T5, which makes the span grow 0.28 %/K about mid-gray and codes 1 and 16 move -0.49 and +1.35 mV/K at tt. The code term, a third amplifier, drives VC so that N, which sits among legs to GLOW that the trim's bits switch, stays on VP, a weighted sum of REFIN and GLOW. At 25 C the legs carry nothing, and over temperature PIVOT, and with it every tap, moves about -29 uV/K for each trim code above 14 (design notes on the gamma span over temperature and on the gamma reference's code term). The top and bottom amplifiers are two-stage Miller designs crossing near 0.9 and 0.4 MHz, the top one with a 3 pF lead capacitor from GTOP to T5, and the code term crosses at tens of kHz, so that a line start hardly moves it. The taps are fitted at 25 C at REFIN as the column loads it (1.787 V at tt), and each lies within 0.042 mV of the table there (gamma_taps, at most 1 mV).
 
 Each column's decoder is a five-level tree of 5 V transmission gates (NMOS w=1, PMOS w=2, l=0.5) with 11 to 16.5 kohm from any tap to its output, and a sixth gate chooses DIN or the tap. Its select lines come from six level shifters on the sequencer's latched CODE and SRC. Codes 17 to 31 are latched as 16, and a CODE4 that reached the tree high would select T16 whatever the lower bits.
 
-The trim reads codes 1 and 16 through CODE. At the corners' own temperatures it picks codes 14 (tt), 25 (ss_cold), 1 (ff_hot), 18 (fs_cold) and 8 (sf_hot) (`make coded-curves`), about the codes that DIN needs at 25 C, because the coded levels follow temperature and the DIN table does not. Through CODE the sixteen codes read 3.25% (ss_cold) to 4.96% (ff_hot) against the square law at the trim's target offset, and code 1 and code 16 read 10.25 and 103.7 nA at tt (the same runs). When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V. DATA is then within 0.72 mV of its tap 2 us after the line start at every corner (gamma_settle), but the buffer's input is still 25.7 to 35.7 mV from its tap 1 us after the line start. The architecture's budget asks for 1 us, and this stands in signoff/pending as gamma_input_1us (design note on the gamma taps' kick at the line start).
+The trim reads codes 1 and 16 through CODE. At the corners' own temperatures it picks codes 14 (tt), 26 (ss_cold), 3 (ff_hot), 18 (fs_cold) and 8 (sf_hot) (`make coded-curves`), within a code of what it picks at 25 C, because the coded levels follow temperature and the trim code as the part needs. Through CODE the sixteen codes read 3.23% (fs_cold) to 5.15% (ff_hot) against the square law at the trim's target offset, and code 1 and code 16 read 10.28 and 103.8 nA at tt (codes_coded bench in the sign-off run). When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V. DATA is then within 0.52 mV of its tap 2 us after the line start at every corner (gamma_settle), but the buffer's input is still 26.8 to 36.5 mV from its tap 1 us after the line start. The architecture's budget asks for 1 us, and this stands in signoff/pending as gamma_input_1us (design note on the gamma taps' kick at the line start).
 
 ### The whole law over temperature
 
-The span bench trims through CODE at 25 C at each corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C. At tt codes 1, 5 and 16 move +0.003, -0.013 and -0.005 %/K, where through DIN at a fixed data table they moved +0.27, -0.02 and -0.29 %/K, and the trim returns code 14 at 0, 25 and 70 C. At the other corners every code now moves the same way as mid-gray, by at most 1.6 times as much (code 1 +0.246 %/K at ss_cold, -0.203 %/K at ff_hot), and code_law at 0 and 70 C at the 25 C code reads 3.31 to 5.25% except at ff_hot at 70 C (6.36%). The code that the trim needs still drifts from 0 to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, against the one code of trim_spread. The drift follows the code that the part needs at 25 C, about 0.026 mV/K for each code above tt's, because the offset's departure from typical grows with absolute temperature. A copy of the driver cannot carry that term, because it misses the pixel's MIM capacitors and puts hundreds of millivolts of process spread on the taps at 25 C, and no coarse trim has been built. trim_spread and code_law_hot stand in signoff/pending after these two attempts (design note on the gamma span over temperature, span runs one corner at a time before the sign-off run). A host that drives DIN must scale its levels about mid-gray with temperature as the string does.
+The span bench trims through CODE at 25 C at each corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C. With the span set at tt alone, the code that the trim needed drifted from 0 to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, in proportion to the code that the part needs at 25 C, because the offset that the trim removes departs from typical in proportion to absolute temperature. The code term takes that term from the trim code itself (design note on the gamma span over temperature, attempt 3). In the sign-off run the trim needs the same code at 0, 25 and 70 C at tt and ff_hot and codes one apart at ss_cold, fs_cold and sf_hot (trim_spread, at most one code), the sixteen codes at the 25 C code read 3.23 to 4.39% at 0 C and 3.60 to 5.15% at 70 C (code_law_cold and code_law_hot, at most 6%), mid-gray through CODE moves at most 0.058 %/K (ff_hot) and codes 1, 5 and 16 at most 0.064 %/K (code_tempco, goal 0.2 %/K). A host that drives DIN must scale its levels about mid-gray with temperature as the string does, and shift them with the part's trim code as the code term does.
 
 ### Crossed corners
 
-`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Through CODE, with the span that follows temperature, the trim at each crossing's own temperature needs codes -3 (ff_hot_low) to 31 (ss_hot_high), so one crossing is held at code 0, and code_law there reads 8.31% against the trim's target offset (4.70% refitted) while the other eight read 3.68 to 4.52%. Over 0 to 70 C at the crossings' process and supply the needed codes span -3 to 31, 35 codes against 32. Both stand in signoff/pending as crossed_trim and crossed_code_law.
+`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Through CODE, with the gamma reference's code term (run on the design as committed but for the code term's Miller capacitor, which moves no DC level), every crossing needs a trim code inside the window, from 0 (ff_hot_low at 70 C) to 31 (ss_hot_high), and code_law reads 3.60 to 4.39% at the crossings' own temperatures and 3.23 to 5.15% at 0 and 70 C at the 25 C code. The trim drifts by at most one code from 0 to 70 C at every crossing but ff_hot_low (ff at 4.5 V, res and cap low), which needs codes 2, 1 and 0; that stands in signoff/pending as crossed_trim_spread. Before the code term the crossings needed -1 to 33 over 0 to 70 C and code_law at 70 C read up to 6.36%.
 
 Through DIN, taken before the gamma blocks joined the column benches and not run again since, every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. There the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), three crossings are held at an end code, and code_law reads 7.34 to 11.30% at those three (3.12 to 4.31% refitted).
 
@@ -108,7 +108,7 @@ Through DIN, taken before the gamma blocks joined the column benches and not run
 The mismatch bench writes row 0 mid-gray twice in each sample, once compensated and once with the compensation phase left out. The open line's PRE level comes from a per-corner table that `make open-line` finds on nominal runs, so both lines carry the same nominal current, and the open line's 30-sample mean lies within 1.6% of the compensated mean at every locked corner (1.53% at sf_hot, the sign-off run). Where PRE at its 2.5 V floor still leaves the open line above the compensated one, the search lowers the open line's DIN from 0.82 V to 0.6 V (sf_hot). Each entry also holds the VINT it was found at, read at CMP fall of the compensated line, and the bench refuses an entry whose VINT lies more than 7.5 mV from its own run's. That is 5 sigma of the 1.5 mV that a sample's own VINT offset may reach, and far less than the tens of mV that VINT moves when its source or its temperature law changes.
 
 Both figures are the driver's d ln(I)/dV(G), 5.3 to 7.0 /V, times a spread of the gate voltage. The spreads come from the kit's coefficients (nfet_g5v0d10v5 vth0 8.2 mV um, pfet_g5v0d10v5 12 mV um, cap_mim_m3_1 0.47% um, res_high_po 2.06% um).
-- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The VINT generator's offset (1.02 mV at 70 C, row vint_offset) reaches the current through the compensation. The model bench's 30 samples at tt put 1.47 mV at G from the column (VREF 1.59 mV, DATA 1.40 mV) and 0.28% from the pixel and VINT after compensation, 0.99% in all, against 1.04% for the same samples on the transistors (mismatch budget in the datasheet, taken before the gamma blocks joined every sample and not taken again since). The mismatch bench's own 30 samples read 0.92% at tt in the sign-off run, where the gamma blocks in every sample changed the draws (0.98% before). Written through CODE 5 the same column reads 1.09 to 1.19% over the corners in the sign-off run, with the top amplifier's offset spreading code 5's tap by 0.85 to 0.89 mV. Over the same samples at tt, tap 5 explains only part of the extra spread against DIN (correlation 0.36 in a run before the reference's own PNP), and the rest was not traced.
+- midgray_sigma is set by the column. The buffer's offset (1.44 mV, 192 um2 input pair), the VREF follower's (1.56 mV, 160 um2 pair) and the string's (0.23 mV) reach G through k. The settle cancels the driver's own 1.63 mV and leaves 0.4 mV or less of the precharge switch's threshold. The VINT generator's offset (1.02 mV at 70 C, row vint_offset) reaches the current through the compensation. The model bench's 30 samples at tt put 1.47 mV at G from the column (VREF 1.59 mV, DATA 1.40 mV) and 0.28% from the pixel and VINT after compensation, 0.99% in all, against 1.04% for the same samples on the transistors (mismatch budget in the datasheet, taken before the gamma blocks joined every sample and not taken again since). The mismatch bench's own 30 samples read 0.733% at tt in the sign-off run at bf83a7d, where the code term's devices in every sample changed the draws again (0.92% at a14453b, and 0.98% before the gamma blocks joined every sample). Written through CODE 5 the same column reads 1.04 to 1.20% over the corners in the sign-off run, with the gamma references spreading code 5's tap by 1.77 to 1.79 mV, most of it the code term's offset, which moves every tap of every column alike (design note on the gamma reference's code term). Before the code term, tap 5 spread by 0.85 to 0.89 mV and explained only part of the extra spread against DIN (correlation 0.36 in a run before the reference's own PNP); the rest was not traced.
 - uncompensated_sigma is set by the precharge switch MRG (0.42 by 0.5 um), whose 17.9 mV threshold sigma reaches G through the follower. The driver's 1.63 mV and the column's 1.45 mV add about 18.0 mV at G in all.
 - The ratio of the two is therefore near 12 by hand and 8.0 to 9.0 measured corner by corner. It compares the precharge switch with the column's amplifiers. The driver's own threshold, if left uncancelled, would give only 1.63 mV against the column's 1.45 mV.
 

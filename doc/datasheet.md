@@ -43,7 +43,7 @@ A line starts on line_start. The sequencer raises SEL, PRE and REF at cycle 2, s
 
 The host writes the data table of benches/data_table.spice: black at 0.5 V, and codes 1 to 16 from 1.557 V in steps of 43.9 mV. The host trims VREF once for each part, by reading the currents of codes 1 and 16 and applying the code that trim/procedure.py returns (Temperature and the trim, below).
 
-With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GLOW at T0 (black) through T1 to T16 (codes 1 to 16) to GTOP. Two amplifiers hold it. The top one keeps T5, mid-gray's tap, at PIVOT = 0.9692 REFIN and sources the string's 9.04 uA at GTOP. The bottom one sinks that current at T0 and keeps it at GLOW = 1.734 VBE - 0.369 REFIN, 0.500 V at 25 C and -3.45 mV/K at tt, with VBE from a PNP of the reference's own at 0.5 uA. Every tap is therefore fixed at 25 C by REFIN and VBE and moves over temperature in proportion to its distance from T5, a span that grows 0.28 %/K about mid-gray, so that codes 1 and 16 keep their currents as the driver's scale falls. The taps are fitted to the table at 25 C at REFIN as the column loads it (1.7876 V at tt, with the VREF string, the VINT generator and the gamma networks drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN. Because the coded levels follow temperature and the DIN table does not, the two paths pick the same code only near 25 C.
+With SRC high the column makes its own data levels. The gamma string is a chain of equal res_high_po strips from GLOW at T0 (black) through T1 to T16 (codes 1 to 16) to GTOP. Three amplifiers hold it. The top one keeps T5, mid-gray's tap, at PIVOT, 0.969 REFIN at 25 C, and sources the string's 9.04 uA at GTOP. The bottom one sinks that current at T0 and keeps it at GLOW = 2.771 VBEP - 1.365 REFIN, with VBEP = 0.634 VBE + 0.366 PIVOT and VBE from a PNP of the reference's own at 0.5 uA: 0.500 V at 25 C and -3.45 mV/K at tt, moving 1.01 times with PIVOT. Every tap is therefore fixed at 25 C by REFIN and VBE and moves over temperature in proportion to its distance from T5, a span that grows 0.28 %/K about mid-gray, so that codes 1 and 16 keep their currents as the driver's scale falls. The third, the code term, reads the trim's five bits (TRIM[4:0], the VREF DAC's) through legs that they switch, and moves PIVOT, and with it every tap, with temperature in proportion to the code's distance from 14: the taps fall above 14 and rise below, by 34 uV/K a code above and 26 uV/K a code below in an operating-point run at tt (design note on the gamma span over temperature), and do not move at 25 C. The offset that the trim removes grows with absolute temperature, so a part whose process puts its code far from tt's needs its levels to move that way, and the code it needs then stays put from 0 to 70 C. The taps are fitted to the table at 25 C at REFIN as the column loads it (1.7876 V at tt, with the VREF string, the VINT generator and the gamma networks drawing through the host's 1 kohm). The sequencer latches CODE and SRC on the clock edge that takes the line start, and a change of either mid-line does nothing. Codes 17 to 31 are latched as 16, and reset clears both to 0 (black, DIN). Six more level shifters carry the latched CODE and SRC to the decoder's select lines at VPIX. The decoder is a five-level tree of 5 V transmission gates, with a last gate that chooses DIN or the selected tap for the buffer's input. The trim reads codes 1 and 16 through CODE in the same way as through DIN. Because the coded levels follow temperature and the DIN table does not, the two paths pick the same code only near 25 C.
 
 The string and its references serve up to eight columns. Each column adds one decoder and its buffer's input (about 0.4 pF) to the tap it selects, and the benches load the string with eight of them. When eight columns move from code 0 to code 16 together, their inputs pull T16 down by more than 1 V, and the top amplifier's 1 MHz loop brings it back. DATA is within 1 mV of its tap 2 us after the line start.
 
@@ -51,57 +51,57 @@ The VINT generator makes VINT = 1.886 VBE - 0.5275 REFIN from one PNP (pnp_05v5_
 
 ## Electrical characteristics
 
-Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit a14453b in a fresh clone (`bash .ci/run`, whose faults check failed on a stale fault patch, since brought up to date; the coupling rows from signoff/pixel_array.toml and signoff/pixel_tile.toml on a fresh clone of 7fd5800), and the bench column names the bench. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
+Unless a row says otherwise, min and max are over the five corners and typ is at tt. Each figure comes from `signoff run signoff/numpixcolumn.toml` (or signoff/pixel_array.toml and signoff/pixel_tile.toml for the coupling), as `make test` runs it, on commit bf83a7d in a fresh clone (`bash .ci/run`), and the bench column names the bench. Figures in the text below that are not in this table, name no run and speak of the DIN path come from the earlier sign-off run at a14453b, before the gamma reference's code term, and were not taken again. Between the two runs the table's DIN rows moved a little, for example the whole column's mid-gray at tt from 23.65 to 23.71 nA, and midgray_sigma, whose draws changed with the new devices, from 0.0097 to 0.0073 at tt. "Extracted" is the extracted pixel array with schematic buffer, DAC, VINT generator, gamma reference and string, decoder, bias and level shifters, "schematic" a bench that holds no array.
 
 | parameter | conditions | min | typ | max | limit | unit | bench | view |
 |---|---|---|---|---|---|---|---|---|
-| mid-gray current, whole column | code 5, trim code 11, sequencer and level shifters | 16.35 (ff_hot) | 23.65 | 30.25 (ss_cold) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
-| code 1 current | after trim | | 10.25 | | 9 to 11 | nA | codes | extracted |
-| code 16 current | after trim | | 103.6 | | 90 to 110 | nA | codes | extracted |
-| error against the square law | sixteen codes after trim, at the trim's target offset | 2.730 (fs_cold) | 3.754 | 5.592 (ff_hot) | at most 6 | % | codes | extracted |
-| mid-gray relative sigma | 30 mismatch samples, before trim, generator and gamma blocks in every sample | 0.009424 (ss_cold) | 0.009733 | 0.01036 (ff_hot) | at most 0.04 | | mismatch | extracted |
-| mid-gray relative sigma without the compensation phase | 30 samples | 0.07816 (ss_cold) | 0.08503 | 0.08864 (ff_hot) | none | | mismatch | extracted |
-| black current | 70 C, the corner's own trim code | 10.79 (ff_hot) | 17.22 | 25.11 (ss_cold) | at most 50 | pA | black | extracted |
-| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 18.05 (ff_hot) | 20.56 | 32.49 (ss_cold) | at most 50 | pA | black_trim | extracted |
-| mid-gray against temperature | code trimmed at 25 C, 0, 25 and 70 C, magnitude | 0.0119 (tt) | 0.0119 | 0.1739 (ss_cold) | at most 0.2 | %/K | tempco | extracted |
-| droop | mid-gray over 8.3 ms, 70 C | 0.6003 (ss_cold) | 0.7672 | 0.9997 (ff_hot) | at most 3 | % | droop | extracted |
-| current noise, estimate | mid-gray, driver 1 Hz to 1 kHz and VINT's two samples, from .noise | 0.06584 (sf_hot) | 0.0855 | 0.09064 (fs_cold) | at most 0.5 | % | noise | extracted |
-| mid-gray after white against after black | whole column | 0.005962 (tt) | 0.005962 | 0.03442 (fs_cold) | at most 1 | % | column | extracted |
+| mid-gray current, whole column | code 5, trim code 15, sequencer and level shifters | 16.41 (ff_hot) | 23.71 | 30.31 (ss_cold) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
+| code 1 current | after trim | | 10.28 | | 9 to 11 | nA | codes | extracted |
+| code 16 current | after trim | | 103.8 | | 90 to 110 | nA | codes | extracted |
+| error against the square law | sixteen codes after trim, at the trim's target offset | 2.726 (fs_cold) | 3.697 | 5.535 (ff_hot) | at most 6 | % | codes | extracted |
+| mid-gray relative sigma | 30 mismatch samples, before trim, generator and gamma blocks in every sample | 0.006714 (ss_cold) | 0.007329 | 0.008414 (ff_hot) | at most 0.04 | | mismatch | extracted |
+| mid-gray relative sigma without the compensation phase | 30 samples | 0.07418 (ss_cold) | 0.08087 | 0.08442 (ff_hot) | none | | mismatch | extracted |
+| black current | 70 C, the corner's own trim code | 10.83 (ff_hot) | 17.30 | 25.24 (ss_cold) | at most 50 | pA | black | extracted |
+| black current, trim at either end of the range | 70 C, trim at 0 or 70 C at the corner's VPIX, run at VPIX 4.5 and 5.5 V | 18.08 (ff_hot) | 24.24 | 32.67 (ss_cold) | at most 50 | pA | black_trim | extracted |
+| mid-gray against temperature | code trimmed at 25 C, 0, 25 and 70 C, magnitude | 0.01470 (tt) | 0.01470 | 0.1771 (ss_cold) | at most 0.2 | %/K | tempco | extracted |
+| droop | mid-gray over 8.3 ms, 70 C | 0.6002 (ss_cold) | 0.7669 | 0.9994 (ff_hot) | at most 3 | % | droop | extracted |
+| current noise, estimate | mid-gray, driver 1 Hz to 1 kHz and VINT's two samples, from .noise | 0.06585 (sf_hot) | 0.08550 | 0.09064 (fs_cold) | at most 0.5 | % | noise | extracted |
+| mid-gray after white against after black | whole column | 0.005947 (tt) | 0.005947 | 0.03435 (fs_cold) | at most 1 | % | column | extracted |
 | buffer settling | full-scale step to 1 mV | 0.7157 (tt) | 0.7157 | 0.8953 (fs_cold) | at most 2 | us | settle | extracted |
 | buffer phase margin | unity gain, with its load | 70.81 (sf_hot) | 80.25 | 88.30 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
 | VREF follower phase margin | unity gain, with its load | 74.69 (ff_hot) | 75.67 | 76.39 (ss_cold) | at least 60 | deg | follower_loop | schematic |
-| VINT at 70 C | no pixel load | 121.4 (sf_hot) | 133.5 | 142.4 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
-| VINT offset | sigma of 30 samples at 70 C | 0.9953 (sf_hot) | 1.004 | 1.009 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
+| VINT at 70 C | no pixel load | 121.7 (sf_hot) | 133.8 | 142.7 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
+| VINT offset | sigma of 30 samples at 70 C | 0.9926 (sf_hot) | 1.003 | 1.008 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
 | VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.57 (sf_hot) | 67.70 | 71.18 (fs_cold) | at least 60 | deg | vint_loop | extracted |
-| VINT where the switches open | written row at codes 0, 5 and 16, VINT where MWR opens less VINT where MCMP opens | 0.0771 (ss_cold) | 0.1044 | 0.1328 (ff_hot) | at most 0.2 | mV | vint_settle | extracted |
-| static power | OLED current excluded, gamma reference and string included | | 0.3125 | | at most 0.5 | mW | power | extracted |
+| VINT where the switches open | written row at codes 0, 5 and 16, VINT where MWR opens less VINT where MCMP opens | 0.07710 (ss_cold) | 0.1044 | 0.1334 (ff_hot) | at most 0.2 | mV | vint_settle | extracted |
+| static power | OLED current excluded, gamma reference and string included | | 0.3214 | | at most 0.5 | mW | power | extracted |
 | VREF trim step | largest of 31 | 7.894 (ff_hot) | 7.901 | 7.906 (ss_cold) | at most 8 | mV | dac | schematic |
 | VREF trim window | 32 codes | 252.6 (ff_hot) | 252.8 | 253.0 (ss_cold) | at least 250 | mV | dac | schematic |
-| level shifter, worse edge | 1 pF of row wire, VPIX 4.5 and 5.5 V, VDDL 1.62 and 1.98 V | 3.534 (tt) | 4.181 | 5.106 (fs_cold) | at most 50 | ns | levelshift | schematic |
+| level shifter, worse edge | 1 pF of row wire, VPIX 4.5 and 5.5 V, VDDL 1.62 and 1.98 V | 3.534 (tt) | 4.193 | 5.106 (fs_cold) | at most 50 | ns | levelshift | schematic |
 | WR rise after line start | at the 5 V row line | 50.05 (sf_hot) | 50.06 | 50.07 (fs_cold) | 49.9 to 50.2 | cycles | rowdrive | schematic |
 | overlap of switches that share a node | at the 5 V row lines | 0 | 0 | 0 | at most 0 | ns | rowdrive | schematic |
-| row lines at power-up | VPIX and VDDL in either order, rst_n low | 0.00189 (sf_hot) | 0.002822 | 0.0034 (ss_cold) | at most 200 | mV | powerup | extracted |
+| row lines at power-up | VPIX and VDDL in either order, rst_n low | 1.890 (sf_hot) | 2.822 | 3.400 (ss_cold) | at most 200 | mV | powerup | extracted |
 | OLED current at power-up | row 0, during and after the ramps | 0.04253 (fs_cold) | 0.7809 | 35.83 (sf_hot) | at most 50 | pA | powerup | extracted |
 | DATA coupling to G and C | held pixel, full-scale DATA steps | 0.0067 (ss_cold) | 0.0068 | 0.0071 (ff_hot) | at most 0.03 | fF | coupling (pixel_array) | extracted |
 | neighbour's DATA coupling to G and C | three columns tiled at the 15 um pitch | 0.0074 (sf_hot) | 0.0075 | 0.0078 (ss_cold) | at most 0.03 | fF | tile_coupling (pixel_tile) | extracted |
-| pixel model against transistors | mid-gray | 0.5154 (fs_cold) | 0.6729 | 1.443 (ff_hot) | at most 3 | % | model | model against extracted |
-| gamma tap error | worst of T0 to T16 against the table, eight decoders and buffer inputs on the string | | 0.03732 | | at most 1 | mV | gamma_taps | schematic |
-| gamma reference and string power | from VPIX | | 68.60 | | at most 80 | uW | gamma_taps | schematic |
-| DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.3316 (ff_hot) | 0.5244 | 0.7133 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
-| buffer input through CODE, 1 us after the line start | as above, against its tap | 25.67 (fs_cold) | 26.29 | 35.75 (sf_hot) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
-| gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.25 (sf_hot) | 72.93 | 79.46 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
-| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 3.246 (ss_cold) | 3.760 | 4.960 (ff_hot) | at most 6 | % | codes_coded | extracted |
-| CODE 1 current | after a trim through CODE | | 10.25 | | 9 to 11 | nA | codes_coded | extracted |
-| CODE 16 current | after a trim through CODE | | 103.7 | | 90 to 110 | nA | codes_coded | extracted |
-| mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.01088 (ss_cold) | 0.01128 | 0.0119 (ff_hot) | at most 0.04 | | mismatch_coded | extracted |
-| mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 11, at tt | | 23.65 | | 22.5 to 27.5 | nA | column_coded | extracted |
-| mid-gray after white against after black through CODE | whole column at tt | | 0.005919 | | at most 1 | % | column_coded | extracted |
-| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset | 3.354 (fs_cold) | 3.516 | 4.278 (sf_hot) | at most 6 | % | span | extracted |
-| error against the square law through CODE at 70 C | as above, at 70 C | 3.832 (tt) | 3.832 | 6.364 (ff_hot) | at most 6, unmet at ff_hot (signoff/pending) | % | span | extracted |
-| trim through CODE at 0 C against 70 C | codes that the trim needs | 0 (tt) | 0 | 4.000 (ss_cold) | at most 1, unmet (signoff/pending) | codes | span | extracted |
-| CODE 5 against temperature | code trimmed through CODE at 25 C, 0, 25 and 70 C, magnitude | 0.0125 (tt) | 0.0125 | 0.1742 (ss_cold) | at most 0.2 | %/K | span | extracted |
-| CODE 1, 5 and 16 against temperature, worst | as above | 0.0125 (tt) | 0.0125 | 0.2459 (ss_cold) | goal 0.2 (stretch) | %/K | span | extracted |
-| pixel model against transistors, worst code | all sixteen codes | 0.3667 (ss_cold) | 0.3816 | 1.093 (ff_hot) | at most 3 (stretch) | % | model | model against extracted |
+| pixel model against transistors | mid-gray | 0.5151 (fs_cold) | 0.6723 | 1.444 (ff_hot) | at most 3 | % | model | model against extracted |
+| gamma tap error | worst of T0 to T16 against the table, eight decoders and buffer inputs on the string | | 0.04225 | | at most 1 | mV | gamma_taps | schematic |
+| gamma reference and string power | from VPIX | | 76.68 | | at most 80 | uW | gamma_taps | schematic |
+| DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.2591 (ff_hot) | 0.3208 | 0.5150 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
+| buffer input through CODE, 1 us after the line start | as above, against its tap | 26.83 (fs_cold) | 27.20 | 36.48 (sf_hot) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
+| gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.75 (sf_hot) | 74.00 | 78.18 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
+| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 3.226 (fs_cold) | 3.700 | 5.149 (ff_hot) | at most 6 | % | codes_coded | extracted |
+| CODE 1 current | after a trim through CODE | | 10.28 | | 9 to 11 | nA | codes_coded | extracted |
+| CODE 16 current | after a trim through CODE | | 103.8 | | 90 to 110 | nA | codes_coded | extracted |
+| mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.01038 (ss_cold) | 0.01099 | 0.01203 (ff_hot) | at most 0.04 | | mismatch_coded | extracted |
+| mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 15, at tt | | 23.71 | | 22.5 to 27.5 | nA | column_coded | extracted |
+| mid-gray after white against after black through CODE | whole column at tt | | 0.005946 | | at most 1 | % | column_coded | extracted |
+| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset | 3.226 (fs_cold) | 3.478 | 4.387 (sf_hot) | at most 6 | % | span | extracted |
+| error against the square law through CODE at 70 C | as above, at 70 C | 3.604 (ss_cold) | 3.823 | 5.149 (ff_hot) | at most 6 | % | span | extracted |
+| trim through CODE at 0 C against 70 C | codes that the trim needs | 0 (tt) | 0 | 1 (ss_cold) | at most 1 | codes | span | extracted |
+| CODE 5 against temperature | code trimmed through CODE at 25 C, 0, 25 and 70 C, magnitude | 0.01220 (fs_cold) | 0.01680 | 0.05780 (ff_hot) | at most 0.2 | %/K | span | extracted |
+| CODE 1, 5 and 16 against temperature, worst | as above | 0.01680 (tt) | 0.01680 | 0.06430 (ff_hot) | goal 0.2 (stretch) | %/K | span | extracted |
+| pixel model against transistors, worst code | all sixteen codes | 0.3655 (ss_cold) | 0.3811 | 1.094 (ff_hot) | at most 3 (stretch) | % | model | model against extracted |
 | sequencer bench | failures over every cycle | | 0 | | at most 0 | | logic | RTL |
 | sequencer reset test | unknown outputs | | 0 | | at most 0 | | logic | RTL |
 | sequencer setup slack | slow (ss_100C_1v60), fast (ff_n40C_1v95), 5% derate, 100 ns | 77.64 (slow) | | 79.05 (fast) | at least 0 | ns | flow | routed |
@@ -109,7 +109,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | routing violations | stock OpenROAD flow, sky130hd | | 0 | | at most 0 | | flow | routed |
 | area | pixel 15 um by 17.3 um, 18 places | | 4671 | | none | um2 | pixel_array | layout |
 
-With an offset fitted again through codes 1 and 16, the error against the square law reads 2.73 (ss_cold), 3.50 and 5.20% (sf_hot). The generator takes 14.66 uW at tt and 25 C, REFIN's share included (`signoff sim signoff/numpixcolumn.toml vint_level --corner tt --samples 0 --at temp=25`), and 16.2 to 16.4 uW at 70 C over the corners in the sign-off run.
+With an offset fitted again through codes 1 and 16, the error against the square law reads 2.70 (fs_cold), 3.48 and 5.24% (ff_hot). The generator takes 14.66 uW at tt and 25 C, REFIN's share included (`signoff sim signoff/numpixcolumn.toml vint_level --corner tt --samples 0 --at temp=25`), and 16.2 to 16.4 uW at 70 C over the corners in the sign-off run at a14453b.
 
 Through DIN the trim picks codes 14 (tt), 19 (ss_cold), 12 (ff_hot), 12 (fs_cold) and 19 (sf_hot), each at the corner's own temperature (codes bench in the sign-off run), and every bench that does not trim runs at code 15, which the trim picked at tt when the VREF window moved.
 
@@ -119,7 +119,7 @@ Current against code at the five corners, at trim code 11. The lines are the pix
 
 ![current against code](current_vs_code.png)
 
-Current against CODE at the five corners, written through the gamma string and the decoder, each corner trimmed through CODE at its own temperature (`make coded-curves`, which runs `signoff sim signoff/numpixcolumn.toml codes_coded_curve --corner CORNER`, extracted array). Through CODE the trim picks codes 14 (tt), 25 (ss_cold), 1 (ff_hot), 18 (fs_cold) and 8 (sf_hot), about the codes that DIN needs at 25 C, because the coded levels follow temperature.
+Current against CODE at the five corners, written through the gamma string and the decoder, each corner trimmed through CODE at its own temperature (`make coded-curves`, which runs `signoff sim signoff/numpixcolumn.toml codes_coded_curve --corner CORNER`, extracted array). Through CODE the trim picks codes 14 (tt), 26 (ss_cold), 3 (ff_hot), 18 (fs_cold) and 8 (sf_hot), within a code of the codes it picks at 25 C, because the coded levels follow temperature and the trim code.
 
 ![current against CODE](current_vs_code_coded.png)
 
@@ -208,21 +208,21 @@ The slow corners still rise and the fast ones fall by about the same amount, whi
 
 Mid-gray against temperature at the code trimmed at 25 C, with the generator (solid) and with VINT held at the generator's own 25 C level (dashed), at each corner (`make temperature-curves`, extracted array). From 0 to 70 C mid-gray spans 1.1% of its 25 C value at tt and 12.4% at worst (ss_cold) with the generator, and 67 to 78% with VINT held. The held curves are a comparison only, with a bench source in place of the generator.
 
-Through CODE the gamma string's span grows 0.28 %/K about mid-gray's tap, so the whole law, not only mid-gray, holds its currents over temperature at tt. The span bench trims through CODE at 25 C at the corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C (`signoff sim signoff/numpixcolumn.toml span --corner CORNER`, extracted array, schematic gamma blocks, one corner at a time before the sign-off run):
+Through CODE the gamma string's span grows 0.28 %/K about mid-gray's tap, and the code term moves the whole string with temperature in proportion to the trim code's distance from 14, so the whole law, not only mid-gray, holds its currents over temperature at every corner, and the code that the trim needs stays put. The span bench trims through CODE at 25 C at the corner's process and supply, runs the sixteen codes at that code at 0 and 70 C, and trims again at 0 and 70 C (span bench in the sign-off run, extracted array, schematic gamma blocks):
 
 | corner | trim code needed at 0 / 25 / 70 C | error against the square law at 0 / 70 C (%) | codes 1 / 5 / 16 (%/K) |
 |---|---|---|---|
-| tt | 14 / 14 / 14 | 3.58 / 3.83 | +0.003 / -0.013 / -0.005 |
-| ss_cold | 25 / 26 / 29 | 4.10 / 5.25 | +0.246 / +0.174 / +0.097 |
-| ff_hot | 4 / 3 / 1 | 4.19 / 6.36 | -0.203 / -0.165 / -0.092 |
-| fs_cold | 18 / 18 / 20 | 3.31 / 4.35 | +0.101 / +0.063 / +0.036 |
-| sf_hot | 9 / 8 / 8 | 4.28 / 4.79 | -0.101 / -0.084 / -0.044 |
+| tt | 14 / 14 / 14 | 3.48 / 3.82 | -0.003 / -0.017 / -0.007 |
+| ss_cold | 26 / 27 / 27 | 3.69 / 3.60 | +0.033 / +0.013 / +0.011 |
+| ff_hot | 3 / 3 / 3 | 4.26 / 5.15 | -0.064 / -0.058 / -0.032 |
+| fs_cold | 18 / 18 / 19 | 3.23 / 3.97 | +0.033 / +0.012 / +0.007 |
+| sf_hot | 9 / 9 / 8 | 4.39 / 4.86 | -0.026 / -0.027 / -0.013 |
 
 ![codes 1, 5 and 16 against temperature through CODE](span_temperature.png)
 
-Codes 1, 5 and 16 through CODE against temperature at the code trimmed at 25 C at each corner (`make span-curves`, extracted array). Away from tt the codes still move together with mid-gray, and the code that the trim needs drifts by up to 4 codes from 0 to 70 C (rows trim_spread and code_law_hot, unmet, see below). A host that drives DIN must scale its levels about mid-gray with temperature as the string does, by 0.28 %/K of their distance from mid-gray's level.
+Codes 1, 5 and 16 through CODE against temperature at the code trimmed at 25 C at each corner (`make span-curves`, extracted array). Each curve has three points, at 0, 25 and 70 C. At tt they bend rather than tilt, by about 1% at 0 C, and away from tt every code moves with mid-gray. A host that drives DIN must scale its levels about mid-gray with temperature as the string does, by 0.28 %/K of their distance from mid-gray's level, and shift them with the part's trim code as the code term does.
 
-The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. The two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns depends on the temperature at which it is taken. At the corners' own temperatures the trim picks codes 12 to 19 through DIN. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
+The trim is a production step that may be taken once, at any temperature from 0 to 70 C, with VPIX at the part's own supply. The host reads the currents of codes 1 and 16, trim/procedure.py solves the square law for its offset and returns the code that moves the offset onto the table's, and the trim reads again at the code it picked, at most three reads in all. Through DIN the two-point offset still moves 1.0 to 1.6 mV/K, because the driver's scale falls with temperature while its mid-gray current stays put, so the code that the trim returns through DIN depends on the temperature at which it is taken; at the corners' own temperatures it picks codes 12 to 19. Through CODE it returns the same code, or one code apart, from 0 to 70 C. Black stays below 50 pA at 70 C whether the trim was taken at 0 C or at 70 C and whether the part then runs at 4.5 V or 5.5 V (row black_trim_range). The data table sits 71 mV below the one laid out for the host's fixed 0.2 V VINT, which puts the 32-code window in the middle of the codes that the corners and the crossings need. A code outside the window is held at the end code, and the procedure reports the code that it needed.
 
 ## Power-up
 
@@ -230,16 +230,12 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification is met at the five locked corners. signoff/pending holds five items of the project's own. Two are rows of the coded path over temperature (span bench, extracted array, schematic gamma blocks):
-- trim_spread: the trim through CODE drifts from 0 C to 70 C by 4 codes at ss_cold, 3 at ff_hot and 2 at fs_cold, against one code. At tt and sf_hot it holds.
-- code_law_hot: at ff_hot the sixteen codes through CODE at 70 C, at the code trimmed at 25 C, read 6.36% against 6%.
+Every row of the specification is met at the five locked corners. signoff/pending holds three items of the project's own. The first is the decoded level's timing at the buffer's input:
+- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input is still 26.8 (fs_cold) to 36.5 mV (sf_hot) from its tap 1 us after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.52 mV of its tap 2 us after the line start at every corner, which the gamma_settle row holds.
 
-Both come from the same drift, which follows the code that the part needs at 25 C. The design note on the gamma span over temperature records the span set at tt and a term from a copy of the driver, which was sized by runs and not built. No coarse trim has been built.
+The second is the references' share of the coded path's mismatch:
+- gamma_end_offset: the gamma references' offsets spread code 16's tap by 2.43 to 2.46 mV sigma and code 1's by 2.15 to 2.16 mV over 30 samples at each corner (mismatch_coded bench), against the architecture's 2 mV for either end. Most of it is the code term's offset, which moves every tap of every column alike and which the trim removes with the VREF follower's own (design note on the gamma reference's code term).
 
-The third is the decoded level's timing at the buffer's input:
-- gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input is still 25.7 to 35.7 mV from its tap 1 us after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.72 mV of its tap 2 us after the line start at every corner, which the gamma_settle row holds.
-
-The last two come from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through CODE, run before the VREF window moved three codes down and before the gamma reference's last changes):
-- crossed_trim: the trim needs a code outside 0 to 31 at ff_hot_low (-3), and ss_hot_high needs 31. Over 0 to 70 C the crossings need 35 codes.
-- crossed_code_law: code_law reads 8.31% at ff_hot_low, where the trim is held at 0. Every other crossing reads 3.68 to 4.52%.
+The last comes from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through CODE, on the design with the code term but for its Miller capacitor, which moves no DC level):
+- crossed_trim_spread: at ff_hot_low (ff at 4.5 V, res and cap low) the trim through CODE needs codes 2, 1 and 0 at 0, 25 and 70 C, 2 codes apart against trim_spread's one. Every other crossing drifts by at most one code, every crossing needs a code inside 0 to 31, and code_law through CODE reads 3.60 to 4.39% at the crossings' own temperatures.
 

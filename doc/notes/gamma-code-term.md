@@ -53,8 +53,8 @@ benches/gamma_loop.spice breaks the code term at VC, which carries both paths, w
 
 ## The code term's offset spreads the taps
 
-Not a failure of a row, but the references' share of the coded path's mismatch grew with the code term (signoff/pending, gamma_end_offset). In `signoff sim signoff/numpixcolumn.toml mismatch_coded --corner tt` on the design as committed, taps 1, 5 and 16 spread by 2.6, 1.97 and 2.83 mV sigma over 30 samples, where the design before the code term read 0.86 to 0.94, 0.85 to 0.89 and 2.11 to 2.15 mV over the corners. midgray_sigma_coded read 0.0144 against 0.04.
+Not a failure of a row, but the references' share of the coded path's mismatch grew with the code term (signoff/pending, gamma_end_offset). In the sign-off run at bf83a7d (mismatch_coded bench, 30 samples at each corner, tap levels and code 1 and 16 levels that each sample prints), taps 1, 5 and 16 spread by 2.15 to 2.16, 1.77 to 1.79 and 2.43 to 2.46 mV sigma, where the design before the code term read 0.86 to 0.94, 0.85 to 0.89 and 2.11 to 2.15 mV. With the code network still in res_xhigh_po, `signoff sim signoff/numpixcolumn.toml mismatch_coded --corner tt` had read 2.6, 1.97 and 2.83 mV. midgray_sigma_coded reads 0.0104 to 0.0120 against 0.04.
 
-A scratch operating-point run of the gamma blocks alone with the kit's mismatch (tt_mm, 30 draws, not committed) split it. Its seed was set in the control block, after the draws, so the draws were not fixed and the two sets below differ. VC spreads by 22 mV, because the code term's 80 um2 pair and 8 um2 mirror reach VC through a noise gain of 3.5 to 9.5, and PIVOT takes 0.084 of that, 1.84 mV of tap 5's 2.02 mV. GLOW spreads by 6.9 mV, as the bottom pair's offset now reaches it 2.77 times. With the code term's pair at 640 um2 and its mirror at 32 um2 a side, 30 other draws gave 1.32, 1.24 and 2.54 mV at taps 1, 5 and 16 and 12.7 mV on VC. That was not built; code 16's tap needs GLOW's own spread lowered as well. The shift that the code term's offset gives is the same at every tap and in every column, and the trim takes it out with the VREF follower's own.
+A scratch operating-point run of the gamma blocks alone with the kit's mismatch (tt_mm, 30 draws, not committed), on the res_xhigh_po network, split it. Its seed was set in the control block, after the draws, so the draws were not fixed and the two sets below differ. VC spreads by 22 mV, because the code term's 80 um2 pair and 8 um2 mirror reach VC through a noise gain of 3.5 to 9.5, and PIVOT takes 0.084 of that, 1.84 mV of tap 5's 2.02 mV. GLOW spreads by 6.9 mV, as the bottom pair's offset now reaches it 2.77 times. With the code term's pair at 640 um2 and its mirror at 32 um2 a side, 30 other draws gave 1.32, 1.24 and 2.54 mV at taps 1, 5 and 16 and 12.7 mV on VC. That was not built; code 16's tap needs GLOW's own spread lowered as well. The shift that the code term's offset gives is the same at every tap and in every column, and the trim takes it out with the VREF follower's own.
 
 In these scratch runs a few draws found operating points at kilovolts or below ground, as in the failure above, with ngspice's default gmin and once also with gmin at 1e-15 S and a transient operating point first, as the column benches run. The figures above come from a second pass of 30 draws each, in which every draw found the intended point. The mismatch_coded bench's own run found the intended point in all 30 samples.
