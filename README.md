@@ -99,7 +99,7 @@ The span bench trims through CODE at 25 C at each corner's process and supply, r
 
 ### Crossed corners
 
-`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Through CODE, with the gamma reference's code term (run on the design as committed but for the code term's Miller capacitor, which moves no DC level), every crossing needs a trim code inside the window, from 0 (ff_hot_low at 70 C) to 31 (ss_hot_high), and code_law reads 3.60 to 4.39% at the crossings' own temperatures and 3.23 to 5.15% at 0 and 70 C at the 25 C code. The trim drifts by at most one code from 0 to 70 C at every crossing but ff_hot_low (ff at 4.5 V, res and cap low), which needs codes 2, 1 and 0; that stands in signoff/pending as crossed_trim_spread. Before the code term the crossings needed -1 to 33 over 0 to 70 C and code_law at 70 C read up to 6.36%.
+`make crossed` runs the short benches at nine crossings of the specification's ranges that the locked corners leave out (sweeps/crossed.toml, never run in CI), on the extracted array, with VINT from the generator. The design note on crossed corners holds every figure. Through CODE, with the gamma reference's code term (run on the design as committed but for the code term's Miller capacitor, which moves no DC level), every crossing needs a trim code inside the window, from 0 (ff_hot_low at 70 C) to 31 (ss_hot_high), and code_law reads 3.60 to 4.39% at the crossings' own temperatures and 3.23 to 5.15% at 0 and 70 C at the 25 C code. The trim drifts by at most one code from 0 to 70 C at every crossing but ff_hot_low (ff at 4.5 V, res and cap low), which needs codes 2, 1 and 0; that stands in signoff/pending as crossed_trim_spread, and the 32 codes needed leave no two-code margin at the window's ends, which stands there as crossed_trim_margin. Before the code term the crossings needed -1 to 33 over 0 to 70 C and code_law at 70 C read up to 6.36%.
 
 Through DIN, taken before the gamma blocks joined the column benches and not run again since, every row other than the trim holds at every crossing, with midgray_sigma at 0.0121 at worst (ff_cold), black at 23.3 pA (ss_cold_rclow), black with the trim at either end of the range at 32.6 pA (ss_hot), settle at 0.865 us, the level shifter at 5.33 ns and both phase margins above 71 deg. There the needed codes run from -3 (ff_cold) to 38 (ss_hot_high), three crossings are held at an end code, and code_law reads 7.34 to 11.30% at those three (3.12 to 4.31% refitted).
 

@@ -230,12 +230,13 @@ VPIX and VDDL may come up in either order. While VDDL is absent, each level shif
 
 ## Unmet and pending items
 
-Every row of the specification is met at the five locked corners. signoff/pending holds three items of the project's own. The first is the decoded level's timing at the buffer's input:
+Every row of the specification is met at the five locked corners. signoff/pending holds four items of the project's own. The first is the decoded level's timing at the buffer's input:
 - gamma_input_1us: when eight columns move from code 0 to code 16 together, the buffer's input is still 26.8 (fs_cold) to 36.5 mV (sf_hot) from its tap 1 us after the line start, against the plan's 1 us (gamma_settle bench). DATA is within 0.52 mV of its tap 2 us after the line start at every corner, which the gamma_settle row holds.
 
 The second is the references' share of the coded path's mismatch:
 - gamma_end_offset: the gamma references' offsets spread code 16's tap by 2.43 to 2.46 mV sigma and code 1's by 2.15 to 2.16 mV over 30 samples at each corner (mismatch_coded bench), against the architecture's 2 mV for either end. Most of it is the code term's offset, which moves every tap of every column alike and which the trim removes with the VREF follower's own (design note on the gamma reference's code term).
 
-The last comes from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through CODE, on the design with the code term but for its Miller capacitor, which moves no DC level):
+The last two come from nine crossings of the specification's ranges that the locked corners leave out (`make crossed`, sweeps/crossed.toml, extracted array, outside CI, through CODE, on the design with the code term but for its Miller capacitor, which moves no DC level):
 - crossed_trim_spread: at ff_hot_low (ff at 4.5 V, res and cap low) the trim through CODE needs codes 2, 1 and 0 at 0, 25 and 70 C, 2 codes apart against trim_spread's one. Every other crossing drifts by at most one code, every crossing needs a code inside 0 to 31, and code_law through CODE reads 3.60 to 4.39% at the crossings' own temperatures.
+- crossed_trim_margin: over 0 to 70 C the crossings need codes 0 to 31, all inside the window but 32 codes, against the 28 that keep two codes free at each end. The coarse offset trim of the string's ends that would give that margin has not been built.
 
