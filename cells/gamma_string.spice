@@ -76,7 +76,7 @@ XRP1 REFIN PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=47.45
 XRP2 PIVOT VSS VSS sky130_fd_pr__res_high_po_0p35 l=1700
 
 * LOW END NETWORK
-* The bottom amplifier holds SUM on VBEP = 0.634 VBE + 0.366 T5, so GLOW = VBEP (1 + RA/RB +
+* The bottom amplifier holds SUM on VBEP = 0.634 VBE + 0.366 PIVOT, so GLOW = VBEP (1 + RA/RB +
 * RA/RG) - REFIN RA/RB = 2.771 VBEP - 1.365 REFIN: PIVOT with a weight of 1.01, and 1.757 VBE,
 * 0.500 V and -3.45 mV/K at tt. The VBE weight sets the span's slope, +0.28 %/K about T5,
 * which holds codes 1 and 16 flat against the driver's falling scale at tt. RA/RB then sets
@@ -131,9 +131,9 @@ XIN4 TRIMB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * CODE NETWORK, TO PIVOT
 * PIVOT moves 0.084 of VC: with VC's 0.1 of GLOW's -3.45 mV/K a code, 29 uV/K a code. The
-* same strips as the pivot divider's, so that the weight holds over temperature. VC moves a
-* few mV at each line start, as GLOW's kick reaches N at once and VP late, so XCPF holds the
-* leg's middle for 1.5 us and PIVOT sees little of it.
+* same strips as the pivot divider's, so that the weight holds over temperature. XCPF holds
+* the leg's middle for 1.5 us, so that what VC still moves at a line start hardly reaches
+* PIVOT.
 XRCP1 VC PF VSS sky130_fd_pr__res_high_po_0p35 l=255.8  $ 256 kohm
 XRCP2 PF PIVOT VSS sky130_fd_pr__res_high_po_0p35 l=255.8  $ 256 kohm
 XCPF PF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5  $ 10 pF
