@@ -226,24 +226,18 @@ foreach case 0 4 5 16 131 100
       set side = top
       set amp = amp_fb
       set wire = tap5
+      alter @vprobe_top[acmag] = 1
     end
     if $loop_index = 2
       set side = bottom
       set amp = amp_sum
       set wire = gamma_sum
+      alter @vprobe_bottom[acmag] = 1
     end
     if $loop_index = 3
       set side = code
       set amp = gamma_vc
       set wire = amp_vc
-    end
-    if $loop_index = 1
-      alter @vprobe_top[acmag] = 1
-    end
-    if $loop_index = 2
-      alter @vprobe_bottom[acmag] = 1
-    end
-    if $loop_index = 3
       alter @vprobe_code[acmag] = 1
     end
     ac dec 40 10 1g
