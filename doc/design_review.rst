@@ -273,3 +273,8 @@ The generator's cells and its settle bench were read at every corner, codes 1 an
      - Weights that null tt leave the offset moving at ss and ff, and the trim through CODE would need more codes than the window holds.
      - The pivot sits on mid-gray's tap, so mid-gray keeps what the generator gives it. The drift at the other corners followed the code that the part needs at 25 C, about 0.0265 mV/K a code, because the offset's departure from typical grows with absolute temperature. A driver copy could not carry that term without hundreds of millivolts of process spread on the taps at 25 C, and was not built. The term is taken from the trim code itself: the code term moves every tap by about -29 uV/K a code above 14, which an ideal source of -26.5 uV/K a code showed to be enough at the five corners before it was built. Through CODE with the code term every crossing needs a code inside the window, 0 (ff_hot_low at 70 C) to 31 (ss_hot_high), against -1 to 33 before it, and code_law reads 3.60 to 4.39% at the crossings' own temperatures; the trim still drifts 2 codes at ff_hot_low, which stands in signoff/pending as crossed_trim_spread (crossed corners note; runs on the design with the code term before its strips became res_high_po and its Miller capacitor 4 pF, neither of which moves a DC level).
      - span bench at the five corners, rows trim_spread and code_law_hot; `python3 -m sweeps.crossed --benches codes_coded,span` (crossed corners note); signoff/pending item crossed_trim_spread
+   * - R39
+     - low
+     - The follower's margin rests on 1 pF of estimated VREF line wire. With the pixel array alone on VREF it falls below 60 deg.
+     - The datasheet and README name that load.
+     - follower_loop bench, row follower_stability

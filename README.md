@@ -5,12 +5,12 @@ numpixcolumn is a hard-macro pixel column for an OLED-on-silicon micro-display d
 The column takes its data either as an analog level on DIN or as a 5-bit CODE. A gamma string makes black and the sixteen code levels on chip, and a 5 V decoder in the column picks the tap that CODE names. Three amplifiers hold the string. One keeps mid-gray's tap at a fixed fraction of REFIN, and another sets its bottom end from REFIN and the VBE of a PNP of its own, so that the span grows 0.28 %/K about mid-gray. The third, the code term, moves the whole string with temperature in proportion to the trim code's distance from 14, tt's code, because the offset that the trim removes grows with absolute temperature. The whole law, not only mid-gray, then keeps its currents over temperature, and a part needs the same trim code from 0 to 70 C. The sequencer latches CODE and SRC at each line start, and SRC chooses between DIN and the decoder at the buffer's input. The string and its reference are sized and benched for eight columns, and the macro holds one of them.
 
 ```
- REFIN, TRIM ─► gamma_reference, gamma_string ───────► T0..T16 ┐
+ REFIN, TRIM ─► gamma_reference, gamma_string ───► T0..T16 ┐
  DIN ──────────────────────────────────────────────────────┼─► code_decoder ─► column_buffer ─► DATA (3 pF, 5 kohm line)
  CODE[4:0], SRC ─► pixel_sequencer ─► level_shifter x6 ────┘   (SRC picks DIN or a tap)            │
-                                                ┌──────────────────────────────────────────────────┴── ... ──┐
- REFIN ─► vref_dac (res_high_po string, ─► VREF ─►  pixel 0   pixel 1   ...   pixel 15  (pixel_array, end dummies)
- TRIM[4:0]   TG tree, 5 V follower)                 ANODE[n] ─► OLED ─► VCAT
+                                                            ┌──────────────────────────────────────┴── ... ──┐
+ REFIN ─► vref_dac (res_high_po string, ─► VREF (1 pF line) ─►  pixel 0   pixel 1   ...   pixel 15  (pixel_array, end dummies)
+ TRIM[4:0]   TG tree, 5 V follower)                             ANODE[n] ─► OLED ─► VCAT
  IBIAS ─► bias ─► IBUF, IDAC, IVINT, IGAM
  REFIN, IVINT ─► vint_generator (PNP VBE x 1.886 less a REFIN share) ─► VINT ─► every pixel's MRS
  clk, rst_n, line_start ─► pixel_sequencer ─► level_shifter x6 ─► SEL PRE REF CMP WR EM
@@ -25,7 +25,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` as `make tes
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
 | midgray_sigma, mid-gray relative sigma before trim, 30 samples, generator in each | at most 0.04 | 0.008414 | ff_hot | extracted |
-| code_law, worst error against the square law after trim, at the trim's target offset | at most 6% | 5.535% | ff_hot | extracted |
+| code_law, worst error against the square law after trim, at the trim's target offset, with the scale that makes the worst error least | at most 6% | 5.535% | ff_hot | extracted |
 | code_first, code 1 after trim | 9 to 11 nA | 10.28 nA | tt | extracted |
 | code_last, code 16 after trim | 90 to 110 nA | 103.8 nA | tt | extracted |
 | black_current, black at 70 C with the corner's trim code | at most 50 pA | 25.24 pA | ss_cold temp=70 | extracted |
@@ -39,7 +39,7 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` as `make tes
 | column_midgray, whole column at the tt trim code | 12.5 to 50 nA | 16.41 to 30.31 nA | ff_hot, ss_cold | extracted |
 | column_history, mid-gray after white against after black | at most 1% | 0.03435% | fs_cold | extracted |
 | buffer_stability, phase margin | at least 60 deg | 70.81 deg | sf_hot | extracted |
-| follower_stability, phase margin | at least 60 deg | 74.69 deg | ff_hot | schematic |
+| follower_stability, phase margin with the pixel array (its REF switches) and 1 pF of VREF line wire | at least 60 deg | 74.69 deg | ff_hot | schematic |
 | vint_stability, generator phase margin with the array | at least 60 deg | 64.57 deg | sf_hot | extracted |
 | vint_settle, VINT where MWR opens less VINT where MCMP opens, codes 0, 5 and 16 | at most 0.2 mV | 0.1334 mV | ff_hot | extracted |
 | vint_headroom, VINT at 70 C | at least 64.5 mV | 121.7 mV | sf_hot temp=70 | schematic |
@@ -64,13 +64,13 @@ The figures below come from `signoff run signoff/numpixcolumn.toml` as `make tes
 | gamma_power, gamma reference and string | at most 80 uW | 76.68 uW | tt | schematic |
 | gamma_settle, DATA against its tap 2 us after eight columns change between codes 0 and 16 | at most 1 mV | 0.5150 mV | fs_cold | extracted |
 | gamma_stability, gamma reference phase margin with eight decoders on its worst tap | at least 60 deg | 66.75 deg | sf_hot | schematic |
-| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset | at most 6% | 5.149% | ff_hot | extracted |
+| code_law_coded, sixteen codes through CODE after a trim through CODE, at the trim's target offset, with the scale that makes the worst error least | at most 6% | 5.149% | ff_hot | extracted |
 | code_first_coded, CODE 1 after trim | 9 to 11 nA | 10.28 nA | tt | extracted |
 | code_last_coded, CODE 16 after trim | 90 to 110 nA | 103.8 nA | tt | extracted |
 | midgray_sigma_coded, mid-gray through CODE 5, 30 samples, gamma reference and string in each | at most 0.04 | 0.01203 | ff_hot | extracted |
 | column_coded_midgray_typical, whole column at tt through CODE | 22.5 to 27.5 nA | 23.71 nA | tt | extracted |
 | column_coded_history, through CODE, mid-gray after white against after black | at most 1% | 0.005946% | tt | extracted |
-| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset | at most 6% | 4.387% | sf_hot | extracted |
+| code_law_cold, sixteen codes through CODE at 0 C, at the code trimmed at 25 C, at the trim's target offset, with the scale that makes the worst error least | at most 6% | 4.387% | sf_hot | extracted |
 | code_law_hot, the same at 70 C | at most 6% | 5.149% | ff_hot | extracted |
 | trim_spread, trim through CODE at 0 C against 70 C, codes as needed | at most 1 code | 1 code | ss_cold, fs_cold, sf_hot | extracted |
 | midgray_tempco_coded, CODE 5 at the code trimmed at 25 C, over 0, 25 and 70 C | at most 0.2 %/K | 0.05780 %/K | ff_hot | extracted |

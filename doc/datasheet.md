@@ -58,7 +58,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | mid-gray current, whole column | code 5, trim code 15, sequencer and level shifters | 16.41 (ff_hot) | 23.71 | 30.31 (ss_cold) | 12.5 to 50, 22.5 to 27.5 at tt | nA | column | extracted |
 | code 1 current | after trim | | 10.28 | | 9 to 11 | nA | codes | extracted |
 | code 16 current | after trim | | 103.8 | | 90 to 110 | nA | codes | extracted |
-| error against the square law | sixteen codes after trim, at the trim's target offset | 2.726 (fs_cold) | 3.697 | 5.535 (ff_hot) | at most 6 | % | codes | extracted |
+| error against the square law | sixteen codes after trim, at the trim's target offset, with the scale that makes the worst error least | 2.726 (fs_cold) | 3.697 | 5.535 (ff_hot) | at most 6 | % | codes | extracted |
 | mid-gray relative sigma | 30 mismatch samples, before trim, generator and gamma blocks in every sample | 0.006714 (ss_cold) | 0.007329 | 0.008414 (ff_hot) | at most 0.04 | | mismatch | extracted |
 | mid-gray relative sigma without the compensation phase | 30 samples | 0.07418 (ss_cold) | 0.08087 | 0.08442 (ff_hot) | none | | mismatch | extracted |
 | black current | 70 C, the corner's own trim code | 10.83 (ff_hot) | 17.30 | 25.24 (ss_cold) | at most 50 | pA | black | extracted |
@@ -69,7 +69,7 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | mid-gray after white against after black | whole column | 0.005947 (tt) | 0.005947 | 0.03435 (fs_cold) | at most 1 | % | column | extracted |
 | buffer settling | full-scale step to 1 mV | 0.7157 (tt) | 0.7157 | 0.8953 (fs_cold) | at most 2 | us | settle | extracted |
 | buffer phase margin | unity gain, with its load | 70.81 (sf_hot) | 80.25 | 88.30 (fs_cold) | at least 60 | deg | buffer_loop | extracted |
-| VREF follower phase margin | unity gain, with its load | 74.69 (ff_hot) | 75.67 | 76.39 (ss_cold) | at least 60 | deg | follower_loop | schematic |
+| VREF follower phase margin | unity gain, the pixel array (its REF switches, on schematic) and 1 pF of VREF line wire | 74.69 (ff_hot) | 75.67 | 76.39 (ss_cold) | at least 60 | deg | follower_loop | schematic |
 | VINT at 70 C | no pixel load | 121.7 (sf_hot) | 133.8 | 142.7 (fs_cold) | at least 64.5 | mV | vint_level | schematic |
 | VINT offset | sigma of 30 samples at 70 C | 0.9926 (sf_hot) | 1.003 | 1.008 (fs_cold) | at most 1.5 | mV | vint_level | schematic |
 | VINT generator phase margin | row 0 at the end of its settle, and every row held | 64.57 (sf_hot) | 67.70 | 71.18 (fs_cold) | at least 60 | deg | vint_loop | extracted |
@@ -90,13 +90,13 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | DATA settling through CODE | eight columns from code 0 to 16 and back, DATA against its tap 2 us after the line start | 0.2591 (ff_hot) | 0.3208 | 0.5150 (fs_cold) | at most 1 | mV | gamma_settle | extracted |
 | buffer input through CODE, 1 us after the line start | as above, against its tap | 26.83 (fs_cold) | 27.20 | 36.48 (sf_hot) | budget 1, unmet (signoff/pending) | mV | gamma_settle | extracted |
 | gamma reference phase margin | eight decoders on the tap beside FB or on T16 | 66.75 (sf_hot) | 74.00 | 78.18 (fs_cold) | at least 60 | deg | gamma_loop | schematic |
-| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset | 3.226 (fs_cold) | 3.700 | 5.149 (ff_hot) | at most 6 | % | codes_coded | extracted |
+| error against the square law through CODE | sixteen codes after a trim through CODE, at the trim's target offset, with the scale that makes the worst error least | 3.226 (fs_cold) | 3.700 | 5.149 (ff_hot) | at most 6 | % | codes_coded | extracted |
 | CODE 1 current | after a trim through CODE | | 10.28 | | 9 to 11 | nA | codes_coded | extracted |
 | CODE 16 current | after a trim through CODE | | 103.8 | | 90 to 110 | nA | codes_coded | extracted |
 | mid-gray relative sigma through CODE 5 | 30 samples, gamma reference and string in every sample | 0.01038 (ss_cold) | 0.01099 | 0.01203 (ff_hot) | at most 0.04 | | mismatch_coded | extracted |
 | mid-gray current, whole column through CODE | CODE 5 after CODE 16, trim code 15, at tt | | 23.71 | | 22.5 to 27.5 | nA | column_coded | extracted |
 | mid-gray after white against after black through CODE | whole column at tt | | 0.005946 | | at most 1 | % | column_coded | extracted |
-| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset | 3.226 (fs_cold) | 3.478 | 4.387 (sf_hot) | at most 6 | % | span | extracted |
+| error against the square law through CODE at 0 C | sixteen codes at the code trimmed through CODE at 25 C, at the trim's target offset, with the scale that makes the worst error least | 3.226 (fs_cold) | 3.478 | 4.387 (sf_hot) | at most 6 | % | span | extracted |
 | error against the square law through CODE at 70 C | as above, at 70 C | 3.604 (ss_cold) | 3.823 | 5.149 (ff_hot) | at most 6 | % | span | extracted |
 | trim through CODE at 0 C against 70 C | codes that the trim needs | 0 (tt) | 0 | 1 (ss_cold) | at most 1 | codes | span | extracted |
 | CODE 5 against temperature | code trimmed through CODE at 25 C, 0, 25 and 70 C, magnitude | 0.01220 (fs_cold) | 0.01680 | 0.05780 (ff_hot) | at most 0.2 | %/K | span | extracted |
@@ -108,6 +108,8 @@ Unless a row says otherwise, min and max are over the five corners and typ is at
 | sequencer hold slack | as above | 0.142 (fast) | | 0.538 (slow) | at least 0 | ns | flow | routed |
 | routing violations | stock OpenROAD flow, sky130hd | | 0 | | at most 0 | | flow | routed |
 | area | pixel 15 um by 17.3 um, 18 places | | 4671 | | none | um2 | pixel_array | layout |
+
+With the pixel array alone on VREF, without the line wire, the margin falls below 60 deg.
 
 With an offset fitted again through codes 1 and 16, the error against the square law reads 2.70 (fs_cold), 3.48 and 5.24% (ff_hot). The generator takes 14.66 uW at tt and 25 C, REFIN's share included (`signoff sim signoff/numpixcolumn.toml vint_level --corner tt --samples 0 --at temp=25`), and 16.2 to 16.4 uW at 70 C over the corners in the sign-off run at a14453b.
 
