@@ -20,7 +20,7 @@ The design is a first cut at transistor level, built from kit devices. The pixel
 
 ## Results
 
-The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit bf83a7d, at the five locked corners (black and droop at 70 C), the worst corner shown, and the coupling rows from signoff/pixel_array.toml and signoff/pixel_tile.toml in the same run. All three configurations ended SIGNOFF PASS there (numpixcolumn: spec 50 of 50 in 3509 s, faults 8 of 8, lock), and the run took 5478 s (91 min) on 8 cores. The commits after bf83a7d change only documents, two plots, the text of signoff/pending, two comments in cells/gamma_string.spice, and the order of lines in the gamma_loop bench's control block (which read the same 66.75 deg at sf_hot after it); a whole `bash .ci/run` has not been run on them. Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
+The figures below come from `signoff run signoff/numpixcolumn.toml` as `make test` runs it in `bash .ci/run` on a fresh clone of commit bf83a7d, at the five locked corners (black and droop at 70 C), the worst corner shown, and the coupling rows from signoff/pixel_array.toml and signoff/pixel_tile.toml in the same run. All three configurations ended SIGNOFF PASS there (numpixcolumn: spec 50 of 50 in 3509 s, faults 8 of 8, lock), and the run took 5478 s (91 min) on 8 cores. The commits after bf83a7d change only documents, two plots, the text of signoff/pending, two comments in cells/gamma_string.spice, and the order of lines in the gamma_loop bench's control block. `bash .ci/run` on a fresh clone of 3a0727b, which holds them all, ended SIGNOFF PASS for all three configurations with every row's figure as below (spec 50 of 50 in 1889 s, faults 8 of 8, 46 min on 8 cores). Every bench that holds the pixel array simulates its extracted layout (capacitance only, view "extracted"). The buffer, the VREF DAC, the VINT generator, the gamma reference and string, the code decoder, the bias cell and the level shifters are still schematics, so a bench that holds only those is "schematic". signoff prints "on the schematic" for every row whose bench holds a schematic block. The datasheet (doc/datasheet.md) gives min, typical and max for each figure.
 
 | row | limit | worst figure | where | view |
 |---|---|---|---|---|
