@@ -276,5 +276,5 @@ The generator's cells and its settle bench were read at every corner, codes 1 an
    * - R39
      - low
      - The follower's margin rests on 1 pF of estimated VREF line wire. With the pixel array alone on VREF it falls below 60 deg.
-     - The datasheet and README name that load.
-     - follower_loop bench, row follower_stability
+     - Datasheet and README name it.
+     - follower_loop, 74.69 deg at ff_hot (sign-off run at bf83a7d)
